@@ -1,0 +1,33 @@
+# embgrid build and sign-off
+PYTHON ?= /usr/bin/python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CELLS := pa_stack
+
+.PHONY: all venv gds netlists views test signoff clean
+
+all: signoff
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+netlists: venv
+	$(PY) -m embgrid.netlist cells
+
+gds: venv
+	$(PY) -m embgrid.blocks build/gds $(CELLS)
+
+signoff: gds netlists
+	signoff run signoff/pa_array.toml 2>&1 | tee build/signoff.txt
+	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+test: venv
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,195 @@
+Design review
+=============
+
+The plan of the power-unit array (*embgrid architecture*) has been reviewed
+twice against the specification table. Each failing case that holds is listed
+below with its severity, the fix that the plan now carries or the reason there
+is none, and the test or run that must cover it. Most of those tests are not
+built yet, and the last column says so. Nothing on this page has been run
+unless the column says it exists.
+
+First review
+------------
+
+The nine findings of *Design review of the power-unit array plan* are
+summarized here. Their fixes are part of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A parked unit held ``out``, ``midp`` and ``midn`` at VMID. MP1 and MN1
+       then sat at exactly 1.2 V drain to source and the parked cascode gates
+       at 1.2 V plus the top-plate ripple, so the row passed only through
+       rounding and solver tolerance.
+     - high
+     - A parked unit holds ``out`` at VPARK (VMID + 0.15 V) through MP2 and CP,
+       with MN2 off and ``midn`` clamped to VMID. Every pair that carries ripple
+       keeps 0.15 V of margin. Stress is printed to 0.1 mV from runs at reltol
+       1e-4 or finer, and ``stress_dynamic_vrms`` reports the pairs with AC
+       content.
+     - Not built yet. The ``pa`` bench at codes 64, 63, 32 and 0 and the stress
+       measure test in which 1.20006 V fails are still to be written.
+   * - 2
+     - When EN moved, the low-side state net switched tens of picoseconds
+       before the shifted high-side net, and a cascode saw 2.4 V gate to drain
+       in the gap. Stress was judged in steady windows only.
+     - high
+     - The carrier is gated off before the state nets move and released after
+       they settle, and the state and enable paths are matched. Stress is the
+       largest rms over every one-period window through steady states and
+       transitions.
+     - Not built yet. The unit bench at every corner comes with ``pa_unit``,
+       and the ``pa`` transitions (0 to 64, 64 to 63, 32 to 0 and back) with
+       the ``pa`` bench.
+   * - 3
+     - The simulation budget allowed far too little time per ``amam`` run for
+       an array of about 2,000 devices, and Magic's netlist keeps one
+       transistor per finger, which triples the count.
+     - high
+     - The staircase starts settled at code 8 with two settle periods and one
+       measured period per code (at most 72 ns, largest step at least 10 ps).
+       ``pa`` runs at most 15 ns and Monte Carlo uses three samples. The
+       benches run on the project's KLayout extraction with fingers kept as
+       ng. Seconds per simulated ns are measured once the extracted array
+       exists.
+     - Not built yet. The short against long staircase and 10 ps against
+       1 ps comparisons need the ``amam`` bench, and the CI time of each run
+       is recorded once the benches exist.
+   * - 4
+     - With the high-side drivers on VDDPA, the MP1 gate charge was counted as
+       drain power and the drain efficiency fell well short of the plan.
+     - high
+     - The high-side drivers and shifters get their own rail VDRV. Drain
+       efficiency counts VDDPA alone, and the total over every supply is
+       reported beside it. The sizing module builds the budget from kit
+       charges and simulated Ron, with driver chains tapered at a fan-out of
+       about 4.
+     - The hand-calculation tests of the sizing module
+       (``tests/test_sizing.py``) are being written. ``eff_drain_pct`` and
+       ``eff_total_pct`` are not built yet because the ``pa`` bench does not
+       exist.
+   * - 5
+     - With EN high and LO stopped, ``out`` rests at a rail and the off
+       cascode exceeds 1.2 V at fast_cold. At power-up with VMID late, the
+       high-side devices hold 2.4 V.
+     - high
+     - Units are parked before LO stops, and VDRV, VMID and VPARK come from
+       the VDDPA regulator and track it. A carrier-loss detector that parks
+       the units by itself is not built and stays listed.
+     - Not built yet. The ``pa`` case that parks every unit and then stops LO,
+       and the power-up ramp outside CI, are still to come.
+   * - 6
+     - The ``double_unit_cap`` fault named no unit. A doubled unit on EN[0] to
+       EN[7] or on EN[63] escapes both AM-AM rows.
+     - medium
+     - The patch doubles the unit on EN[31], which the step row catches. The
+       escapes follow from the specification's code range and are stated in
+       the datasheet.
+     - Not built yet. The fault and the AM-AM measure tests on synthetic
+       curves for units 0, 31 and 63 come with the ``amam`` bench.
+   * - 7
+     - The formula (2/π)(n/N)·VDD gives the array's open-circuit voltage, but
+       it was compared with the top plate, which carries the reactive drop of
+       the loop.
+     - medium
+     - ``formula_ratio`` compares the mean of the 64 bottom-plate fundamentals
+       with the formula, per code, after the Ron drop that the sizing module
+       predicts. The AM-AM fit is made at the RF output.
+     - Not built yet. ``formula_ratio`` at three codes against the sizing
+       module needs the ``amam`` bench.
+   * - 8
+     - The supply mesh was sized for about half the real average current and
+       for no edge peak, and a capacitance-only extraction has no wire
+       resistance to show it.
+     - medium
+     - VDDPA and VSSPA are sized for 80 mA average and 0.4 A peak under the
+       kit's current-density rules, and VMID for 16 mA each way.
+     - Not run yet. The ``rc`` extraction outside CI, with the drop at full
+       code, needs the 64-unit array.
+   * - 9
+     - Magic treats any p-region over nBuLay as isolated, so a tub with an
+       open or missing NWell ring passes signoff's DRC and LVS.
+     - high
+     - The layout check fails on an open or missing NWell ring around any
+       nBuLay tub. The project also runs the kit's KLayout LVS, which needs
+       the closed ring, with an M-prefixed copy of the schematic.
+     - The layout check and its cases with an open ring and with no ring are
+       not written yet. The project's KLayout LVS is built for ``pa_stack``
+       only (``embgrid/views.py``).
+
+Second review
+-------------
+
+The second review read the plan and the specification for failures in
+sequencing, bias and power-up. Nothing in it was simulated. Each of its four
+cases was checked here against the plan as written, and all four hold. The
+rules are given in full on the *Power unit* page.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule adopted
+     - Test or run
+   * - 1
+     - The plan allows EN to change at any time while LO is low. If EN falls
+       at 200 ps of a 208 ps low phase in a step from code 64 to 63, and the
+       state nets settle 60 ps after the carrier is gated off, ``out`` stays
+       low for 260 ps with about 1.6 V on MP2 drain to source (MN2 suffers
+       the same when ``out`` is high). Hand calculation:
+       1.6 V · √(260 ps / 417 ps) = 1.26 V, while 1.2 V allows
+       417 ps · (1.2 / 1.6)² = 234 ps.
+     - high
+     - EN changes no later than a stated time before LO rises, derived from
+       the sequence delay and the 1.2 V limit. At 2.4 V, EN must change at
+       least the sequence delay less 26 ps before LO rises.
+     - Not built yet. The ``pa`` transitions run with EN at both ends of the
+       allowed window.
+   * - 2
+     - No port supplies the parked ``sl`` level of about 0.45 V. If a
+       diode-connected device sets it, the gate-only node keeps falling
+       through subthreshold conduction. Below 0.15 V, MP2 has more than 1.2 V
+       from gate to source, drain and body, which sit at VPARK (1.35 V), in
+       every parked unit. A
+       15 ns ``pa`` run entering park from a switching code does not show
+       this.
+     - high
+     - The parked level is held by a defined DC bias current or a
+       low-impedance reference.
+     - Not built yet. The DC operating point at code 0, at every corner,
+       joins the stress measure.
+   * - 3
+     - The plan calls for on-chip decoupling of VPARK but never sizes, places
+       or budgets it, and the benches drive VPARK from an ideal source. Hand
+       calculation at code 32: each half of the array is 2.2 pF (30 Ω at
+       2.4 GHz) and 1 nH of feed is 15 Ω, so the parked branch falls to 15 Ω
+       and the open-circuit output is 15/45 of full scale, about 21 LSB
+       instead of 32.
+     - high
+     - The decoupling is sized in the sizing module from the AM-AM limit with
+       a stated feed impedance, and placed in the schematic and the
+       floorplan.
+     - The decoupling figure in ``embgrid/sizing.py`` and its test are being
+       written. ``amam`` and ``pa`` with the feed impedance in series with
+       VPARK are not built yet.
+   * - 4
+     - Nothing orders VDDD against the PA rails. With the PA rails up and
+       VDDD at 0 V, the static ``sh`` shifter has no valid input and the
+       other chains settle by their polarity. A unit can come up unparked
+       without a carrier, or with CP and MP1 both on, which shorts VDDPA to
+       VPARK. The planned ramp names only the PA rails.
+     - high
+     - Every code-driver output at 0 V means parked, and the ``sh`` shifter
+       has a DC default to its parked level.
+     - Not built yet. The power-up ramp outside CI runs with VDDD late and
+       once with VDDD never applied.

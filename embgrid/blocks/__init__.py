@@ -1,0 +1,63 @@
+# Cells of the library and their GDS
+import sys
+from pathlib import Path
+
+import numpy as np
+from laygo2.object.physical import Instance
+
+from embgrid import export
+from embgrid.primitives import cap, stack
+from embgrid.primitives.canvas import Box, Canvas
+
+GATE_LAYER = {"gp": "Metal2", "gn": "Metal2", "sh": "Metal2"}
+
+
+def cascode_stack():
+    canvas, ports, _ = stack.draw()
+    stack.label(canvas, ports, GATE_LAYER)
+    return [canvas.design]
+
+
+def cap_unit():
+    canvas, top, bottom = cap.draw()
+    canvas.pin("top", "TopMetal1", Box(top.x0, top.y0, top.x0 + 2000, top.y0 + 2000))
+    canvas.pin("bottom", "Metal5", Box(bottom.x0, bottom.y0, bottom.x0 + 500, bottom.y0 + 500))
+    return [canvas.design]
+
+
+def pa_stack():
+    """The stack with its unit capacitor above the PMOS wells, its bottom plate dropped onto out."""
+    stack_canvas, ports, _ = stack.draw()
+    stack.label(stack_canvas, ports, GATE_LAYER)
+    out = ports.pop("out")
+
+    canvas = Canvas("pa_stack")
+    canvas.design.append(Instance(xy=np.array([0, 0]), libname="embgrid", cellname="cascode_stack", name="stack"))
+    cap_x, cap_y = 3600, out.y1 - 3000
+    _, top, bottom = cap.draw(canvas, cap_x, cap_y)
+
+    # bottom plate to out
+    via_y = out.y1 - 600
+    canvas.rect("Metal5", Box(bottom.x1 - 100, via_y - 500, out.x1, via_y + 500))
+    canvas.rect("Metal4", Box(out.x0, via_y - 500, out.x1, via_y + 500))
+    canvas.via("Metal3", "Metal5", out.cx, via_y, columns=2, rows=2)
+
+    # ports
+    ports["top"] = top
+    stack.label(canvas, ports, {**GATE_LAYER, "top": "TopMetal1"})
+    return [stack_canvas.design, canvas.design]
+
+
+CELLS = {"cascode_stack": cascode_stack, "cap_unit": cap_unit, "pa_stack": pa_stack}
+
+
+def build(folder, names):
+    folder = Path(folder)
+    for name in names:
+        if name not in CELLS:
+            raise SystemExit(f"unknown cell {name}; cells are {', '.join(CELLS)}")
+        print(f"drawing {name}")
+        path = export.write(CELLS[name](), folder / f"{name}.gds")
+        print(f"wrote {path}")
+
+

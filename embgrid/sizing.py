@@ -1,0 +1,766 @@
+# Power unit sizing
+import argparse
+import math
+import os
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+SPEC_PATH = Path(__file__).resolve().parents[1] / "signoff" / "pa_array.limits.toml"
+
+UNITS = 64
+CARRIER_HZ = 2.4e9
+LOAD_OHM = 50.0
+INDUCTOR_Q = 10.0
+GRID_UM = 0.01
+
+# Finger limits of the kit PCells
+FINGER_MIN_UM = 0.3
+FINGER_MAX_UM = 10.0
+GATE_LENGTH_UM = 0.13
+
+# cap_cmim in capacitors_mod.lib, typical corner
+CMIM_AREA_F_PER_UM2 = 1.5e-15
+CMIM_PERIMETER_F_PER_UM = 40e-18
+
+# Metal5 bottom plate to substrate, from the kit's Magic extraction table
+# (7.136 aF/um2 area, 27.527 aF/um fringe)
+M5_SUBSTRATE_F_PER_UM2 = 7.136e-18
+M5_FRINGE_F_PER_UM = 27.527e-18
+
+# Output power margin over the specification minimum. It covers the network
+# loss (about 1.9 dB with Q = 10 inductors), the switch drop (1.2 dB at tt)
+# and what a linear budget leaves out: finite edges, slow_hot devices and
+# the extracted wiring.
+POUT_MARGIN_DB = 5.0
+
+# Loaded Q of the array capacitance against Ropt. A higher Q lengthens L1,
+# whose loss is a tenth of its reactance, and raises the back-off CV^2 loss.
+# A lower Q passes more third harmonic into the network.
+LOADED_Q = 1.5
+
+# Output bond wire, taken as the series L3 of the network
+L3_HENRY = 1.0e-9
+
+# Share of the amam_dev limit given to the VPARK feed. The rest is left for
+# capacitor mismatch, Ron asymmetry and the devices.
+VPARK_DEV_SHARE = 0.5
+VPARK_FEED_HENRY = 1.0e-9
+AMAM_CODES = range(8, 64)
+
+# Unit stack on-resistance in ohm from ngspice-45 with the kit PSP models,
+# 50 mV drop, all gates at their on levels (VMID for the stack, 0.45 V on MP2
+# and VDRV on CP in the parked path). Made by
+#   python -m embgrid.sizing deck ron --corner NAME > build/sizing/ron_NAME.sp
+#   ngspice -b build/sizing/ron_NAME.sp
+# At 200 mV the tt figures are 93.7, 114.7 and 83.6 ohm (the parked path
+# falls because its drop raises the MP2 source).
+STACK_RON_OHM = {
+    "tt": {"nmos": 81.50, "pmos": 103.62, "park": 93.20},
+    "slow_hot": {"nmos": 103.86, "pmos": 137.15, "park": 131.89},
+    "fast_cold": {"nmos": 72.67, "pmos": 76.80, "park": 72.02},
+}
+
+# Charge per cycle of one switching unit with `out` unloaded, 2.4 GHz, 30 ps
+# edges. The VDDPA charge holds the out, midp, midn and clamp junction
+# charges. A gate charge is half the integral of the absolute gate current
+# over the last of 12 periods. Made by
+#   python -m embgrid.sizing deck switching --corner NAME > build/sizing/switching_NAME.sp
+#   ngspice -b build/sizing/switching_NAME.sp
+UNIT_CHARGE_C = {
+    "tt": {"vddpa": 172.84e-15, "mp1_gate": 72.82e-15, "mn1_gate": 32.64e-15},
+    "slow_hot": {"vddpa": 156.83e-15, "mp1_gate": 64.62e-15, "mn1_gate": 29.08e-15},
+    "fast_cold": {"vddpa": 179.07e-15, "mp1_gate": 77.12e-15, "mn1_gate": 34.52e-15},
+}
+
+# cap_cmim scale of the kit's capacitor corners
+CAP_CORNER_SCALE = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
+
+# An inverter chain tapered at fan-out 4 adds about a third of its load in
+# gate charge and about as much again in its own drains.
+DRIVER_CHAIN_FACTOR = 1.0 + 1.0 / 3.0 + 1.0 / 3.0
+
+
+class SpecError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    model: str
+    w_um: float
+    l_um: float
+    ng: int
+
+    def __post_init__(self):
+        check_finger(self.w_um, self.ng)
+        if self.l_um < GATE_LENGTH_UM - 1e-9:
+            raise ValueError(f"{self.model}: l = {self.l_um} um is below {GATE_LENGTH_UM} um")
+
+    @property
+    def finger_um(self):
+        return self.w_um / self.ng
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    vmid: float
+    vpark: float
+    vddd: float
+    cap: str = "typ"
+
+
+def on_grid(value_um, grid_um=GRID_UM):
+    steps = value_um / grid_um
+    return abs(steps - round(steps)) < 1e-6
+
+
+def check_finger(w_um, ng):
+    """Raise ValueError unless w_um/ng is a finger the kit PCells draw correctly."""
+    if not isinstance(ng, int) or ng < 1:
+        raise ValueError(f"ng = {ng!r} must be a positive integer")
+    finger = w_um / ng
+    if not FINGER_MIN_UM - 1e-9 <= finger <= FINGER_MAX_UM + 1e-9:
+        raise ValueError(
+            f"finger width {finger:.4g} um is outside {FINGER_MIN_UM} to {FINGER_MAX_UM} um")
+    if not on_grid(finger):
+        raise ValueError(f"finger width {finger:.6g} um is not a multiple of 10 nm")
+    return finger
+
+
+def stack():
+    """Devices of the stacked class-D switch and its clamps."""
+    # Fingers stay at or below 5 um so that every device fits one row of the
+    # unit. The stacks give 81.5 ohm (N) and 103.6 ohm (P) per unit at tt,
+    # 1.45 ohm for the array against Ropt = 10 ohm.
+    # CP is sized so that the parked path (MP2 at sl, then CP) matches the
+    # mean switching path, 93.2 against 92.6 ohm at tt. With the loaded
+    # network a mismatch bends the AM-AM curve. An 8 um CP gave a 170.6 ohm
+    # path and a predicted 1.37 LSB fitted deviation at tt.
+    # CN only holds midn at VMID against leakage.
+    return {
+        "MP1": Device("sg13_lv_pmos", 40.0, GATE_LENGTH_UM, 8),
+        "MP2": Device("sg13_lv_pmos", 40.0, GATE_LENGTH_UM, 8),
+        "MN2": Device("sg13_lv_nmos", 16.0, GATE_LENGTH_UM, 4),
+        "MN1": Device("sg13_lv_nmos", 16.0, GATE_LENGTH_UM, 4),
+        "CP": Device("sg13_lv_nmos", 36.0, GATE_LENGTH_UM, 8),
+        "CN": Device("sg13_lv_pmos", 2.0, GATE_LENGTH_UM, 1),
+    }
+
+
+# Specification
+
+def load_spec(path=SPEC_PATH):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpecError(f"cannot read specification {path}: {error}") from error
+    try:
+        spec = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"specification {path} is not valid TOML: {error}") from error
+    if not isinstance(spec.get("corner"), list) or not spec["corner"]:
+        raise SpecError(f"specification {path} has no [[corner]] table")
+    if not isinstance(spec.get("spec"), list) or not spec["spec"]:
+        raise SpecError(f"specification {path} has no [[spec]] table")
+    return spec
+
+
+def corners(path=SPEC_PATH):
+    result = []
+    for entry in load_spec(path)["corner"]:
+        try:
+            params = entry["params"]
+            result.append(Corner(
+                name=str(entry["name"]), process=str(entry["process"]),
+                vdd=float(entry["vdd"]), temp=float(entry["temp"]),
+                vmid=float(params["vmid"]), vpark=float(params["vpark"]),
+                vddd=float(params["vddd"]), cap=str(entry.get("cap", "typ"))))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SpecError(f"specification {path}: corner {entry.get('name', '?')!r} "
+                            f"lacks or garbles {error}") from error
+        if result[-1].cap not in CAP_CORNER_SCALE:
+            raise SpecError(f"specification {path}: corner {result[-1].name!r} has unknown "
+                            f"cap corner {result[-1].cap!r}")
+    return result
+
+
+def corner(name, path=SPEC_PATH):
+    for entry in corners(path):
+        if entry.name == name:
+            return entry
+    raise SpecError(f"specification {path} has no corner {name!r}")
+
+
+def spec_limit(name, bound, path=SPEC_PATH):
+    """Limit `bound` ("min" or "max") of the [[spec]] entry `name`."""
+    for entry in load_spec(path)["spec"]:
+        if entry.get("name") == name:
+            value = entry.get(bound)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise SpecError(f"specification {path}: spec {name!r} has no numeric {bound}")
+            return float(value)
+    raise SpecError(f"specification {path} has no spec {name!r}")
+
+
+def lowest_supply(path=SPEC_PATH):
+    return min(corners(path), key=lambda entry: entry.vdd)
+
+
+# Class-D output and load
+
+def dbm_to_watt(dbm):
+    return 1e-3 * 10.0 ** (dbm / 10.0)
+
+
+def watt_to_dbm(watt):
+    return 10.0 * math.log10(watt / 1e-3)
+
+
+def fundamental_amplitude(vdd, code=UNITS, units=UNITS):
+    """Peak fundamental of the array's open-circuit output, (2/pi)(n/N)VDD."""
+    return 2.0 / math.pi * code / units * vdd
+
+
+def ropt_for_power(pout_watt, vdd):
+    """Load that takes pout_watt from a class-D output at full code."""
+    if pout_watt <= 0 or vdd <= 0:
+        raise ValueError("output power and supply must be positive")
+    return fundamental_amplitude(vdd) ** 2 / (2.0 * pout_watt)
+
+
+def power_into(ropt, vdd):
+    return fundamental_amplitude(vdd) ** 2 / (2.0 * ropt)
+
+
+def design_ropt(path=SPEC_PATH):
+    """Ropt for the pout minimum plus margin at the lowest supply, rounded down to 1 ohm."""
+    supply = lowest_supply(path).vdd
+    target = dbm_to_watt(spec_limit("pout", "min", path) + POUT_MARGIN_DB)
+    # Rounding down only adds power
+    return float(math.floor(ropt_for_power(target, supply)))
+
+
+def reactance(capacitance, frequency=CARRIER_HZ):
+    """Magnitude of a capacitor's reactance in ohm."""
+    return 1.0 / (2.0 * math.pi * frequency * capacitance)
+
+
+def array_capacitance(ropt, frequency=CARRIER_HZ, loaded_q=LOADED_Q):
+    return 1.0 / (2.0 * math.pi * frequency * loaded_q * ropt)
+
+
+def cmim_capacitance(w_um, l_um, area=CMIM_AREA_F_PER_UM2, perimeter=CMIM_PERIMETER_F_PER_UM):
+    return area * w_um * l_um + perimeter * 2.0 * (w_um + l_um)
+
+
+def square_side_for(capacitance, grid_um=GRID_UM):
+    """Side of the square cap_cmim closest to `capacitance`, on the grid."""
+    a = CMIM_AREA_F_PER_UM2
+    b = 4.0 * CMIM_PERIMETER_F_PER_UM
+    exact = (-b + math.sqrt(b * b + 4.0 * a * capacitance)) / (2.0 * a)
+    below = math.floor(exact / grid_um) * grid_um
+    above = below + grid_um
+    best = min((below, above), key=lambda side: abs(cmim_capacitance(side, side) - capacitance))
+    return round(best, 6)
+
+
+def unit_capacitor(path=SPEC_PATH):
+    """Side lengths of the square cap_cmim unit, in um."""
+    total = array_capacitance(design_ropt(path))
+    side = square_side_for(total / UNITS)
+    return side, side
+
+
+def unit_capacitance(path=SPEC_PATH):
+    return cmim_capacitance(*unit_capacitor(path))
+
+
+def bottom_plate_capacitance(w_um, l_um):
+    return M5_SUBSTRATE_F_PER_UM2 * w_um * l_um + M5_FRINGE_F_PER_UM * 2.0 * (w_um + l_um)
+
+
+# Matching network
+
+@dataclass(frozen=True)
+class MatchingNetwork:
+    c_array: float
+    l1: float
+    c2: float
+    l3: float
+    frequency: float = CARRIER_HZ
+    q: float = INDUCTOR_Q
+    load: float = LOAD_OHM
+
+    def _resistance(self, inductance):
+        # Fixed at the carrier, as a series loss of omega*L/Q
+        return 2.0 * math.pi * self.frequency * inductance / self.q
+
+    def _load_branch(self, frequency):
+        omega = 2.0 * math.pi * frequency
+        return self.load + self._resistance(self.l3) + 1j * omega * self.l3
+
+    def _shunt_node(self, frequency):
+        omega = 2.0 * math.pi * frequency
+        return 1.0 / (1.0 / self._load_branch(frequency) + 1j * omega * self.c2)
+
+    def network_impedance(self, frequency=None):
+        """Impedance into L1, without the array capacitance."""
+        frequency = frequency or self.frequency
+        omega = 2.0 * math.pi * frequency
+        return self._resistance(self.l1) + 1j * omega * self.l1 + self._shunt_node(frequency)
+
+    def input_impedance(self, frequency=None):
+        """Impedance that the joined bottom plates see through the array capacitance."""
+        frequency = frequency or self.frequency
+        omega = 2.0 * math.pi * frequency
+        return 1.0 / (1j * omega * self.c_array) + self.network_impedance(frequency)
+
+    def efficiency(self, frequency=None):
+        """Power into the load over power into L1."""
+        frequency = frequency or self.frequency
+        current_in = 1.0
+        node = current_in * self._shunt_node(frequency)
+        current_out = node / self._load_branch(frequency)
+        delivered = abs(current_out) ** 2 * self.load
+        taken = abs(current_in) ** 2 * self.network_impedance(frequency).real
+        return delivered / taken
+
+
+def matching_network(ropt, c_array, l3=L3_HENRY, frequency=CARRIER_HZ, q=INDUCTOR_Q,
+                     load=LOAD_OHM):
+    """Series L1, shunt C2 and series L3 into `load` that present Ropt through c_array."""
+    omega = 2.0 * math.pi * frequency
+    x_array = 1.0 / (omega * c_array)
+    x3 = omega * l3
+    branch = 1.0 / complex(load + x3 / q, x3)
+    conductance, load_susceptance = branch.real, -branch.imag
+
+    # Solve for the node susceptance B = B2 - B_load. With the node at
+    # (G - jB)/(G^2 + B^2) and X1 = X_array - Im(node), Re(Zin) = Ropt turns
+    # into k (G^2 + B^2) - B - q G = 0 with k = q Ropt - X_array.
+    k = q * ropt - x_array
+    if k <= 0:
+        raise ValueError(f"Ropt {ropt} ohm is below X_array/Q; L1 loss alone exceeds it")
+    discriminant = 1.0 - 4.0 * k * (k * conductance ** 2 - q * conductance)
+    if discriminant < 0:
+        raise ValueError("no real matching solution for these values")
+    node_b = (1.0 + math.sqrt(discriminant)) / (2.0 * k)
+    b2 = node_b + load_susceptance
+    if b2 <= 0:
+        raise ValueError("the match needs an inductive shunt element")
+    node = 1.0 / complex(conductance, node_b)
+    x1 = x_array - node.imag
+    if x1 <= 0:
+        raise ValueError("the match needs a capacitive series element")
+    return MatchingNetwork(c_array=c_array, l1=x1 / omega, c2=b2 / omega, l3=l3,
+                           frequency=frequency, q=q, load=load)
+
+
+def design_network(path=SPEC_PATH):
+    ropt = design_ropt(path)
+    return matching_network(ropt, UNITS * unit_capacitance(path))
+
+
+# Array phasors
+
+def array_on_resistance(unit_ron, code=UNITS):
+    """On-resistance of `code` units in parallel."""
+    if code < 1:
+        raise ValueError("at least one unit must switch")
+    return unit_ron / code
+
+
+def unit_ron(corner_name="tt"):
+    """Switch resistance of one unit averaged over the two half periods."""
+    figures = STACK_RON_OHM[corner_name]
+    if not figures["nmos"] or not figures["pmos"]:
+        raise ValueError(f"no simulated Ron for corner {corner_name!r}")
+    return 0.5 * (figures["nmos"] + figures["pmos"])
+
+
+@dataclass(frozen=True)
+class ArrayState:
+    source: complex
+    rf: complex
+    unit_current: complex
+    parked_current: complex
+    bottom_plate_mean: complex
+
+
+def array_phasors(code, vdd, unit_cap, switch_ohm=0.0, park_ohm=0.0, feed=0j,
+                  load=None, frequency=CARRIER_HZ, units=UNITS):
+    """Fundamental phasors of the array at `code`.
+
+    `feed` is the impedance of the VPARK node to AC ground, `load` the
+    impedance of the RF node to ground (None for an open circuit).
+    """
+    if not 0 <= code <= units:
+        raise ValueError(f"code {code} is outside 0 to {units}")
+    omega = 2.0 * math.pi * frequency
+    z_cap = 1.0 / (1j * omega * unit_cap)
+    source = complex(fundamental_amplitude(vdd))
+    unit_branch = switch_ohm + z_cap
+    parked = units - code
+
+    y_switch = code / unit_branch
+    parked_group = (park_ohm + z_cap) / parked + feed if parked else None
+    y_park = 1.0 / parked_group if parked else 0j
+    y_load = 0j if load is None else 1.0 / load
+    total = y_switch + y_park + y_load
+    if total == 0:
+        raise ValueError("the RF node is floating at code 0 with no load")
+    rf = source * y_switch / total
+
+    unit_current = (source - rf) / unit_branch if code else 0j
+    group_current = rf / parked_group if parked else 0j
+    parked_current = group_current / parked if parked else 0j
+    plate_switch = source - unit_current * switch_ohm
+    plate_park = group_current * feed + parked_current * park_ohm
+    mean = (code * plate_switch + parked * plate_park) / units
+    return ArrayState(source, rf, unit_current, parked_current, mean)
+
+
+def formula_ratio(code, corner_name="tt", path=SPEC_PATH):
+    """Predicted mean bottom-plate fundamental over (2/pi)(n/N)VDD, loaded by the network."""
+    supply = corner(corner_name, path).vdd
+    network = design_network(path)
+    state = array_phasors(code, supply, unit_capacitance(path),
+                          switch_ohm=unit_ron(corner_name),
+                          park_ohm=STACK_RON_OHM[corner_name]["park"],
+                          load=network.network_impedance())
+    return abs(state.bottom_plate_mean) / fundamental_amplitude(supply, code)
+
+
+# Loss budget
+
+@dataclass(frozen=True)
+class Budget:
+    code: int
+    pout_watt: float
+    network_watt: float
+    conduction_watt: float
+    charge_sharing_watt: float
+    stack_switching_watt: float
+    bottom_plate_watt: float
+    driver_watt: float
+    drain_watt: float
+
+    @property
+    def pout_dbm(self):
+        return watt_to_dbm(self.pout_watt)
+
+    @property
+    def drain_efficiency(self):
+        return self.pout_watt / self.drain_watt
+
+    @property
+    def total_efficiency(self):
+        return self.pout_watt / (self.drain_watt + self.driver_watt)
+
+
+def loss_budget(code, vdd, unit_cap, network, switch_ohm, park_ohm=0.0,
+                stack_charge=0.0, bottom_plate_cap=0.0, gate_energy=0.0,
+                frequency=CARRIER_HZ, units=UNITS):
+    """Output power and the power drawn at `code` with the fundamental in the network."""
+    state = array_phasors(code, vdd, unit_cap, switch_ohm=switch_ohm, park_ohm=park_ohm,
+                          load=network.network_impedance(), frequency=frequency, units=units)
+    parked = units - code
+
+    # Fundamental power from the switching units
+    delivered = 0.5 * code * (state.source * state.unit_current.conjugate()).real
+    into_network = 0.5 * abs(state.rf) ** 2 * (1.0 / network.network_impedance()).real
+    pout = into_network * network.efficiency()
+    conduction = 0.5 * (code * abs(state.unit_current) ** 2 * switch_ohm
+                        + parked * abs(state.parked_current) ** 2 * park_ohm)
+
+    # Edge losses
+    charge_sharing = code * parked / units ** 2 * units * unit_cap * vdd ** 2 * frequency
+    stack_switching = code * stack_charge * vdd * frequency
+    bottom_plate = code * bottom_plate_cap * vdd ** 2 * frequency
+    driver = code * gate_energy * frequency
+
+    drain = delivered + charge_sharing + stack_switching + bottom_plate
+    return Budget(code, pout, into_network, conduction, charge_sharing, stack_switching,
+                  bottom_plate, driver, drain)
+
+
+def design_budget(code=UNITS, corner_name="tt", path=SPEC_PATH):
+    entry = corner(corner_name, path)
+    charges = UNIT_CHARGE_C[corner_name]
+    swing = entry.vdd - entry.vmid
+    gate_energy = DRIVER_CHAIN_FACTOR * (charges["mp1_gate"] * swing
+                                         + charges["mn1_gate"] * entry.vmid)
+    side = unit_capacitor(path)[0]
+    # The network stays tuned to the typical capacitor
+    unit_cap = CAP_CORNER_SCALE[entry.cap] * unit_capacitance(path)
+    return loss_budget(code, entry.vdd, unit_cap, design_network(path),
+                       switch_ohm=unit_ron(corner_name),
+                       park_ohm=STACK_RON_OHM[corner_name]["park"],
+                       stack_charge=charges["vddpa"],
+                       bottom_plate_cap=bottom_plate_capacitance(side, side),
+                       gate_energy=gate_energy)
+
+
+# VPARK decoupling
+
+def feed_impedance(decap, inductance=VPARK_FEED_HENRY, resistance=0.0, frequency=CARRIER_HZ):
+    """VPARK node to AC ground: the feed in parallel with the on-chip decap."""
+    omega = 2.0 * math.pi * frequency
+    wire = complex(resistance, omega * inductance)
+    if decap <= 0:
+        return wire
+    return 1.0 / (1.0 / wire + 1j * omega * decap)
+
+
+def open_circuit_codes(feed, unit_cap, frequency=CARRIER_HZ, units=UNITS, codes=AMAM_CODES):
+    """Open-circuit RF fundamental per code, in LSB of full scale."""
+    result = {}
+    for code in codes:
+        state = array_phasors(code, 1.0, unit_cap, feed=feed, frequency=frequency, units=units)
+        result[code] = units * abs(state.rf) / abs(state.source)
+    return result
+
+
+def fitted_deviation(levels):
+    """Largest deviation from the gain line through the origin, in fitted LSB."""
+    if len(levels) < 2:
+        raise ValueError("need at least two codes")
+    gain = sum(code * value for code, value in levels.items()) / sum(c * c for c in levels)
+    if gain <= 0:
+        raise ValueError("the fitted gain is not positive")
+    return max(abs(value - gain * code) for code, value in levels.items()) / gain
+
+
+def code_error_lsb(levels):
+    """Largest distance from the ideal code, no gain fit, in LSB."""
+    return max(abs(value - code) for code, value in levels.items())
+
+
+def vpark_deviation(decap, unit_cap, inductance=VPARK_FEED_HENRY, resistance=0.0,
+                    frequency=CARRIER_HZ):
+    feed = feed_impedance(decap, inductance, resistance, frequency)
+    return fitted_deviation(open_circuit_codes(feed, unit_cap, frequency))
+
+
+def vpark_decap(unit_cap, limit_lsb, inductance=VPARK_FEED_HENRY, resistance=0.0,
+                frequency=CARRIER_HZ, step=1e-12):
+    """Smallest decap, rounded up to `step`, that keeps the fitted AM-AM deviation within limit_lsb."""
+    omega = 2.0 * math.pi * frequency
+    # Start just above the parallel resonance of the feed and the decap
+    low = 1.01 / (omega ** 2 * inductance)
+    high = 10e-9
+    if vpark_deviation(high, unit_cap, inductance, resistance, frequency) > limit_lsb:
+        raise ValueError(f"no decap up to {high * 1e9:g} nF meets {limit_lsb} LSB")
+    while high - low > step / 100.0:
+        middle = 0.5 * (low + high)
+        if vpark_deviation(middle, unit_cap, inductance, resistance, frequency) > limit_lsb:
+            low = middle
+        else:
+            high = middle
+    return math.ceil(high / step - 1e-6) * step
+
+
+def design_vpark_decap(path=SPEC_PATH):
+    limit = VPARK_DEV_SHARE * spec_limit("amam_dev", "max", path)
+    return vpark_decap(unit_capacitance(path), limit)
+
+
+def loaded_deviation(corner_name="tt", decap=None, path=SPEC_PATH):
+    """Fitted AM-AM deviation at RF with the network, the corner's resistances and the VPARK feed.
+
+    decap None means an ideal VPARK.
+    """
+    entry = corner(corner_name, path)
+    unit_cap = CAP_CORNER_SCALE[entry.cap] * unit_capacitance(path)
+    load = design_network(path).network_impedance()
+    # The decap is a MIM too and follows the capacitor corner
+    feed = 0j if decap is None else feed_impedance(CAP_CORNER_SCALE[entry.cap] * decap)
+    levels = {}
+    for code in AMAM_CODES:
+        state = array_phasors(code, entry.vdd, unit_cap, switch_ohm=unit_ron(corner_name),
+                              park_ohm=STACK_RON_OHM[corner_name]["park"], feed=feed, load=load)
+        levels[code] = abs(state.rf)
+    return fitted_deviation(levels)
+
+
+# Study decks
+
+def _kit_paths():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpecError("PDK_ROOT is not set")
+    base = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    osdi = base / "osdi" / "psp103.osdi"
+    models = base / "models" / "cornerMOSlv.lib"
+    for needed in (osdi, models):
+        if not needed.is_file():
+            raise SpecError(f"kit file {needed} is missing")
+    return osdi, models
+
+
+def _device_line(name, drain, gate, source, body, device):
+    return (f"x{name.lower()} {drain} {gate} {source} {body} {device.model} "
+            f"w={device.w_um:g}u l={device.l_um:g}u ng={device.ng}")
+
+
+def ron_deck(corner_name="tt", drop=0.05, path=SPEC_PATH):
+    entry = corner(corner_name, path)
+    osdi, models = _kit_paths()
+    devices = stack()
+    lines = [
+        f"* unit stack on-resistance, {entry.name}, from python -m embgrid.sizing",
+        f".lib {models} mos_{entry.process}",
+        f".temp {entry.temp:g}",
+        f".param vdd={entry.vdd:g} vmid={entry.vmid:g} vpark={entry.vpark:g} "
+        f"vsl=0.45 drop={drop:g}",
+        "",
+        "* NMOS stack with out low",
+        "vng ng 0 vmid",
+        "vnout nout 0 drop",
+        _device_line("MN2", "nout", "ng", "midn", "midn", devices["MN2"]),
+        _device_line("MN1", "midn", "ng", "0", "0", devices["MN1"]),
+        "",
+        "* PMOS stack with out high",
+        "vdd vdd 0 vdd",
+        "vpg pg 0 vmid",
+        "vpout pout 0 'vdd-drop'",
+        _device_line("MP1", "midp", "pg", "vdd", "vdd", devices["MP1"]),
+        _device_line("MP2", "pout", "pg", "midp", "midp", devices["MP2"]),
+        "",
+        "* parked path, MP2 gate at sl and CP gate at VDRV",
+        "vpk vpk 0 vpark",
+        "vkout kout 0 'vpark+drop'",
+        "vsl sl 0 vsl",
+        "vsh sh 0 vdd",
+        _device_line("MP2", "kout", "sl", "kmid", "kmid", devices["MP2"]).replace("xmp2", "xmp2k"),
+        _device_line("CP", "kmid", "sh", "vpk", "vpk", devices["CP"]),
+        "",
+        ".control",
+        f"pre_osdi {osdi}",
+        "option num_threads=1",
+        "op",
+        "let ron_nmos = v(nout)/(-i(vnout))",
+        "let ron_pmos = (v(vdd)-v(pout))/i(vpout)",
+        "let ron_park = (v(kout)-v(vpk))/(-i(vkout))",
+        "print ron_nmos ron_pmos ron_park",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def switching_deck(corner_name="tt", edge=30e-12, periods=12, path=SPEC_PATH):
+    entry = corner(corner_name, path)
+    osdi, models = _kit_paths()
+    devices = stack()
+    period = 1.0 / CARRIER_HZ
+    start = (periods - 1) * period
+    stop = periods * period
+    lines = [
+        f"* unit switching charge with out unloaded, {entry.name}, from python -m embgrid.sizing",
+        f".lib {models} mos_{entry.process}",
+        f".temp {entry.temp:g}",
+        f".param vdd={entry.vdd:g} vmid={entry.vmid:g} vpark={entry.vpark:g} "
+        f"per={period:.9g} tr={edge:g}",
+        "vdd vdd 0 vdd",
+        "vmid vmid 0 vmid",
+        "vpk vpk 0 vpark",
+        "",
+        "* MP1 gate between VMID (on) and VDRV, MN1 gate between 0 and VMID (on)",
+        "vg1 gp1 0 pulse('vdd' 'vmid' 0 tr tr 'per/2-tr' per)",
+        "vg2 gn1 0 pulse(0 'vmid' 'per/2' tr tr 'per/2-tr' per)",
+        _device_line("MP1", "midp", "gp1", "vdd", "vdd", devices["MP1"]),
+        _device_line("MP2", "out", "vmid", "midp", "midp", devices["MP2"]),
+        _device_line("MN2", "out", "vmid", "midn", "midn", devices["MN2"]),
+        _device_line("MN1", "midn", "gn1", "0", "0", devices["MN1"]),
+        "",
+        "* clamps off, CP gate sh and CN gate sl at VMID",
+        _device_line("CP", "midp", "vmid", "vpk", "vpk", devices["CP"]),
+        _device_line("CN", "midn", "vmid", "vmid", "vmid", devices["CN"]),
+        "",
+        ".control",
+        f"pre_osdi {osdi}",
+        "option num_threads=1",
+        f"tran 0.5p {stop:.9g}",
+        "let ig1 = abs(i(vg1))",
+        "let ig2 = abs(i(vg2))",
+        f"meas tran q_vddpa integ i(vdd) from={start:.9g} to={stop:.9g}",
+        f"meas tran q_mp1_abs integ ig1 from={start:.9g} to={stop:.9g}",
+        f"meas tran q_mn1_abs integ ig2 from={start:.9g} to={stop:.9g}",
+        "let charge_vddpa = -q_vddpa",
+        "let charge_mp1_gate = q_mp1_abs/2",
+        "let charge_mn1_gate = q_mn1_abs/2",
+        "print charge_vddpa charge_mp1_gate charge_mn1_gate",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# Report
+
+def report(path=SPEC_PATH):
+    ropt = design_ropt(path)
+    side = unit_capacitor(path)[0]
+    cu = unit_capacitance(path)
+    network = design_network(path)
+    lines = [
+        f"Ropt            {ropt:.1f} ohm",
+        f"unit capacitor  {side:.2f} um square, {cu * 1e15:.2f} fF",
+        f"array           {UNITS * cu * 1e12:.3f} pF, {reactance(UNITS * cu):.2f} ohm",
+        f"network         L1 {network.l1 * 1e9:.3f} nH, C2 {network.c2 * 1e12:.3f} pF, "
+        f"L3 {network.l3 * 1e9:.3f} nH, efficiency {network.efficiency():.3f}",
+        f"Zin             {network.input_impedance():.4f} ohm",
+        f"array Ron tt    {array_on_resistance(unit_ron('tt')):.3f} ohm",
+    ]
+    for name in ("tt", "slow_hot", "fast_cold"):
+        if not STACK_RON_OHM[name]["nmos"]:
+            continue
+        for code in (UNITS, UNITS // 2):
+            budget = design_budget(code, name, path)
+            lines.append(
+                f"budget {name:9s} code {code:2d}: pout {budget.pout_dbm:.2f} dBm, "
+                f"drain {100 * budget.drain_efficiency:.1f} %, "
+                f"total {100 * budget.total_efficiency:.1f} %, "
+                f"formula ratio {formula_ratio(code, name, path):.4f}")
+    decap = design_vpark_decap(path)
+    lines.append(f"VPARK decap     {decap * 1e12:.0f} pF for "
+                 f"{VPARK_DEV_SHARE * spec_limit('amam_dev', 'max', path):.2f} LSB "
+                 f"with {VPARK_FEED_HENRY * 1e9:g} nH")
+    for name in ("tt", "slow_hot", "fast_cold"):
+        lines.append(f"  loaded {name:9s}: fitted deviation {loaded_deviation(name, None, path):.3f} LSB "
+                     f"with ideal VPARK, {loaded_deviation(name, decap, path):.3f} LSB with the decap")
+    for value in (0.0, 35e-12, decap):
+        levels = open_circuit_codes(feed_impedance(value), cu)
+        lines.append(f"  decap {value * 1e12:5.1f} pF: code 32 at {levels[32]:.3f} LSB, "
+                     f"largest error {code_error_lsb(levels):.3f} LSB, "
+                     f"fitted deviation {fitted_deviation(levels):.3f} LSB")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m embgrid.sizing")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("report")
+    deck = commands.add_parser("deck")
+    deck.add_argument("kind", choices=["ron", "switching"])
+    deck.add_argument("--corner", default="tt")
+    arguments = parser.parse_args(argv)
+    if arguments.command == "report":
+        print(report())
+    elif arguments.kind == "ron":
+        sys.stdout.write(ron_deck(arguments.corner))
+    else:
+        sys.stdout.write(switching_deck(arguments.corner))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,138 @@
+# SG13G2 technology
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
+
+KIT = "ihp-sg13g2"
+LIBRARY = "SG13_dev"
+
+# GDS layer and datatype of each drawn layer
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "NWell": (31, 0),
+    "nBuLay": (32, 0),
+    "MIM": (36, 0),
+    "Substrate": (40, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "Vmim": (129, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "prBoundary": (189, 4),
+}
+PIN = 2
+LABEL = 25
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1", "TopMetal1": "TopVia2"}
+
+# rules used by the templates, in nm
+RULES = {
+    "Metal1.width": 160, "Metal1.space": 180,
+    "Metal2.width": 200, "Metal2.space": 210,
+    "Metal3.width": 200, "Metal3.space": 210,
+    "Metal4.width": 200, "Metal4.space": 210,
+    "Metal5.width": 200, "Metal5.space": 210,
+    "TopMetal1.width": 1640, "TopMetal1.space": 1640,
+    "TopMetal2.width": 2000, "TopMetal2.space": 2000,
+    "Via.size": 190, "Via.space": 220, "Via.enclosure": 50,
+    "TopVia1.size": 420, "TopVia1.space": 420, "TopVia1.enclosure": 100, "TopVia1.top_enclosure": 420,
+    "TopVia2.size": 900, "TopVia2.space": 1060, "TopVia2.enclosure": 500,
+    "Cont.size": 160, "Cont.space": 180, "Cont.poly_enclosure": 70, "Cont.metal_enclosure": 50,
+    "GatPoly.space": 180, "GatPoly.activ_space": 70,
+    "Activ.space": 210,
+    "NWell.space": 620, "NWell.enclosure": 310, "NWell.width": 620,
+    "NWell.space_other": 1800,
+    "nBuLay.nwell_enclosure": 1000,
+    "ntap.width": 1000,
+    "finger.max_um": 10.0,
+}
+
+# one layout grid step, in nm
+DBU = 1
+
+
+def pdk_root():
+    """The kit folder under PDK_ROOT; fails when the kit is not installed."""
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    folder = Path(root, KIT)
+    if not folder.is_dir():
+        raise FileNotFoundError(f"kit {KIT} not found under {root}")
+    return folder
+
+
+def check_kit(name):
+    """Refuses a kit other than SG13G2."""
+    if name != KIT:
+        raise ValueError(f"unknown kit {name!r}: embgrid supports {KIT} only")
+    return pdk_root()
+
+
+def load_pcells():
+    """Registers the kit's SG13_dev PCell library with klayout.db, once."""
+    import klayout.db as db
+    library = db.Library.library_by_name(LIBRARY)
+    if library is not None:
+        return library
+    python = pdk_root() / "libs.tech" / "klayout" / "python"
+    for folder in (python / "pycell4klayout-api" / "source" / "python", python):
+        if str(folder) not in sys.path:
+            sys.path.insert(0, str(folder))
+
+    # The kit's PCell code imports pya, which klayout.db serves in a plain Python.
+    sys.modules.setdefault("pya", db)
+    import sg13g2_pycell_lib  # noqa: F401
+    library = db.Library.library_by_name(LIBRARY)
+    if library is None:
+        raise RuntimeError(f"the kit's {LIBRARY} PCell library did not register")
+    return library
+
+
+def _routing(name, pitch_x, pitch_y, vlayer, hlayer, vwidth, hwidth, via):
+    """A uniform routing grid with one via template at every crossing."""
+    vgrid = OneDimGrid(name=f"{name}_v", scope=[0, pitch_x], elements=[0])
+    hgrid = OneDimGrid(name=f"{name}_h", scope=[0, pitch_y], elements=[0])
+    viamap = CircularMappingArray(elements=np.array([[via]]), dtype=object)
+    return RoutingGrid(
+        name=name, vgrid=vgrid, hgrid=hgrid,
+        vwidth=CircularMapping([vwidth]), hwidth=CircularMapping([hwidth]),
+        vextension=CircularMapping([vwidth // 2]), hextension=CircularMapping([hwidth // 2]),
+        vlayer=CircularMapping([[vlayer, "drawing"]], dtype=object),
+        hlayer=CircularMapping([[hlayer, "drawing"]], dtype=object),
+        pin_vlayer=CircularMapping([[vlayer, "pin"]], dtype=object),
+        pin_hlayer=CircularMapping([[hlayer, "pin"]], dtype=object),
+        viamap=viamap, primary_grid="horizontal",
+        vextension0=CircularMapping([vwidth // 2]), hextension0=CircularMapping([hwidth // 2]),
+    )
+
+
+def grids():
+    """The placement grid and the routing grids of the library."""
+    from embgrid.templates import via_template
+
+    placement = PlacementGrid(
+        name="placement",
+        vgrid=OneDimGrid(name="placement_x", scope=[0, 5], elements=[0]),
+        hgrid=OneDimGrid(name="placement_y", scope=[0, 5], elements=[0]),
+    )
+    return {
+        "placement": placement,
+        "m2m3": _routing("m2m3", 500, 500, "Metal3", "Metal2", 300, 300, via_template("Metal2", "Metal3")),
+        "m3m4": _routing("m3m4", 500, 500, "Metal3", "Metal4", 300, 300, via_template("Metal3", "Metal4")),
+    }
