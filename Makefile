@@ -2,9 +2,9 @@
 PYTHON ?= /usr/bin/python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := pa_stack
+CELLS := cascode_stack cap_unit guard_ring pa_stack
 
-.PHONY: all venv gds netlists views test signoff clean
+.PHONY: all venv gds netlists views signoff test clean
 
 all: signoff
 
@@ -22,7 +22,11 @@ netlists: venv
 gds: venv
 	$(PY) -m embgrid.blocks build/gds $(CELLS)
 
-signoff: gds netlists
+views: gds netlists
+	$(PY) -m embgrid.views pa_stack
+
+signoff: gds netlists views
+	mkdir -p build
 	signoff run signoff/pa_array.toml 2>&1 | tee build/signoff.txt
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 

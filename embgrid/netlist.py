@@ -66,6 +66,8 @@ def cascode_stack(devices=None):
     devices = devices or sizing.stack()
     lines = []
     for name, nets in STACK.items():
+        if name not in devices:
+            raise ValueError(f"the sizing gives no {name}")
         part = devices[name]
         if part.model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
             raise ValueError(f"{name}: {part.model} is not an sg13_lv device")
@@ -78,6 +80,13 @@ def cap_unit(size=None):
     return subckt("cap_unit", ["top", "bottom"], [device("C1", ("top", "bottom"), "cap_cmim", w=width, l=length)])
 
 
+def guard_ring(size=None):
+    """The ring's taps are wires to LVS, so the sample holds one unit capacitor."""
+    width, length = size or sizing.unit_capacitor()
+    return subckt("guard_ring", ["VDDPA", "VSSPA", "top", "bottom"],
+                  [device("C1", ("top", "bottom"), "cap_cmim", w=width, l=length)])
+
+
 def pa_stack():
     return subckt("pa_stack", PA_STACK_PORTS, [
         instance("stack", STACK_PORTS, "cascode_stack"),
@@ -85,7 +94,7 @@ def pa_stack():
     ])
 
 
-CELLS = {"cascode_stack": cascode_stack, "cap_unit": cap_unit, "pa_stack": pa_stack}
+CELLS = {"cascode_stack": cascode_stack, "cap_unit": cap_unit, "guard_ring": guard_ring, "pa_stack": pa_stack}
 
 
 def write(folder, kit=tech.KIT, names=None):

@@ -6,7 +6,7 @@ import numpy as np
 from laygo2.object.physical import Instance
 
 from embgrid import export
-from embgrid.primitives import cap, stack
+from embgrid.primitives import cap, rings, stack
 from embgrid.primitives.canvas import Box, Canvas
 
 GATE_LAYER = {"gp": "Metal2", "gn": "Metal2", "sh": "Metal2"}
@@ -22,6 +22,18 @@ def cap_unit():
     canvas, top, bottom = cap.draw()
     canvas.pin("top", "TopMetal1", Box(top.x0, top.y0, top.x0 + 2000, top.y0 + 2000))
     canvas.pin("bottom", "Metal5", Box(bottom.x0, bottom.y0, bottom.x0 + 500, bottom.y0 + 500))
+    return [canvas.design]
+
+
+def guard_ring():
+    """A sample of the array's guard ring around one unit capacitor."""
+    canvas = Canvas("guard_ring")
+    ptap, ntap, _ = rings.guard_ring(canvas, Box(0, 0, 12000, 12000))
+    _, top, bottom = cap.draw(canvas, 2000, 2000)
+    canvas.pin("top", "TopMetal1", Box(top.x0, top.y0, top.x0 + 2000, top.y0 + 2000))
+    canvas.pin("bottom", "Metal5", Box(bottom.x0, bottom.y0, bottom.x0 + 500, bottom.y0 + 500))
+    canvas.pin("VSSPA", "Metal1", Box(ptap.x0 + 1000, ptap.y0, ptap.x0 + 1500, ptap.y1))
+    canvas.pin("VDDPA", "Metal1", Box(ntap.x0 + 1000, ntap.y0, ntap.x0 + 1500, ntap.y1))
     return [canvas.design]
 
 
@@ -48,7 +60,7 @@ def pa_stack():
     return [stack_canvas.design, canvas.design]
 
 
-CELLS = {"cascode_stack": cascode_stack, "cap_unit": cap_unit, "pa_stack": pa_stack}
+CELLS = {"cascode_stack": cascode_stack, "cap_unit": cap_unit, "guard_ring": guard_ring, "pa_stack": pa_stack}
 
 
 def build(folder, names):

@@ -1,0 +1,42 @@
+# embgrid
+
+embgrid is a Python library of laygo2 templates and grids for the 1.2 V CMOS devices of the IHP SG13G2 open PDK. Its first block is the power-unit array of a 2.4 GHz class-D switched-capacitor power amplifier, 64 stacked class-D switches on a 2.4 V supply, each driving one MIM unit capacitor.
+
+## Set-up
+
+You need the SG13G2 kit under `$PDK_ROOT`, ngspice, Magic, netgen and KLayout on your path, and the sign-off tool `signoff`, which judges every layout and bench of the project. Then two commands cover everything:
+
+    make        # creates .venv, builds every layout and netlist from source, runs signoff run signoff/pa_array.toml
+    make test   # creates .venv and runs the tests
+
+Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds what is not built or not met yet.
+
+The virtual environment holds laygo2, klayout, numpy, pyyaml, matplotlib and pytest from PyPI, and psutil, which the kit's PCell library imports when it loads. laygo2's own GDS export needs gdspy, which is not used: `embgrid.export` writes GDS through klayout.db.
+
+## Library
+
+| part | contents |
+|---|---|
+| `embgrid/tech` | SG13G2 layer map, placement and routing grids, the rules that the templates use, the loader of the kit's SG13_dev PCells |
+| `embgrid/templates` | laygo2 templates over the kit's nmos, pmos, ptap1, ntap1, cmim and via_stack PCells |
+| `embgrid/primitives` | the stacked cascode switch with its clamps, the cap_cmim unit, taps, tap rings and the isolated tub |
+| `embgrid/blocks` | the cells that are signed off, and the GDS writer (`python -m embgrid.blocks build/gds CELL ...`) |
+| `embgrid/sizing.py` | device widths, the unit capacitor, Ropt, the matching network and the VPARK decoupling, as code |
+| `embgrid/netlist.py` | the schematic netlists under `cells/` (`python -m embgrid.netlist cells`) |
+| `embgrid/views.py` | the project's own KLayout LVS and extraction |
+
+The kit's PCells load in a plain Python once `embgrid.tech.load_pcells()` has put the kit's pycell library on the path. A template builds each PCell variant once in a scratch layout to learn its box and its source, drain and gate shapes, so that placement and routing can use them.
+
+## Cells
+
+| cell | contents | ports |
+|---|---|---|
+| `cascode_stack` | MP1, MP2, MN2, MN1 and the clamps CP and CN | VDDPA VPARK VMID VSSPA gp sl sh gn out |
+| `cap_unit` | one cap_cmim | top bottom |
+| `pa_stack` | `cascode_stack` with its `cap_unit` above the PMOS wells | VDDPA VPARK VMID VSSPA gp sl sh gn top |
+
+MP2 sits in its own NWell on `midp`. MN2 sits in an isolated p-well on `midn` (nBuLay under a closed NWell ring on VMID, whose wide upper side also holds CN). CP sits in an isolated p-well on VPARK whose ring is the VDDPA NWell of MP1. The gate nets leave on the left edge, the supplies on the right.
+
+## Sign-off
+
+`signoff/pa_array.toml` lists the cells for `drc`, `lvs` and `pex`, and includes `signoff/pa_array.limits.toml`, an exact copy of the locked specification. The array `pa_array` keeps `layout = ""` until it is drawn. `signoff/pending` lists every row that is not met or not built yet, with its reason.
