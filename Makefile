@@ -2,7 +2,7 @@
 PYTHON ?= /usr/bin/python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := cascode_stack cap_unit guard_ring pa_stack
+CELLS := cascode_stack cap_unit cap_array guard_ring pa_stack
 
 .PHONY: all venv gds netlists views signoff test clean
 

@@ -80,6 +80,13 @@ def cap_unit(size=None):
     return subckt("cap_unit", ["top", "bottom"], [device("C1", ("top", "bottom"), "cap_cmim", w=width, l=length)])
 
 
+def cap_array(rows=2, columns=2, size=None):
+    width, length = size or sizing.unit_capacitor()
+    count = rows * columns
+    lines = [device(f"C{index}", ("top", f"bottom{index}"), "cap_cmim", w=width, l=length) for index in range(count)]
+    return subckt("cap_array", ["top", *(f"bottom{index}" for index in range(count))], lines)
+
+
 def guard_ring(size=None):
     """The ring's taps are wires to LVS, so the sample holds one unit capacitor."""
     width, length = size or sizing.unit_capacitor()
@@ -94,7 +101,7 @@ def pa_stack():
     ])
 
 
-CELLS = {"cascode_stack": cascode_stack, "cap_unit": cap_unit, "guard_ring": guard_ring, "pa_stack": pa_stack}
+CELLS = {"cascode_stack": cascode_stack, "cap_unit": cap_unit, "cap_array": cap_array, "guard_ring": guard_ring, "pa_stack": pa_stack}
 
 
 def write(folder, kit=tech.KIT, names=None):

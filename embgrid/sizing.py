@@ -9,6 +9,7 @@ from pathlib import Path
 
 SPEC_PATH = Path(__file__).resolve().parents[1] / "signoff" / "pa_array.limits.toml"
 
+KIT = "ihp-sg13g2"
 UNITS = 64
 CARRIER_HZ = 2.4e9
 LOAD_OHM = 50.0
@@ -165,6 +166,8 @@ def load_spec(path=SPEC_PATH):
         spec = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise SpecError(f"specification {path} is not valid TOML: {error}") from error
+    if spec.get("kit") != KIT:
+        raise SpecError(f"specification {path} is for kit {spec.get('kit')!r}, not {KIT!r}")
     if not isinstance(spec.get("corner"), list) or not spec["corner"]:
         raise SpecError(f"specification {path} has no [[corner]] table")
     if not isinstance(spec.get("spec"), list) or not spec["spec"]:
@@ -175,6 +178,8 @@ def load_spec(path=SPEC_PATH):
 def corners(path=SPEC_PATH):
     result = []
     for entry in load_spec(path)["corner"]:
+        if not isinstance(entry, dict):
+            raise SpecError(f"specification {path}: a corner is not a table")
         try:
             params = entry["params"]
             result.append(Corner(
@@ -201,6 +206,8 @@ def corner(name, path=SPEC_PATH):
 def spec_limit(name, bound, path=SPEC_PATH):
     """Limit `bound` ("min" or "max") of the [[spec]] entry `name`."""
     for entry in load_spec(path)["spec"]:
+        if not isinstance(entry, dict):
+            raise SpecError(f"specification {path}: a spec entry is not a table")
         if entry.get("name") == name:
             value = entry.get(bound)
             if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -233,10 +240,6 @@ def ropt_for_power(pout_watt, vdd):
     if pout_watt <= 0 or vdd <= 0:
         raise ValueError("output power and supply must be positive")
     return fundamental_amplitude(vdd) ** 2 / (2.0 * pout_watt)
-
-
-def power_into(ropt, vdd):
-    return fundamental_amplitude(vdd) ** 2 / (2.0 * ropt)
 
 
 def design_ropt(path=SPEC_PATH):
@@ -429,9 +432,12 @@ def array_phasors(code, vdd, unit_cap, switch_ohm=0.0, park_ohm=0.0, feed=0j,
 
 def formula_ratio(code, corner_name="tt", path=SPEC_PATH):
     """Predicted mean bottom-plate fundamental over (2/pi)(n/N)VDD, loaded by the network."""
-    supply = corner(corner_name, path).vdd
+    if code < 1:
+        raise ValueError("the formula ratio needs at least one switching unit")
+    entry = corner(corner_name, path)
+    supply = entry.vdd
     network = design_network(path)
-    state = array_phasors(code, supply, unit_capacitance(path),
+    state = array_phasors(code, supply, CAP_CORNER_SCALE[entry.cap] * unit_capacitance(path),
                           switch_ohm=unit_ron(corner_name),
                           park_ohm=STACK_RON_OHM[corner_name]["park"],
                           load=network.network_impedance())
@@ -481,7 +487,7 @@ def loss_budget(code, vdd, unit_cap, network, switch_ohm, park_ohm=0.0,
                         + parked * abs(state.parked_current) ** 2 * park_ohm)
 
     # Edge losses
-    charge_sharing = code * parked / units ** 2 * units * unit_cap * vdd ** 2 * frequency
+    charge_sharing = code * parked / units ** 2 * (units * unit_cap) * vdd ** 2 * frequency
     stack_switching = code * stack_charge * vdd * frequency
     bottom_plate = code * bottom_plate_cap * vdd ** 2 * frequency
     driver = code * gate_energy * frequency
@@ -572,12 +578,14 @@ def design_vpark_decap(path=SPEC_PATH):
     return vpark_decap(unit_capacitance(path), limit)
 
 
-def loaded_deviation(corner_name="tt", decap=None, path=SPEC_PATH):
+def loaded_deviation(corner_name="tt", decap=None, park_ohm=None, path=SPEC_PATH):
     """Fitted AM-AM deviation at RF with the network, the corner's resistances and the VPARK feed.
 
-    decap None means an ideal VPARK.
+    decap None means an ideal VPARK, park_ohm None the simulated parked path.
     """
     entry = corner(corner_name, path)
+    if park_ohm is None:
+        park_ohm = STACK_RON_OHM[corner_name]["park"]
     unit_cap = CAP_CORNER_SCALE[entry.cap] * unit_capacitance(path)
     load = design_network(path).network_impedance()
     # The decap is a MIM too and follows the capacitor corner
@@ -585,7 +593,7 @@ def loaded_deviation(corner_name="tt", decap=None, path=SPEC_PATH):
     levels = {}
     for code in AMAM_CODES:
         state = array_phasors(code, entry.vdd, unit_cap, switch_ohm=unit_ron(corner_name),
-                              park_ohm=STACK_RON_OHM[corner_name]["park"], feed=feed, load=load)
+                              park_ohm=park_ohm, feed=feed, load=load)
         levels[code] = abs(state.rf)
     return fitted_deviation(levels)
 
@@ -605,8 +613,8 @@ def _kit_paths():
     return osdi, models
 
 
-def _device_line(name, drain, gate, source, body, device):
-    return (f"x{name.lower()} {drain} {gate} {source} {body} {device.model} "
+def _device_line(instance, drain, gate, source, body, device):
+    return (f"{instance} {drain} {gate} {source} {body} {device.model} "
             f"w={device.w_um:g}u l={device.l_um:g}u ng={device.ng}")
 
 
@@ -624,23 +632,23 @@ def ron_deck(corner_name="tt", drop=0.05, path=SPEC_PATH):
         "* NMOS stack with out low",
         "vng ng 0 vmid",
         "vnout nout 0 drop",
-        _device_line("MN2", "nout", "ng", "midn", "midn", devices["MN2"]),
-        _device_line("MN1", "midn", "ng", "0", "0", devices["MN1"]),
+        _device_line("xmn2", "nout", "ng", "midn", "midn", devices["MN2"]),
+        _device_line("xmn1", "midn", "ng", "0", "0", devices["MN1"]),
         "",
         "* PMOS stack with out high",
         "vdd vdd 0 vdd",
         "vpg pg 0 vmid",
         "vpout pout 0 'vdd-drop'",
-        _device_line("MP1", "midp", "pg", "vdd", "vdd", devices["MP1"]),
-        _device_line("MP2", "pout", "pg", "midp", "midp", devices["MP2"]),
+        _device_line("xmp1", "midp", "pg", "vdd", "vdd", devices["MP1"]),
+        _device_line("xmp2", "pout", "pg", "midp", "midp", devices["MP2"]),
         "",
         "* parked path, MP2 gate at sl and CP gate at VDRV",
         "vpk vpk 0 vpark",
         "vkout kout 0 'vpark+drop'",
         "vsl sl 0 vsl",
         "vsh sh 0 vdd",
-        _device_line("MP2", "kout", "sl", "kmid", "kmid", devices["MP2"]).replace("xmp2", "xmp2k"),
-        _device_line("CP", "kmid", "sh", "vpk", "vpk", devices["CP"]),
+        _device_line("xmp2k", "kout", "sl", "kmid", "kmid", devices["MP2"]),
+        _device_line("xcp", "kmid", "sh", "vpk", "vpk", devices["CP"]),
         "",
         ".control",
         f"pre_osdi {osdi}",
@@ -676,14 +684,14 @@ def switching_deck(corner_name="tt", edge=30e-12, periods=12, path=SPEC_PATH):
         "* MP1 gate between VMID (on) and VDRV, MN1 gate between 0 and VMID (on)",
         "vg1 gp1 0 pulse('vdd' 'vmid' 0 tr tr 'per/2-tr' per)",
         "vg2 gn1 0 pulse(0 'vmid' 'per/2' tr tr 'per/2-tr' per)",
-        _device_line("MP1", "midp", "gp1", "vdd", "vdd", devices["MP1"]),
-        _device_line("MP2", "out", "vmid", "midp", "midp", devices["MP2"]),
-        _device_line("MN2", "out", "vmid", "midn", "midn", devices["MN2"]),
-        _device_line("MN1", "midn", "gn1", "0", "0", devices["MN1"]),
+        _device_line("xmp1", "midp", "gp1", "vdd", "vdd", devices["MP1"]),
+        _device_line("xmp2", "out", "vmid", "midp", "midp", devices["MP2"]),
+        _device_line("xmn2", "out", "vmid", "midn", "midn", devices["MN2"]),
+        _device_line("xmn1", "midn", "gn1", "0", "0", devices["MN1"]),
         "",
         "* clamps off, CP gate sh and CN gate sl at VMID",
-        _device_line("CP", "midp", "vmid", "vpk", "vpk", devices["CP"]),
-        _device_line("CN", "midn", "vmid", "vmid", "vmid", devices["CN"]),
+        _device_line("xcp", "midp", "vmid", "vpk", "vpk", devices["CP"]),
+        _device_line("xcn", "midn", "vmid", "vmid", "vmid", devices["CN"]),
         "",
         ".control",
         f"pre_osdi {osdi}",
@@ -718,11 +726,12 @@ def report(path=SPEC_PATH):
         f"network         L1 {network.l1 * 1e9:.3f} nH, C2 {network.c2 * 1e12:.3f} pF, "
         f"L3 {network.l3 * 1e9:.3f} nH, efficiency {network.efficiency():.3f}",
         f"Zin             {network.input_impedance():.4f} ohm",
-        f"array Ron tt    {array_on_resistance(unit_ron('tt')):.3f} ohm",
+        f"bottom plate    {bottom_plate_capacitance(side, side) * 1e15:.2f} fF",
     ]
-    for name in ("tt", "slow_hot", "fast_cold"):
-        if not STACK_RON_OHM[name]["nmos"]:
-            continue
+    for name, figures in STACK_RON_OHM.items():
+        lines.append(f"Ron {name:9s}   N {figures['nmos']:.2f}, P {figures['pmos']:.2f}, "
+                     f"parked {figures['park']:.2f}, array {array_on_resistance(unit_ron(name)):.3f} ohm")
+    for name in STACK_RON_OHM:
         for code in (UNITS, UNITS // 2):
             budget = design_budget(code, name, path)
             lines.append(
@@ -730,18 +739,28 @@ def report(path=SPEC_PATH):
                 f"drain {100 * budget.drain_efficiency:.1f} %, "
                 f"total {100 * budget.total_efficiency:.1f} %, "
                 f"formula ratio {formula_ratio(code, name, path):.4f}")
+            lines.append(
+                f"  mW: VDDPA {1e3 * budget.drain_watt:.1f}, network in {1e3 * budget.network_watt:.1f}, "
+                f"conduction {1e3 * budget.conduction_watt:.1f}, "
+                f"charge sharing {1e3 * budget.charge_sharing_watt:.1f}, "
+                f"stack {1e3 * budget.stack_switching_watt:.1f}, "
+                f"bottom plate {1e3 * budget.bottom_plate_watt:.1f}, drivers {1e3 * budget.driver_watt:.1f}")
     decap = design_vpark_decap(path)
     lines.append(f"VPARK decap     {decap * 1e12:.0f} pF for "
                  f"{VPARK_DEV_SHARE * spec_limit('amam_dev', 'max', path):.2f} LSB "
                  f"with {VPARK_FEED_HENRY * 1e9:g} nH")
-    for name in ("tt", "slow_hot", "fast_cold"):
-        lines.append(f"  loaded {name:9s}: fitted deviation {loaded_deviation(name, None, path):.3f} LSB "
-                     f"with ideal VPARK, {loaded_deviation(name, decap, path):.3f} LSB with the decap")
+    for name in STACK_RON_OHM:
+        lines.append(f"  loaded {name:9s}: fitted deviation {loaded_deviation(name, None, path=path):.3f} LSB "
+                     f"with ideal VPARK, {loaded_deviation(name, decap, path=path):.3f} LSB with the decap")
     for value in (0.0, 35e-12, decap):
         levels = open_circuit_codes(feed_impedance(value), cu)
         lines.append(f"  decap {value * 1e12:5.1f} pF: code 32 at {levels[32]:.3f} LSB, "
                      f"largest error {code_error_lsb(levels):.3f} LSB, "
                      f"fitted deviation {fitted_deviation(levels):.3f} LSB")
+    lines.append("  study deck cases with 1 ohm in the feed:")
+    for code, value in ((32, 0.0), (32, 35e-12), (32, decap), (21, decap)):
+        level = open_circuit_codes(feed_impedance(value, resistance=1.0), cu, codes=[code])[code]
+        lines.append(f"    code {code}, decap {value * 1e12:4.1f} pF: {level:.4f} LSB")
     return "\n".join(lines)
 
 

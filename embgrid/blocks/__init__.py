@@ -25,6 +25,16 @@ def cap_unit():
     return [canvas.design]
 
 
+def cap_array():
+    """A 2 x 2 sample of the unit capacitor array."""
+    canvas = Canvas("cap_array")
+    strap, bottoms = cap.array(canvas, 2, 2)
+    canvas.pin("top", "TopMetal2", Box(strap.x0, strap.y0, strap.x0 + 2000, strap.y0 + 2000))
+    for index, bottom in enumerate(bottoms):
+        canvas.pin(f"bottom{index}", "Metal5", Box(bottom.x0, bottom.y0, bottom.x0 + 500, bottom.y0 + 500))
+    return [canvas.design]
+
+
 def guard_ring():
     """A sample of the array's guard ring around one unit capacitor."""
     canvas = Canvas("guard_ring")
@@ -60,7 +70,7 @@ def pa_stack():
     return [stack_canvas.design, canvas.design]
 
 
-CELLS = {"cascode_stack": cascode_stack, "cap_unit": cap_unit, "guard_ring": guard_ring, "pa_stack": pa_stack}
+CELLS = {"cascode_stack": cascode_stack, "cap_unit": cap_unit, "cap_array": cap_array, "guard_ring": guard_ring, "pa_stack": pa_stack}
 
 
 def build(folder, names):

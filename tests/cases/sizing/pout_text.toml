@@ -1,0 +1,15 @@
+# pout minimum given as text
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 2.4
+temp = 27
+params = {vmid = 1.2, vpark = 1.35, vddd = 1.2}
+
+[[spec]]
+name = "pout"
+figure = "pa.pout_dbm"
+min = "15 dBm"

@@ -1,0 +1,290 @@
+# Sizing module tests
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from embgrid import sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "sizing"
+OMEGA = 2.0 * math.pi * 2.4e9
+
+
+def close(value, expected, relative=1e-6):
+    return math.isclose(value, expected, rel_tol=relative)
+
+
+# Load and capacitors
+
+def test_ropt_from_power_and_supply():
+    print("Ropt for 100 mW at 2.4 V and the design value from the spec")
+    amplitude = 2.0 / math.pi * 2.4
+    assert close(sizing.ropt_for_power(0.1, 2.4), amplitude ** 2 / (2 * 0.1))
+
+    # 15 dBm + 5 dB at 2.28 V asks for 10.53 ohm, rounded down
+    assert close(sizing.ropt_for_power(0.1, 2.28), 10.5342, 1e-4)
+    assert sizing.design_ropt() == 10.0
+
+
+def test_ropt_rejects_zero_power():
+    with pytest.raises(ValueError):
+        sizing.ropt_for_power(0.0, 2.4)
+
+
+def test_reactance_at_carrier():
+    print("reactance of 2.2 pF and 4.417 pF at 2.4 GHz")
+    assert close(sizing.reactance(2.2e-12), 1.0 / (OMEGA * 2.2e-12))
+    assert abs(sizing.reactance(2.2e-12) - 30.14) < 0.01
+    assert abs(sizing.reactance(4.417e-12) - 15.01) < 0.01
+
+
+def test_array_and_unit_capacitor():
+    print("array capacitance for Q = 1.5 on 10 ohm and the unit side")
+    total = sizing.array_capacitance(10.0)
+    assert close(total, 1.0 / (OMEGA * 1.5 * 10.0))
+
+    side, other = sizing.unit_capacitor()
+    assert side == other
+    assert sizing.on_grid(side)
+    assert side == pytest.approx(6.73)
+
+    # 1.5 fF/um2 on the area, 40 aF/um on the perimeter
+    unit = 1.5e-15 * 6.73 * 6.73 + 40e-18 * 4 * 6.73
+    assert close(sizing.unit_capacitance(), unit)
+    assert abs(64 * unit - total) / total < 0.003
+
+
+def test_square_side_picks_nearest_grid_step():
+    target = sizing.cmim_capacitance(6.735, 6.735)
+    for side in (6.73, 6.74):
+        assert sizing.square_side_for(sizing.cmim_capacitance(side, side)) == pytest.approx(side)
+    assert sizing.square_side_for(target) in (pytest.approx(6.73), pytest.approx(6.74))
+
+
+# Matching network
+
+def test_matching_network_presents_ropt():
+    print("input impedance of L1, C2, L3 into 50 ohm through the array at 2.4 GHz")
+    c_array = sizing.array_capacitance(10.0)
+    network = sizing.matching_network(10.0, c_array)
+    r1 = OMEGA * network.l1 / 10.0
+    r3 = OMEGA * network.l3 / 10.0
+    branch = 50.0 + r3 + 1j * OMEGA * network.l3
+    node = 1.0 / (1.0 / branch + 1j * OMEGA * network.c2)
+    z_in = 1.0 / (1j * OMEGA * c_array) + r1 + 1j * OMEGA * network.l1 + node
+    print(f"  L1 {network.l1 * 1e9:.3f} nH, C2 {network.c2 * 1e12:.3f} pF, Zin {z_in:.5f}")
+    assert abs(z_in - 10.0) < 1e-6
+    assert abs(network.input_impedance() - 10.0) < 1e-6
+
+    # Power into 50 ohm over power into L1, by current division
+    current_load = node / branch
+    efficiency = abs(current_load) ** 2 * 50.0 / 10.0
+    assert close(network.efficiency(), efficiency)
+
+
+def test_matching_network_rejects_ropt_below_l1_loss():
+    c_array = sizing.array_capacitance(10.0)
+    with pytest.raises(ValueError):
+        sizing.matching_network(1.4, c_array)
+
+
+# Switches and budget
+
+def test_array_on_resistance():
+    assert close(sizing.array_on_resistance(92.56), 92.56 / 64)
+    assert close(sizing.array_on_resistance(92.56, 32), 92.56 / 32)
+    assert close(sizing.unit_ron("tt"), 0.5 * (81.50 + 103.62))
+    with pytest.raises(ValueError):
+        sizing.array_on_resistance(92.56, 0)
+
+
+def test_budget_against_resistive_load():
+    print("budget with a lossless network against Ropt/(Ropt + Ron)")
+    c_array = sizing.array_capacitance(10.0)
+    network = sizing.matching_network(10.0, c_array, q=1e6)
+    ron = 92.56
+    budget = sizing.loss_budget(64, 2.4, c_array / 64, network, switch_ohm=ron)
+    series = 10.0 + ron / 64
+    amplitude = 2.0 / math.pi * 2.4
+    assert close(budget.pout_watt, amplitude ** 2 * 10.0 / (2 * series ** 2), 1e-4)
+    assert close(budget.drain_efficiency, 10.0 / series, 1e-4)
+    assert close(budget.conduction_watt, amplitude ** 2 * (ron / 64) / (2 * series ** 2), 1e-4)
+
+
+def test_budget_edge_losses():
+    print("charge sharing at code 32 and stack charge at code 64")
+    c_array = sizing.array_capacitance(10.0)
+    network = sizing.matching_network(10.0, c_array)
+    unit = c_array / 64
+    half = sizing.loss_budget(32, 2.4, unit, network, switch_ohm=92.56)
+    assert close(half.charge_sharing_watt, 0.25 * c_array * 2.4 ** 2 * 2.4e9)
+    full = sizing.loss_budget(64, 2.4, unit, network, switch_ohm=92.56,
+                              stack_charge=170e-15, bottom_plate_cap=1e-15, gate_energy=100e-15)
+    assert full.charge_sharing_watt == 0.0
+    assert close(full.stack_switching_watt, 64 * 170e-15 * 2.4 * 2.4e9)
+    assert close(full.bottom_plate_watt, 64 * 1e-15 * 2.4 ** 2 * 2.4e9)
+    assert close(full.driver_watt, 64 * 100e-15 * 2.4e9)
+    assert full.total_efficiency < full.drain_efficiency
+
+
+def test_formula_ratio_at_full_code():
+    print("bottom plates at full code see Ropt, so the ratio is Ropt/(Ropt + Ron/64)")
+    expected = 10.0 / (10.0 + sizing.unit_ron("tt") / 64)
+    assert close(sizing.formula_ratio(64, "tt"), expected, 1e-6)
+    with pytest.raises(ValueError):
+        sizing.formula_ratio(0, "tt")
+
+
+def test_report_runs():
+    text = sizing.report()
+    print(text)
+    assert "VPARK decap     70 pF" in text
+    assert "unit capacitor  6.73 um square" in text
+
+
+def test_design_budget_meets_spec_minimums():
+    print("design budget at every corner against pout and eff_drain minimums")
+    for corner in sizing.corners():
+        budget = sizing.design_budget(64, corner.name)
+        print(f"  {corner.name}: {budget.pout_dbm:.2f} dBm, {100 * budget.drain_efficiency:.1f} %")
+        assert budget.pout_dbm > sizing.spec_limit("pout", "min")
+        assert 100 * budget.drain_efficiency > sizing.spec_limit("eff_drain", "min")
+
+
+# Devices
+
+def test_stack_devices():
+    devices = sizing.stack()
+    assert list(devices) == ["MP1", "MP2", "MN2", "MN1", "CP", "CN"]
+    for name, device in devices.items():
+        assert device.model == ("sg13_lv_pmos" if name in ("MP1", "MP2", "CN") else "sg13_lv_nmos")
+        assert device.l_um == 0.13
+        assert 0.3 <= device.finger_um <= 5.0
+        assert sizing.on_grid(device.finger_um)
+
+
+@pytest.mark.parametrize("width, fingers", [(0.3, 1), (10.0, 1), (40.0, 8), (0.6, 2)])
+def test_finger_at_limits_passes(width, fingers):
+    assert sizing.Device("sg13_lv_nmos", width, 0.13, fingers).finger_um == pytest.approx(width / fingers)
+
+
+@pytest.mark.parametrize("width, fingers", [(0.29, 1), (10.01, 1), (0.305, 1), (16.0, 3), (0.58, 2)])
+def test_finger_past_limits_raises(width, fingers):
+    print(f"finger {width}/{fingers} must raise")
+    with pytest.raises(ValueError):
+        sizing.Device("sg13_lv_nmos", width, 0.13, fingers)
+
+
+def test_device_rejects_short_gate_and_bad_ng():
+    with pytest.raises(ValueError):
+        sizing.Device("sg13_lv_nmos", 1.0, 0.12, 1)
+    with pytest.raises(ValueError):
+        sizing.Device("sg13_lv_nmos", 1.0, 0.13, 0)
+
+
+# Specification input
+
+def test_spec_figures():
+    assert sizing.lowest_supply().vdd == 2.28
+    assert sizing.corner("slow_hot").cap == "wcs"
+    assert sizing.spec_limit("amam_dev", "max") == 1.0
+
+
+@pytest.mark.parametrize("name", ["absent.toml", "garbled.toml", "nokit.toml", "no_pout.toml",
+                                  "corner_without_vdd.toml", "pout_text.toml", "corner_list.toml"])
+def test_bad_spec_raises(name):
+    print(f"spec {name} must fail")
+    with pytest.raises(sizing.SpecError):
+        sizing.design_ropt(CASES / name)
+
+
+def test_unknown_corner_raises():
+    with pytest.raises(sizing.SpecError):
+        sizing.corner("nokit")
+
+
+# VPARK decoupling
+
+def test_review_case_without_decap():
+    print("code 32 with 1 nH in the VPARK feed and no decap")
+    unit = sizing.unit_capacitance()
+    half = 1.0 / (OMEGA * 32 * unit)
+    wire = OMEGA * 1e-9
+    expected = 64 * (half - wire) / (2 * half - wire)
+    levels = sizing.open_circuit_codes(sizing.feed_impedance(0.0), unit, codes=[32])
+    assert close(levels[32], expected)
+    assert 21.0 < levels[32] < 21.5
+
+
+def test_feed_impedance_with_decap():
+    wire = 1j * OMEGA * 1e-9
+    cap = 1.0 / (1j * OMEGA * 70e-12)
+    assert abs(sizing.feed_impedance(70e-12) - wire * cap / (wire + cap)) < 1e-12
+
+
+def test_vpark_decap_is_smallest_within_limit():
+    print("decap for 0.5 LSB, and 1 pF less must exceed it")
+    unit = sizing.unit_capacitance()
+    decap = sizing.design_vpark_decap()
+    assert decap == pytest.approx(70e-12)
+    assert sizing.vpark_deviation(decap, unit) <= 0.5
+    assert sizing.vpark_deviation(decap - 1e-12, unit) > 0.5
+
+
+def test_fitted_deviation_picks_worst_in_both_orders():
+    ideal = {code: float(code) for code in range(8, 64)}
+    first = {**ideal, 10: 10.3, 50: 49.4}
+    second = {**ideal, 10: 9.4, 50: 50.3}
+    assert sizing.fitted_deviation(first) == pytest.approx(0.6, abs=0.03)
+    assert sizing.fitted_deviation(second) == pytest.approx(0.6, abs=0.03)
+    assert sizing.code_error_lsb(first) == pytest.approx(0.6)
+    assert sizing.code_error_lsb(second) == pytest.approx(0.6)
+    assert sizing.fitted_deviation(ideal) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_vpark_decap_out_of_reach_raises():
+    with pytest.raises(ValueError):
+        sizing.vpark_decap(sizing.unit_capacitance(), 1e-4)
+
+
+def test_fitted_deviation_needs_codes():
+    with pytest.raises(ValueError):
+        sizing.fitted_deviation({32: 32.0})
+
+
+def test_study_deck_matches_module():
+    print("benches/study/vpark_feed.sp parameters against the module")
+    text = (ROOT / "benches" / "study" / "vpark_feed.sp").read_text()
+    assert text.startswith("* ")
+    params = dict(re.findall(r"\b(cu|cdec|lfeed)=([0-9.]+[fpn])", text))
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+    value = {key: float(text_value[:-1]) * scale[text_value[-1]] for key, text_value in params.items()}
+    assert value["cu"] == pytest.approx(sizing.unit_capacitance(), abs=0.01e-15)
+    assert value["cdec"] == pytest.approx(sizing.design_vpark_decap())
+    assert value["lfeed"] == pytest.approx(sizing.VPARK_FEED_HENRY)
+
+
+# Study decks
+
+def test_ron_deck_uses_stack(monkeypatch, tmp_path):
+    models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    (models / "osdi").mkdir(parents=True)
+    (models / "models").mkdir()
+    (models / "osdi" / "psp103.osdi").write_text("")
+    (models / "models" / "cornerMOSlv.lib").write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    deck = sizing.ron_deck("slow_hot")
+    assert deck.splitlines()[0].startswith("* unit stack on-resistance, slow_hot, from python -m embgrid.sizing")
+    assert "mos_ss" in deck and ".temp 85" in deck
+    assert "xcp kmid sh vpk vpk sg13_lv_nmos w=36u l=0.13u ng=8" in deck
+
+
+def test_deck_without_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(sizing.SpecError):
+        sizing.ron_deck("tt")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(sizing.SpecError):
+        sizing.switching_deck("tt")
