@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of the power-unit array (*embgrid architecture*) has been reviewed
-twice against the specification table. Each failing case that holds is listed
+The plan of the power-unit array (*embgrid architecture*) was read twice
+against the specification table. Each failing case that holds is listed
 below with its severity, the fix that the plan now carries or the reason there
 is none, and the test or run that must cover it. Most of those tests are not
 built yet, and the last column says so. Nothing on this page has been run
@@ -71,10 +71,10 @@ summarized here. Their fixes are part of the plan.
        reported beside it. The sizing module builds the budget from kit
        charges and simulated Ron, with driver chains tapered at a fan-out of
        about 4.
-     - The hand-calculation tests of the sizing module
-       (``tests/test_sizing.py``) are being written. ``eff_drain_pct`` and
-       ``eff_total_pct`` are not built yet because the ``pa`` bench does not
-       exist.
+     - ``test_budget_against_resistive_load`` in ``tests/test_sizing.py``
+       holds the sizing budget to a resistive-load hand calculation.
+       ``eff_drain_pct`` and ``eff_total_pct`` are not built yet because the
+       ``pa`` bench does not exist.
    * - 5
      - With EN high and LO stopped, ``out`` rests at a rail and the off
        cascode exceeds 1.2 V at fast_cold. At power-up with VMID late, the
@@ -179,9 +179,14 @@ rules are given in full on the *Power unit* page.
      - The decoupling is sized in the sizing module from the AM-AM limit with
        a stated feed impedance, and placed in the schematic and the
        floorplan.
-     - The decoupling figure in ``embgrid/sizing.py`` and its test are being
-       written. ``amam`` and ``pa`` with the feed impedance in series with
-       VPARK are not built yet.
+     - ``embgrid.sizing.vpark_decap`` gives 70 pF for a 1 nH feed
+       (``test_vpark_decap_is_smallest_within_limit``). The study deck
+       ``benches/study/vpark_feed.sp``, run once with ngspice, agrees with the
+       module's phasor model (figures and command on the *Sizing* page), and
+       ``test_study_deck_matches_module`` holds the deck's values to the
+       module. The capacitor is not in the
+       schematic or the floorplan yet, and ``amam`` and ``pa`` with the feed
+       impedance in series with VPARK are not built yet.
    * - 4
      - Nothing orders VDDD against the PA rails. With the PA rails up and
        VDDD at 0 V, the static ``sh`` shifter has no valid input and the

@@ -11,7 +11,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from embgrid.tech import KIT, check_kit
+from embgrid.tech import KIT, LABEL, check_kit
 
 ROOT = Path(__file__).resolve().parent.parent
 PEX_VENV = ROOT / "build" / "pex-venv"
@@ -113,7 +113,7 @@ def deck_line(fields, subcircuits, where):
     nets, model = positional[1:-1], positional[-1]
     kind = model.lower()
 
-    # MOS and MIM become M and C elements
+    # turn MOS into M and MIM into C elements
     if kind in MOS_MODELS:
         if len(nets) != 4:
             raise ValueError(f"{where}: {model} {name} needs 4 nets, has {len(nets)}")
@@ -245,12 +245,12 @@ def deck_layout(gds, target, top=None):
         if cell is None:
             raise ViewError(f"{gds} has no cell {top}")
 
-        # drop inner labels, then flatten
-        texts = db.Shapes.STexts
+        # drop inner net labels, then flatten
+        labels = [layer for layer in layout.layer_indexes() if layout.get_info(layer).datatype == LABEL]
         for index in cell.each_child_cell():
             for child in [index, *layout.cell(index).called_cells()]:
-                for layer in layout.layer_indexes():
-                    for shape in list(layout.cell(child).shapes(layer).each(texts)):
+                for layer in labels:
+                    for shape in list(layout.cell(child).shapes(layer).each(db.Shapes.STexts)):
                         shape.delete()
         cell.flatten(True)
         for other in [item.cell_index() for item in layout.top_cells() if item.name != top]:
@@ -358,7 +358,7 @@ def run_lvs(gds, top, schematic, run_dir=None, timeout=600, kit=KIT, deck=None):
     if shutil.which("klayout") is None:
         return LvsResult(False, "klayout is not on PATH (the deck runs klayout -b)")
 
-    # fresh run folder
+    # start a fresh run folder
     lvs_dir = run_dir / "lvs"
     if lvs_dir.exists():
         shutil.rmtree(lvs_dir)
@@ -440,7 +440,7 @@ def run_pex(gds, top, schematic, run_dir=None, timeout=1800, kit=KIT, venv=None)
         if not path.is_file():
             raise ViewError(f"{what} {path} not found")
 
-    # fresh run folder and inputs
+    # start a fresh run folder and write the inputs
     pex_dir = run_dir / "pex"
     if pex_dir.exists():
         shutil.rmtree(pex_dir)
@@ -453,10 +453,10 @@ def run_pex(gds, top, schematic, run_dir=None, timeout=1800, kit=KIT, venv=None)
     deck_layout(gds, layout, top=top)
 
     # run kpex
-    # --blackbox keeps cap_cmim as a kit device; without it kpex replaces the
-    # MIM by its own plate capacitance as an ideal C. kpex runs its own LVS
-    # without combining fingers, so the mismatch it logs against a schematic
-    # with ng > 1 is expected; the kit deck gives the LVS verdict.
+    # --blackbox keeps cap_cmim as a kit device. Without it kpex replaces the
+    # MIM by its own plate capacitance as an ideal C. kpex also runs its own
+    # LVS without combining fingers, and the mismatch that it logs against a
+    # schematic with ng > 1 is expected. The kit deck gives the LVS verdict.
     command = [str(kpex), "extract", "--pdk", kit, "--gds", str(layout), "--schematic", str(copy),
                "--cell", top, "--2.5D", "--blackbox", "true", "--cache-lvs", "false",
                "--threads", "1", "--out-dir", str(pex_dir)]
@@ -517,7 +517,7 @@ def netlist_summary(path, top=None):
         fields = line.split()
         word = fields[0].lower()
 
-        # structure
+        # track the subcircuit frame
         if word == ".subckt":
             if current is not None or len(fields) < 2:
                 raise ValueError(f"{where}: misplaced .subckt")
@@ -534,7 +534,7 @@ def netlist_summary(path, top=None):
         if word.startswith("."):
             raise ValueError(f"{where}: {fields[0]} is not supported here")
 
-        # elements
+        # count the elements
         own, instances = bodies[current]
         letter = word[0]
         if len(fields) < 3 or letter not in "mxcrdql":

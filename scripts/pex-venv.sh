@@ -12,15 +12,20 @@ version="${KPEX_VERSION:-0.6.12}"
 is_312() {
     "$1" -c 'import sys; sys.exit(sys.version_info[:2] != (3, 12))' >/dev/null 2>&1
 }
+if [ -n "${PEX_PYTHON:-}" ]; then
+    candidates=("$PEX_PYTHON")
+else
+    candidates=(python3.12 /root/.pyenv/versions/3.12*/bin/python3.12 /usr/bin/python3.12)
+fi
 python=""
-for candidate in ${PEX_PYTHON:-} python3.12 /root/.pyenv/versions/3.12*/bin/python3.12 /usr/bin/python3.12; do
+for candidate in "${candidates[@]}"; do
     if command -v "$candidate" >/dev/null 2>&1 && is_312 "$candidate"; then
         python="$(command -v "$candidate")"
         break
     fi
 done
 if [ -z "$python" ]; then
-    echo "pex-venv: no Python 3.12 interpreter found (set PEX_PYTHON); klayout-pex needs 3.12" >&2
+    echo "pex-venv: no Python 3.12 interpreter found (tried ${candidates[*]}); klayout-pex needs 3.12" >&2
     exit 1
 fi
 

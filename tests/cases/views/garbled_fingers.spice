@@ -1,0 +1,4 @@
+* a finger count that is not whole
+.subckt bad a b c d
+XMN1 a b c d sg13_lv_nmos w=4u l=0.13u ng=2.5
+.ends
