@@ -240,6 +240,21 @@ def deck_layout(gds, target, top=None):
     import klayout.db as db
     layout = db.Layout()
     layout.read(str(gds))
+
+    # make library cells static
+    # When the kit's PCell library is registered in this process, the reader
+    # turns PCell cells back into library proxies, and an edit of a proxy is
+    # lost when the layout is written.
+    for proxy in [cell.cell_index() for cell in layout.each_cell() if cell.is_proxy()]:
+        name = layout.cell(proxy).name
+        static = layout.convert_cell_to_static(proxy)
+        for parent in list(layout.cell(proxy).caller_cells()):
+            for instance in list(layout.cell(parent).each_inst()):
+                if instance.cell_index == proxy:
+                    instance.cell_index = static
+        layout.delete_cell(proxy)
+        layout.rename_cell(static, name)
+
     if top is not None:
         cell = layout.cell(top)
         if cell is None:

@@ -40,7 +40,9 @@ class Canvas:
     def __init__(self, name):
         self.design = Design(name=name, libname="embgrid")
         self.count = 0
-        self.placement = tech.grids()["placement"]
+        grids = tech.grids()
+        self.placement = grids["placement"]
+        self.tracks = grids["tracks"]
 
     def _name(self, stem):
         self.count += 1

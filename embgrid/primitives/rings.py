@@ -1,8 +1,8 @@
 # Taps, guard rings and isolated tubs
-from embgrid import templates
+from embgrid import tech, templates
 from embgrid.primitives.canvas import Box
 
-NTAP_WIDTH = 1000   # the kit's ntap1 draws nBuLay, whose minimum width is 1 um
+NTAP_WIDTH = tech.RULES["ntap.width"]
 PTAP_WIDTH = 780
 TUB_RING = 1200
 TUB_NBL_INSET = 400

@@ -1,5 +1,9 @@
 # Stacked cascode switch with its park clamps
-from embgrid import sizing
+import math
+
+import numpy as np
+
+from embgrid import sizing, tech
 from embgrid.primitives.canvas import Box, Canvas
 from embgrid.primitives.mos import mos
 from embgrid.primitives.rings import NTAP_WIDTH, PTAP_WIDTH, TUB_NBL_INSET, TUB_RING, tap, tub
@@ -9,19 +13,20 @@ TAP_GAP = 600         # tap Activ to device Activ
 TUB_MARGIN = 600      # tub ring to the Activ inside it
 WELL_MARGIN = 600     # NWell beyond its Activ
 GATE_ROOM = 800       # below a device's Activ, for its gate poly and line
-BAND_GAP = 3500       # between wells or tubs on different nets (NBL.c is 3.2 um)
-TRACK = 800
-TRACKS = {"out": 13500, "mid": 15000, "supply": 16500, "sl": 800}
-WIDTH = 17800
-
-PORTS = ["VDDPA", "VPARK", "VMID", "VSSPA", "gp", "sl", "sh", "gn", "out"]
+BAND_GAP = 3500       # between wells or tubs on different nets
+TRACK = tech.TRACK_WIDTH
+TRACKS = {"out": 13600, "mid": 15100, "supply": 16600, "sl": 600}   # left edges; centres lie on the track grid
 
 
 def _track(canvas, column, y0, y1):
-    x = TRACKS[column]
-    box = Box(x, y0, x + TRACK, y1)
-    canvas.rect("Metal3", box)
-    return box
+    """A Metal3 track routed on the track grid, its ends rounded outward to the grid."""
+    pitch = tech.TRACK_PITCH
+    centre = TRACKS[column] + TRACK // 2
+    if centre % pitch:
+        raise ValueError(f"track {column} at {centre} nm is off the {pitch} nm track grid")
+    low, high = math.floor(y0 / pitch), math.ceil(y1 / pitch)
+    canvas.design.route(grid=canvas.tracks, mn=[np.array([centre // pitch, low]), np.array([centre // pitch, high])])
+    return Box(centre - TRACK // 2, low * pitch, centre + TRACK // 2, high * pitch)
 
 
 def _to_track(canvas, bar, column):

@@ -39,33 +39,21 @@ LAYERS = {
 PIN = 2
 LABEL = 25
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1", "TopMetal1": "TopVia2"}
 
-# rules used by the templates, in nm
+# rules that the templates and primitives build on, in nm
 RULES = {
-    "Metal1.width": 160, "Metal1.space": 180,
-    "Metal2.width": 200, "Metal2.space": 210,
-    "Metal3.width": 200, "Metal3.space": 210,
-    "Metal4.width": 200, "Metal4.space": 210,
-    "Metal5.width": 200, "Metal5.space": 210,
-    "TopMetal1.width": 1640, "TopMetal1.space": 1640,
-    "TopMetal2.width": 2000, "TopMetal2.space": 2000,
-    "Via.size": 190, "Via.space": 220, "Via.enclosure": 50,
-    "TopVia1.size": 420, "TopVia1.space": 420, "TopVia1.enclosure": 100, "TopVia1.top_enclosure": 420,
-    "TopVia2.size": 900, "TopVia2.space": 1060, "TopVia2.enclosure": 500,
-    "Cont.size": 160, "Cont.space": 180, "Cont.poly_enclosure": 70, "Cont.metal_enclosure": 50,
-    "GatPoly.space": 180, "GatPoly.activ_space": 70,
-    "Activ.space": 210,
-    "NWell.space": 620, "NWell.enclosure": 310, "NWell.width": 620,
-    "NWell.space_other": 1800,
-    "nBuLay.nwell_enclosure": 1000,
-    "ntap.width": 1000,
-    "finger.max_um": 10.0,
+    "finger.min": 300,      # the kit's PCells draw broken devices below this or off the 10 nm grid
+    "finger.max": 10000,
+    "finger.grid": 10,
+    "ntap.width": 1000,     # NBL.a, since ntap1 draws nBuLay
+    "NW.b1": 1800,          # NWell space, different nets
+    "NBL.c": 3200,          # nBuLay space, different nets
+    "NBL.d": 2200,          # nBuLay to NWell, different nets
 }
 
-# one layout grid step, in nm
-DBU = 1
+# supply and signal tracks on Metal3 over Metal2
+TRACK_PITCH = 500
+TRACK_WIDTH = 800
 
 
 def pdk_root():
@@ -133,6 +121,6 @@ def grids():
     )
     return {
         "placement": placement,
-        "m2m3": _routing("m2m3", 500, 500, "Metal3", "Metal2", 300, 300, via_template("Metal2", "Metal3")),
-        "m3m4": _routing("m3m4", 500, 500, "Metal3", "Metal4", 300, 300, via_template("Metal3", "Metal4")),
+        "tracks": _routing("tracks", TRACK_PITCH, TRACK_PITCH, "Metal3", "Metal2", TRACK_WIDTH, TRACK_WIDTH,
+                           via_template("Metal2", "Metal3")),
     }

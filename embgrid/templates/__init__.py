@@ -55,9 +55,10 @@ def _pcell_params(cellname, params):
     if cellname in ("nmos", "pmos"):
         finger = params["w"] / params["ng"]
         nm = round(finger * 1000)
-        if abs(finger * 1000 - nm) > 1e-6 or nm % 10 or not 300 <= nm <= round(tech.RULES["finger.max_um"] * 1000):
-            raise ValueError(f"{cellname} finger width {finger:g} um is not a multiple of 10 nm from 0.3 to "
-                             f"{tech.RULES['finger.max_um']:g} um, where the kit's PCell draws a broken device")
+        rules = tech.RULES
+        if abs(finger * 1000 - nm) > 1e-6 or nm % rules["finger.grid"] or not rules["finger.min"] <= nm <= rules["finger.max"]:
+            raise ValueError(f"{cellname} finger width {finger:g} um is not a multiple of {rules['finger.grid']} nm from "
+                             f"{rules['finger.min']} to {rules['finger.max']} nm, where the kit's PCell draws a broken device")
         return {"w": _um(params["w"]), "l": _um(params["l"]), "ng": str(int(params["ng"]))}
     if cellname in ("ptap1", "ntap1", "cmim"):
         return {"w": _um(params["w"]), "l": _um(params["l"])}
