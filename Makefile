@@ -4,7 +4,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := cascode_stack cap_unit cap_array guard_ring pa_stack
 
-.PHONY: all venv gds netlists views signoff test clean
+.PHONY: all venv gds netlists views pex signoff test clean
 
 all: signoff
 
@@ -23,7 +23,11 @@ gds: venv
 	$(PY) -m embgrid.blocks build/gds $(CELLS)
 
 views: gds netlists
-	$(PY) -m embgrid.views pa_stack
+	$(PY) -m embgrid.views $(CELLS)
+
+pex: gds netlists
+	scripts/pex-venv.sh
+	$(PY) -m embgrid.views pa_stack --pex
 
 signoff: gds netlists views
 	mkdir -p build

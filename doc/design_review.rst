@@ -121,8 +121,9 @@ summarized here. Their fixes are part of the plan.
        nBuLay tub. The project also runs the kit's KLayout LVS, which needs
        the closed ring, with an M-prefixed copy of the schematic.
      - The layout check and its cases with an open ring and with no ring are
-       not written yet. The project's KLayout LVS is built for ``pa_stack``
-       only (``embgrid/views.py``).
+       not written yet. The kit's KLayout LVS runs on every cell in ``make``
+       (``embgrid/views.py``) and matches on all five, but no cell has a tub
+       ring fault planted yet.
 
 Second review
 -------------

@@ -111,7 +111,7 @@ def test_deck_layout_flattens_and_keeps_top_labels(tmp_path, vtest_gds):
     views.deck_layout(vtest_gds, tmp_path / "flat.gds", top="vtest")
     layout, texts = layout_texts(tmp_path / "flat.gds")
     assert layout.cells() == 1
-    assert [text for _, _, datatype, text in texts if datatype == 25] == ["b", "cbot", "ctop", "d", "g", "s"]
+    assert sorted(text for _, _, datatype, text in texts if datatype == 25) == ["b", "cbot", "ctop", "d", "g", "s"]
     assert not [text for _, layer, datatype, text in texts if (layer, datatype) == (63, 0) and text == "sub!"]
     with pytest.raises(views.ViewError, match="no cell nosuch"):
         views.deck_layout(vtest_gds, tmp_path / "none.gds", top="nosuch")
@@ -208,6 +208,21 @@ def test_stale_report_is_not_read(tmp_path, vtest_gds, monkeypatch):
     monkeypatch.setenv("FAKE_LVS", "silent")
     result = views.run_lvs(vtest_gds, "vtest", CASES / "vtest.spice", run_dir=tmp_path / "run", deck=FAKE_DECK)
     assert not result.passed
+
+
+def test_missing_klayout_fails(tmp_path, vtest_gds, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    result = views.run_lvs(vtest_gds, "vtest", CASES / "vtest.spice", run_dir=tmp_path / "run")
+    assert not result.passed
+    assert "klayout is not on PATH" in result.reason
+
+
+def test_command_exits_non_zero_on_failure(tmp_path, capsys):
+    code = views.main(["vtest", "--gds", str(tmp_path / "none.gds"), "--schematic", str(CASES / "vtest.spice")])
+    assert code == 1
+    assert "LVS FAIL" in capsys.readouterr().out
+    assert views.main(["--summary", str(CASES / "summary_garbled.spice")]) == 1
+    assert views.main(["--summary", str(CASES / "summary.spice")]) == 0
 
 
 def test_wrong_kit_fails(tmp_path, vtest_gds):

@@ -1,0 +1,161 @@
+Extraction views
+================
+
+Beside the Magic extraction that ``signoff`` runs, every cell has two KLayout
+views. The kit's KLayout LVS deck compares the layout with the schematic and
+writes a device netlist in which the fingers of a transistor are combined into
+one device. klayout-pex extracts the coupling capacitance of the same layout
+with its 2.5D engine, which needs nothing outside PyPI. Both are run by
+``embgrid/views.py``.
+
+Running the views
+-----------------
+
+klayout-pex installs on Python 3.12 only, so it lives in its own virtual
+environment under ``build/pex-venv``. You create it once with::
+
+    scripts/pex-venv.sh
+
+The script looks for a 3.12 interpreter on PATH and under pyenv, or takes the
+one that you name in ``PEX_PYTHON``, and stops with an error when there is
+none. To compare the layout ``build/gds/pa_stack.gds`` with
+``cells/pa_stack.spice``, and to extract its capacitance, you run::
+
+    .venv/bin/python -m embgrid.views pa_stack --pex
+
+Without ``--pex`` only the LVS runs. The command exits non-zero when the
+netlists do not match or when a tool cannot run. Everything is written under
+``build/views/pa_stack/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``pa_stack.deck.spice``
+     - schematic in the form that the deck reads
+   * - ``pa_stack.gds``
+     - layout copy that the deck reads
+   * - ``lvs/pa_stack.log``, ``lvs/pa_stack.lvsdb``
+     - the deck's log and LVS database
+   * - ``lvs/pa_stack_extracted.cir``
+     - the deck's device netlist
+   * - ``pex/pa_stack.gds``
+     - flat layout copy that klayout-pex reads
+   * - ``pex/pa_stack__pa_stack/pa_stack_k25d_pex_netlist.spice``
+     - the klayout-pex netlist
+
+To count the devices and add up the capacitance of any SPICE netlist, you
+run::
+
+    .venv/bin/python -m embgrid.views --summary NETLIST ...
+
+A device is an M, D or Q element, an instance of a kit subcircuit, or a C or
+R element that names a model (such as ``cap_cmim``). The capacitance is the
+sum of every C element that has a value. Instances of the file's own
+subcircuits are expanded from the top circuit.
+
+Schematic for the deck
+----------------------
+
+The project's schematics instantiate the kit devices as subcircuits
+(``XMP1 midp gp VDDPA VDDPA sg13_lv_pmos w=40u l=0.13u ng=8``), while the
+deck's reader maps only M elements to its MOS class and C elements to its MIM
+class. The copy therefore turns every kit MOS into an M element and every
+``cap_cmim`` into a C element that keeps its model name
+(``CC1 top bottom cap_cmim w=6.73u l=6.73u``). A ``cap_cmim`` left as X, or a
+MOS left as X, makes the deck report a mismatch. The deck takes W times m as
+the width and ignores ng, which is correct because the kit PCells take w as
+the total width. Instances of the project's own subcircuits stay X, and a
+subcircuit that the file does not define is read from ``cells/NAME.spice``.
+A line that cannot be converted (a MOS without four nets, a size that is not a
+number, a finger count that is not whole, an unknown subcircuit) stops the
+run.
+
+Workarounds
+-----------
+
+The deck extracts a tap PCell as a ``ptap1`` or ``ntap1`` device when the
+PCell's ``sub!`` or ``well`` label sits on TEXT (63/0). The schematics have no
+tap devices, because Magic and ``signoff`` treat taps as wires. These labels
+are removed from the copy of the layout that the deck and klayout-pex read.
+
+``run_lvs.py`` exits with 0 when the netlists do not match. The verdict is
+therefore read from the deck's own log, which must hold exactly one of
+"Congratulations! Netlists match." and "ERROR : Netlists don't match", and
+from the cross-reference in the LVS database, and both must report a match.
+A missing log or database, a crash, a time-out or a log with neither line is
+a failure. The run folder is emptied before every run, so a report from an
+earlier run is never read.
+
+klayout-pex 0.6.12 writes the devices of a hierarchical layout per cell but its
+coupling capacitors in the top cell with the inner cells' net names, which
+leaves those capacitors on floating nodes. It is therefore given a flat copy
+of the layout in which only the top cell's labels name nets. Its inner nets
+come out as ``$N``. klayout-pex is run with ``--blackbox true`` so that the
+MIM stays a ``cap_cmim`` device. Without it the MIM becomes an ideal
+capacitor of the extracted plate value. klayout-pex also runs its own LVS,
+which does not combine fingers and so logs a mismatch for every device with
+ng above 1. That log is not used.
+
+Results for pa_stack
+--------------------
+
+The three extractions of ``build/gds/pa_stack.gds`` (as written by
+``make gds``) are compared below. The device and capacitance figures come
+from ``.venv/bin/python -m embgrid.views --summary`` on each netlist, and all
+three were taken from the same layout. The times are wall-clock times of one
+run on an 8-core machine (for the views, the time that the command prints for
+each tool). The figures change whenever the layout does, so you should run
+the three commands again before you rely on them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extraction
+     - Command
+     - Devices
+     - C elements
+     - Total C
+     - Time
+   * - Magic
+     - ``signoff extract signoff/pa_array.toml pa_stack``
+     - 34 (16 sg13_lv_nmos, 17 sg13_lv_pmos, 1 cap_cmim)
+     - 45
+     - 71.350 fF
+     - 1.6 s
+   * - kit LVS deck
+     - ``.venv/bin/python -m embgrid.views pa_stack``
+     - 7 (3 sg13_lv_nmos, 3 sg13_lv_pmos, 1 cap_cmim)
+     - 0
+     - 0
+     - 7.0 s
+   * - klayout-pex 2.5D
+     - ``.venv/bin/python -m embgrid.views pa_stack --pex``
+     - 34 (16 sg13_lv_nmos, 17 sg13_lv_pmos, 1 cap_cmim)
+     - 49
+     - 52.024 fF
+     - 11.4 s
+
+The deck reports a match. Its netlist holds one device for each transistor
+of the schematic, with the fingers combined into the total width. It holds no
+parasitic capacitance. Magic and klayout-pex both keep one transistor per
+finger. klayout-pex finds 73 % of Magic's total capacitance. Neither total
+includes the MIM plate capacitance, because both netlists keep the MIM as a
+``cap_cmim`` device.
+
+Use for the benches
+-------------------
+
+``signoff`` accepts the project's own netlist through ``extracted =`` when it
+matches the schematic and holds at least half of Magic's capacitance. The
+klayout-pex netlist clears the capacitance bar (52.0 of 71.4 fF). It was not
+given to ``signoff`` through ``extracted =``, so whether ``signoff`` accepts
+its port order and its ``$N`` net names has not been tested. It does not reduce the
+simulation either, because it has the same 34 devices as Magic's netlist. The
+deck's netlist has the 7 devices that the benches want but no capacitance,
+and its M elements cannot be simulated with the kit's subcircuit models. A
+netlist for the benches therefore still needs a step that combines the
+klayout-pex fingers into devices with ng (or maps the deck's devices onto the
+klayout-pex nets) and writes the schematic's port order. That step is not
+written yet, and until it exists, the benches run on Magic's netlist.

@@ -37,6 +37,10 @@ The kit's PCells load in a plain Python once `embgrid.tech.load_pcells()` has pu
 
 MP2 sits in its own NWell on `midp`. MN2 sits in an isolated p-well on `midn` (nBuLay under a closed NWell ring on VMID, whose wide upper side also holds CN). CP sits in an isolated p-well on VPARK whose ring is the VDDPA NWell of MP1. The gate nets leave on the left edge, the supplies on the right.
 
+## KLayout views
+
+`make` also runs the kit's KLayout LVS deck on every cell (`python -m embgrid.views CELL ...`), because the deck needs the closed NWell ring of a tub that Magic does not check. `make pex` adds a klayout-pex extraction of `pa_stack` in a Python 3.12 environment of its own under `build/pex-venv`. The figures and their limits are on the extraction page (`doc/extraction.rst`).
+
 ## Sign-off
 
 `signoff/pa_array.toml` lists the cells for `drc`, `lvs` and `pex`, and includes `signoff/pa_array.limits.toml`, an exact copy of the locked specification. The array `pa_array` keeps `layout = ""` until it is drawn. `signoff/pending` lists every row that is not met or not built yet, with its reason.
