@@ -220,9 +220,10 @@ Every parked unit returns the AC current of its capacitor through VPARK, about
 parked half of the array and pulls the open-circuit output away from n/N. The
 on-chip VPARK decoupling must be sized from the specification's AM-AM limit for
 a stated feed impedance, drawn in the schematic and given its area in the
-floorplan. Its value comes from the sizing module (``embgrid/sizing.py``),
-where it is being computed now. It may well exceed the capacitance of the whole
-array, so the area is reserved before the array layout is drawn. Note that a
+floorplan. The sizing module gives 70 pF of cap_cmim for a 1 nH feed
+(``embgrid.sizing.vpark_decap``, derivation on the *Sizing* page), about 16
+times the capacitance of the whole array, so its area (about 46,700 µm²) is
+reserved before the array layout is drawn. Note that a
 capacitor that resonates with the feed inductance near the carrier makes the
 error larger, not smaller.
 
@@ -250,4 +251,5 @@ Status
 exists. The drivers, level shifters, code-driver slice and VPARK decoupling,
 the unit bench, the ``pa`` and ``amam`` benches, the stress measure and the
 power-up ramp do not exist, so none of the runs named on this page has been
-made. The VPARK decoupling figure is being computed in the sizing module.
+made. The VPARK decoupling value exists only as a sizing figure and a study
+deck (``benches/study/vpark_feed.sp``).
