@@ -39,7 +39,7 @@ MP2 sits in its own NWell on `midp`. MN2 sits in an isolated p-well on `midn` (n
 
 ## KLayout views
 
-`make` also runs the kit's KLayout LVS deck on every cell (`python -m embgrid.views CELL ...`). By *Design review of the power-unit array plan* (finding 9), that deck reports a tub whose NWell ring is open, which Magic's extraction does not. No open ring has been planted here yet to show it. `make pex` adds a klayout-pex extraction of `pa_stack` in a Python 3.12 environment of its own under `build/pex-venv`. The figures and their limits are on the extraction page (`doc/extraction.rst`).
+`make` also runs the kit's KLayout LVS deck on every cell (`python -m embgrid.views CELL ...`). By *Design review of the power-unit array plan* (finding 9), that deck reports a tub whose NWell ring is open, which Magic's extraction does not. No open ring has been planted here yet to show it. The klayout-pex extraction of `pa_stack`, which runs outside `make` in a Python 3.12 environment of its own, and its figures are described on the extraction page (`doc/extraction.rst`).
 
 ## Sign-off
 
