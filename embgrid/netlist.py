@@ -75,23 +75,24 @@ def cascode_stack(devices=None):
     return subckt("cascode_stack", STACK_PORTS, lines)
 
 
-def cap_unit(size=None):
+def _unit_cap(name, top, bottom, size=None):
     width, length = size or sizing.unit_capacitor()
-    return subckt("cap_unit", ["top", "bottom"], [device("C1", ("top", "bottom"), "cap_cmim", w=width, l=length)])
+    return device(name, (top, bottom), "cap_cmim", w=width, l=length)
+
+
+def cap_unit(size=None):
+    return subckt("cap_unit", ["top", "bottom"], [_unit_cap("C1", "top", "bottom", size)])
 
 
 def cap_array(rows=2, columns=2, size=None):
-    width, length = size or sizing.unit_capacitor()
     count = rows * columns
-    lines = [device(f"C{index}", ("top", f"bottom{index}"), "cap_cmim", w=width, l=length) for index in range(count)]
+    lines = [_unit_cap(f"C{index}", "top", f"bottom{index}", size) for index in range(count)]
     return subckt("cap_array", ["top", *(f"bottom{index}" for index in range(count))], lines)
 
 
 def guard_ring(size=None):
     """The ring's taps are wires to LVS, so the sample holds one unit capacitor."""
-    width, length = size or sizing.unit_capacitor()
-    return subckt("guard_ring", ["VDDPA", "VSSPA", "top", "bottom"],
-                  [device("C1", ("top", "bottom"), "cap_cmim", w=width, l=length)])
+    return subckt("guard_ring", ["VDDPA", "VSSPA", "top", "bottom"], [_unit_cap("C1", "top", "bottom", size)])
 
 
 def pa_stack():

@@ -7,18 +7,17 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from embgrid import tech
+from embgrid.tech import KIT
+
 SPEC_PATH = Path(__file__).resolve().parents[1] / "signoff" / "pa_array.limits.toml"
 
-KIT = "ihp-sg13g2"
 UNITS = 64
 CARRIER_HZ = 2.4e9
 LOAD_OHM = 50.0
 INDUCTOR_Q = 10.0
 GRID_UM = 0.01
 
-# Finger limits of the kit PCells
-FINGER_MIN_UM = 0.3
-FINGER_MAX_UM = 10.0
 GATE_LENGTH_UM = 0.13
 
 # cap_cmim in capacitors_mod.lib, typical corner
@@ -95,7 +94,7 @@ class Device:
     ng: int
 
     def __post_init__(self):
-        check_finger(self.w_um, self.ng)
+        tech.check_finger(self.w_um, self.ng)
         if self.l_um < GATE_LENGTH_UM - 1e-9:
             raise ValueError(f"{self.model}: l = {self.l_um} um is below {GATE_LENGTH_UM} um")
 
@@ -119,19 +118,6 @@ class Corner:
 def on_grid(value_um, grid_um=GRID_UM):
     steps = value_um / grid_um
     return abs(steps - round(steps)) < 1e-6
-
-
-def check_finger(w_um, ng):
-    """Raise ValueError unless w_um/ng is a finger the kit PCells draw correctly."""
-    if not isinstance(ng, int) or ng < 1:
-        raise ValueError(f"ng = {ng!r} must be a positive integer")
-    finger = w_um / ng
-    if not FINGER_MIN_UM - 1e-9 <= finger <= FINGER_MAX_UM + 1e-9:
-        raise ValueError(
-            f"finger width {finger:.4g} um is outside {FINGER_MIN_UM} to {FINGER_MAX_UM} um")
-    if not on_grid(finger):
-        raise ValueError(f"finger width {finger:.6g} um is not a multiple of 10 nm")
-    return finger
 
 
 def stack():

@@ -12,16 +12,20 @@ from embgrid.primitives.canvas import Box, Canvas
 GATE_LAYER = {"gp": "Metal2", "gn": "Metal2", "sh": "Metal2"}
 
 
+def _cap_pins(canvas, top, bottom):
+    canvas.pin("top", "TopMetal1", Box(top.x0, top.y0, top.x0 + 2000, top.y0 + 2000))
+    canvas.pin("bottom", "Metal5", Box(bottom.x0, bottom.y0, bottom.x0 + 500, bottom.y0 + 500))
+
+
 def cascode_stack():
-    canvas, ports, _ = stack.draw()
+    canvas, ports = stack.draw()
     stack.label(canvas, ports, GATE_LAYER)
     return [canvas.design]
 
 
 def cap_unit():
     canvas, top, bottom = cap.draw()
-    canvas.pin("top", "TopMetal1", Box(top.x0, top.y0, top.x0 + 2000, top.y0 + 2000))
-    canvas.pin("bottom", "Metal5", Box(bottom.x0, bottom.y0, bottom.x0 + 500, bottom.y0 + 500))
+    _cap_pins(canvas, top, bottom)
     return [canvas.design]
 
 
@@ -40,8 +44,7 @@ def guard_ring():
     canvas = Canvas("guard_ring")
     ptap, ntap, _ = rings.guard_ring(canvas, Box(0, 0, 12000, 12000))
     _, top, bottom = cap.draw(canvas, 2000, 2000)
-    canvas.pin("top", "TopMetal1", Box(top.x0, top.y0, top.x0 + 2000, top.y0 + 2000))
-    canvas.pin("bottom", "Metal5", Box(bottom.x0, bottom.y0, bottom.x0 + 500, bottom.y0 + 500))
+    _cap_pins(canvas, top, bottom)
     canvas.pin("VSSPA", "Metal1", Box(ptap.x0 + 1000, ptap.y0, ptap.x0 + 1500, ptap.y1))
     canvas.pin("VDDPA", "Metal1", Box(ntap.x0 + 1000, ntap.y0, ntap.x0 + 1500, ntap.y1))
     return [canvas.design]
@@ -49,7 +52,7 @@ def guard_ring():
 
 def pa_stack():
     """The stack with its unit capacitor above the PMOS wells, its bottom plate dropped onto out."""
-    stack_canvas, ports, _ = stack.draw()
+    stack_canvas, ports = stack.draw()
     stack.label(stack_canvas, ports, GATE_LAYER)
     out = ports.pop("out")
 

@@ -5,8 +5,8 @@ from embgrid.primitives.canvas import Box
 NTAP_WIDTH = tech.RULES["ntap.width"]
 PTAP_WIDTH = 780
 TUB_RING = 1200
-TUB_NBL_INSET = 400
-WELL_ENCLOSURE = 400  # NWell beyond the n+ ring's Activ  # nBuLay edge inside the NWell ring's outer edge
+TUB_NBL_INSET = 400   # nBuLay edge inside the NWell ring's outer edge
+WELL_ENCLOSURE = 400  # NWell beyond the n+ ring's Activ
 
 
 def tap(canvas, kind, x, y, width, height):
@@ -58,7 +58,7 @@ def tap_ring(canvas, kind, outer, width):
 def guard_ring(canvas, inner, gap=1000):
     """A closed p+ ring around inner, inside a closed NWell ring with its n+ tap ring.
 
-    Returns the Metal1 boxes of the p+ ring and of the n+ ring, and the outer box.
+    Returns the Metal1 box of the p+ ring's lower side, the same of the n+ ring, and the outer box.
     """
     ptap_outer = inner.grown(PTAP_WIDTH)
     ptap_metal = tap_ring(canvas, "ptap1", ptap_outer, PTAP_WIDTH)

@@ -127,7 +127,7 @@ def draw(canvas=None, devices=None):
     _to_track(canvas, cn.gate_line, "sl")
     _to_track(canvas, mp2.gate_line, "sl")
     ports["out"] = out
-    return canvas, ports, upper_tub
+    return canvas, ports
 
 
 def label(canvas, ports, layers):

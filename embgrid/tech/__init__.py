@@ -56,6 +56,19 @@ TRACK_PITCH = 500
 TRACK_WIDTH = 800
 
 
+def check_finger(w_um, ng):
+    """Returns the finger width in um; raises ValueError where the kit's PCell would draw a broken device."""
+    if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
+        raise ValueError(f"ng = {ng!r} must be a positive integer")
+    finger = w_um / ng
+    nm = round(finger * 1000)
+    if abs(finger * 1000 - nm) > 1e-6 or nm % RULES["finger.grid"]:
+        raise ValueError(f"finger width {finger:.6g} um is not a multiple of {RULES['finger.grid']} nm")
+    if not RULES["finger.min"] <= nm <= RULES["finger.max"]:
+        raise ValueError(f"finger width {finger:.4g} um is outside {RULES['finger.min']} to {RULES['finger.max']} nm")
+    return finger
+
+
 def pdk_root():
     """The kit folder under PDK_ROOT; fails when the kit is not installed."""
     root = os.environ.get("PDK_ROOT", "/opt/pdk")

@@ -53,12 +53,7 @@ def geometry(cellname, **params):
 def _pcell_params(cellname, params):
     """Kit parameters of a PCell, with sizes in um turned into the kit's strings."""
     if cellname in ("nmos", "pmos"):
-        finger = params["w"] / params["ng"]
-        nm = round(finger * 1000)
-        rules = tech.RULES
-        if abs(finger * 1000 - nm) > 1e-6 or nm % rules["finger.grid"] or not rules["finger.min"] <= nm <= rules["finger.max"]:
-            raise ValueError(f"{cellname} finger width {finger:g} um is not a multiple of {rules['finger.grid']} nm from "
-                             f"{rules['finger.min']} to {rules['finger.max']} nm, where the kit's PCell draws a broken device")
+        tech.check_finger(params["w"], params["ng"])
         return {"w": _um(params["w"]), "l": _um(params["l"]), "ng": str(int(params["ng"]))}
     if cellname in ("ptap1", "ntap1", "cmim"):
         return {"w": _um(params["w"]), "l": _um(params["l"])}
