@@ -24,6 +24,11 @@ GATE_LENGTH_UM = 0.13
 CMIM_AREA_F_PER_UM2 = 1.5e-15
 CMIM_PERIMETER_F_PER_UM = 40e-18
 
+# Largest MIM area of one device (MIM.g in the kit's DRC deck) and the
+# PCell's smallest side
+MIM_MAX_AREA_UM2 = 5625.0
+MIM_MIN_SIDE_UM = 1.14
+
 # Metal5 bottom plate to substrate, from the kit's Magic extraction table
 # (7.136 aF/um2 area, 27.527 aF/um fringe)
 M5_SUBSTRATE_F_PER_UM2 = 7.136e-18
@@ -122,14 +127,8 @@ def on_grid(value_um, grid_um=GRID_UM):
 
 def stack():
     """Devices of the stacked class-D switch and its clamps."""
-    # Fingers stay at or below 5 um so that every device fits one row of the
-    # unit. The stacks give 81.5 ohm (N) and 103.6 ohm (P) per unit at tt,
-    # 1.45 ohm for the array against Ropt = 10 ohm.
-    # CP is sized so that the parked path (MP2 at sl, then CP) matches the
-    # mean switching path, 93.2 against 92.6 ohm at tt. With the loaded
-    # network a mismatch bends the AM-AM curve. An 8 um CP gave a 170.6 ohm
-    # path and a predicted 1.37 LSB fitted deviation at tt.
-    # CN only holds midn at VMID against leakage.
+    # Fingers stay at or below 5 um so that every device fits one row of the unit.
+    # CP makes the parked path match the switching path (Devices on the Sizing page).
     return {
         "MP1": Device("sg13_lv_pmos", 40.0, GATE_LENGTH_UM, 8),
         "MP2": Device("sg13_lv_pmos", 40.0, GATE_LENGTH_UM, 8),
@@ -208,6 +207,13 @@ def lowest_supply(path=SPEC_PATH):
 
 # Class-D output and load
 
+def check_code(code, units=UNITS, least=0):
+    """Refuses a code that is not a whole number of units from least to units."""
+    if isinstance(code, bool) or int(code) != code or not least <= code <= units:
+        raise ValueError(f"code {code} is outside {least} to {units}")
+    return int(code)
+
+
 def dbm_to_watt(dbm):
     return 1e-3 * 10.0 ** (dbm / 10.0)
 
@@ -218,6 +224,7 @@ def watt_to_dbm(watt):
 
 def fundamental_amplitude(vdd, code=UNITS, units=UNITS):
     """Peak fundamental of the array's open-circuit output, (2/pi)(n/N)VDD."""
+    check_code(code, units)
     return 2.0 / math.pi * code / units * vdd
 
 
@@ -249,15 +256,33 @@ def cmim_capacitance(w_um, l_um, area=CMIM_AREA_F_PER_UM2, perimeter=CMIM_PERIME
     return area * w_um * l_um + perimeter * 2.0 * (w_um + l_um)
 
 
-def square_side_for(capacitance, grid_um=GRID_UM):
-    """Side of the square cap_cmim closest to `capacitance`, on the grid."""
+def _exact_side(capacitance):
     a = CMIM_AREA_F_PER_UM2
     b = 4.0 * CMIM_PERIMETER_F_PER_UM
-    exact = (-b + math.sqrt(b * b + 4.0 * a * capacitance)) / (2.0 * a)
-    below = math.floor(exact / grid_um) * grid_um
+    return (-b + math.sqrt(b * b + 4.0 * a * capacitance)) / (2.0 * a)
+
+
+def square_side_for(capacitance, grid_um=GRID_UM):
+    """Side of the square cap_cmim closest to `capacitance`, on the grid.
+
+    On a tie the larger side is taken, so that the capacitor does not fall
+    below its target.
+    """
+    below = math.floor(_exact_side(capacitance) / grid_um) * grid_um
     above = below + grid_um
-    best = min((below, above), key=lambda side: abs(cmim_capacitance(side, side) - capacitance))
-    return round(best, 6)
+    short = capacitance - cmim_capacitance(below, below)
+    over = cmim_capacitance(above, above) - capacitance
+    tie = 1e-9 * (short + over)
+    return round(below if short < over - tie else above, 6)
+
+
+def check_mim(w_um, l_um):
+    """Refuses a cap_cmim that the kit's DRC deck or PCell would not take."""
+    if min(w_um, l_um) < MIM_MIN_SIDE_UM:
+        raise ValueError(f"cap_cmim side {min(w_um, l_um):g} um is below {MIM_MIN_SIDE_UM} um")
+    if w_um * l_um > MIM_MAX_AREA_UM2 + 1e-9:
+        raise ValueError(f"cap_cmim of {w_um:g} um x {l_um:g} um exceeds {MIM_MAX_AREA_UM2:g} um2 (MIM.g)")
+    return w_um * l_um
 
 
 def unit_capacitor(path=SPEC_PATH):
@@ -359,11 +384,9 @@ def design_network(path=SPEC_PATH):
 
 # Array phasors
 
-def array_on_resistance(unit_ron, code=UNITS):
+def array_on_resistance(unit_ron, code=UNITS, units=UNITS):
     """On-resistance of `code` units in parallel."""
-    if code < 1:
-        raise ValueError("at least one unit must switch")
-    return unit_ron / code
+    return unit_ron / check_code(code, units, least=1)
 
 
 def unit_ron(corner_name="tt"):
@@ -390,8 +413,7 @@ def array_phasors(code, vdd, unit_cap, switch_ohm=0.0, park_ohm=0.0, feed=0j,
     `feed` is the impedance of the VPARK node to AC ground, `load` the
     impedance of the RF node to ground (None for an open circuit).
     """
-    if not 0 <= code <= units:
-        raise ValueError(f"code {code} is outside 0 to {units}")
+    check_code(code, units)
     omega = 2.0 * math.pi * frequency
     z_cap = 1.0 / (1j * omega * unit_cap)
     source = complex(fundamental_amplitude(vdd))
@@ -418,8 +440,7 @@ def array_phasors(code, vdd, unit_cap, switch_ohm=0.0, park_ohm=0.0, feed=0j,
 
 def formula_ratio(code, corner_name="tt", path=SPEC_PATH):
     """Predicted mean bottom-plate fundamental over (2/pi)(n/N)VDD, loaded by the network."""
-    if code < 1:
-        raise ValueError("the formula ratio needs at least one switching unit")
+    check_code(code, least=1)
     entry = corner(corner_name, path)
     supply = entry.vdd
     network = design_network(path)
@@ -438,6 +459,7 @@ class Budget:
     pout_watt: float
     network_watt: float
     conduction_watt: float
+    parked_conduction_watt: float
     charge_sharing_watt: float
     stack_switching_watt: float
     bottom_plate_watt: float
@@ -465,22 +487,23 @@ def loss_budget(code, vdd, unit_cap, network, switch_ohm, park_ohm=0.0,
                           load=network.network_impedance(), frequency=frequency, units=units)
     parked = units - code
 
-    # Fundamental power from the switching units
-    delivered = 0.5 * code * (state.source * state.unit_current.conjugate()).real
+    # split the fundamental power
     into_network = 0.5 * abs(state.rf) ** 2 * (1.0 / network.network_impedance()).real
     pout = into_network * network.efficiency()
-    conduction = 0.5 * (code * abs(state.unit_current) ** 2 * switch_ohm
-                        + parked * abs(state.parked_current) ** 2 * park_ohm)
+    conduction = 0.5 * code * abs(state.unit_current) ** 2 * switch_ohm
+    parked_conduction = 0.5 * parked * abs(state.parked_current) ** 2 * park_ohm
 
-    # Edge losses
+    # add the edge losses
     charge_sharing = code * parked / units ** 2 * (units * unit_cap) * vdd ** 2 * frequency
     stack_switching = code * stack_charge * vdd * frequency
     bottom_plate = code * bottom_plate_cap * vdd ** 2 * frequency
     driver = code * gate_energy * frequency
 
-    drain = delivered + charge_sharing + stack_switching + bottom_plate
-    return Budget(code, pout, into_network, conduction, charge_sharing, stack_switching,
-                  bottom_plate, driver, drain)
+    # The charge-sharing term already holds the loss of the parked branch,
+    # so its conduction is reported but not added.
+    drain = into_network + conduction + charge_sharing + stack_switching + bottom_plate
+    return Budget(code, pout, into_network, conduction, parked_conduction, charge_sharing,
+                  stack_switching, bottom_plate, driver, drain)
 
 
 def design_budget(code=UNITS, corner_name="tt", path=SPEC_PATH):
@@ -541,9 +564,42 @@ def vpark_deviation(decap, unit_cap, inductance=VPARK_FEED_HENRY, resistance=0.0
     return fitted_deviation(open_circuit_codes(feed, unit_cap, frequency))
 
 
+@dataclass(frozen=True)
+class MimBank:
+    capacitance: float
+    devices: int
+    side_um: float
+
+    def __post_init__(self):
+        check_mim(self.side_um, self.side_um)
+        if self.devices < 1:
+            raise ValueError("a MIM bank needs at least one device")
+
+    @property
+    def drawn(self):
+        return self.devices * cmim_capacitance(self.side_um, self.side_um)
+
+    @property
+    def area_um2(self):
+        return self.devices * self.side_um ** 2
+
+
+def mim_bank(capacitance, grid_um=GRID_UM):
+    """Fewest equal square cap_cmim devices, each within MIM.g, that hold `capacitance`."""
+    if capacitance <= 0:
+        raise ValueError("the capacitance must be positive")
+    largest = math.floor(math.sqrt(MIM_MAX_AREA_UM2) / grid_um + 1e-9) * grid_um
+    count = math.ceil(capacitance / cmim_capacitance(largest, largest) - 1e-9)
+    side = math.ceil(_exact_side(capacitance / count) / grid_um - 1e-6) * grid_um
+    return MimBank(capacitance, count, round(side, 6))
+
+
 def vpark_decap(unit_cap, limit_lsb, inductance=VPARK_FEED_HENRY, resistance=0.0,
                 frequency=CARRIER_HZ, step=1e-12):
-    """Smallest decap, rounded up to `step`, that keeps the fitted AM-AM deviation within limit_lsb."""
+    """Smallest decap, rounded up to `step`, that keeps the fitted AM-AM deviation within limit_lsb.
+
+    It is returned as the bank of cap_cmim devices that draws it.
+    """
     omega = 2.0 * math.pi * frequency
     # Start just above the parallel resonance of the feed and the decap
     low = 1.01 / (omega ** 2 * inductance)
@@ -556,7 +612,7 @@ def vpark_decap(unit_cap, limit_lsb, inductance=VPARK_FEED_HENRY, resistance=0.0
             low = middle
         else:
             high = middle
-    return math.ceil(high / step - 1e-6) * step
+    return mim_bank(math.ceil(high / step - 1e-6) * step)
 
 
 def design_vpark_decap(path=SPEC_PATH):
@@ -728,13 +784,17 @@ def report(path=SPEC_PATH):
             lines.append(
                 f"  mW: VDDPA {1e3 * budget.drain_watt:.1f}, network in {1e3 * budget.network_watt:.1f}, "
                 f"conduction {1e3 * budget.conduction_watt:.1f}, "
-                f"charge sharing {1e3 * budget.charge_sharing_watt:.1f}, "
+                f"charge sharing {1e3 * budget.charge_sharing_watt:.1f} "
+                f"(parked path {1e3 * budget.parked_conduction_watt:.1f}), "
                 f"stack {1e3 * budget.stack_switching_watt:.1f}, "
                 f"bottom plate {1e3 * budget.bottom_plate_watt:.1f}, drivers {1e3 * budget.driver_watt:.1f}")
-    decap = design_vpark_decap(path)
+    bank = design_vpark_decap(path)
+    decap = bank.capacitance
     lines.append(f"VPARK decap     {decap * 1e12:.0f} pF for "
                  f"{VPARK_DEV_SHARE * spec_limit('amam_dev', 'max', path):.2f} LSB "
                  f"with {VPARK_FEED_HENRY * 1e9:g} nH")
+    lines.append(f"  drawn as {bank.devices} cap_cmim of {bank.side_um:.2f} um square, "
+                 f"{bank.drawn * 1e12:.2f} pF, {bank.area_um2:,.0f} um2 of MIM")
     for name in STACK_RON_OHM:
         lines.append(f"  loaded {name:9s}: fitted deviation {loaded_deviation(name, None, path=path):.3f} LSB "
                      f"with ideal VPARK, {loaded_deviation(name, decap, path=path):.3f} LSB with the decap")

@@ -57,10 +57,18 @@ def test_array_and_unit_capacitor():
 
 
 def test_square_side_picks_nearest_grid_step():
-    target = sizing.cmim_capacitance(6.735, 6.735)
     for side in (6.73, 6.74):
         assert sizing.square_side_for(sizing.cmim_capacitance(side, side)) == pytest.approx(side)
-    assert sizing.square_side_for(target) in (pytest.approx(6.73), pytest.approx(6.74))
+
+
+def test_square_side_takes_the_larger_side_on_a_tie():
+    print("capacitance halfway between the 6.73 um and 6.74 um squares, and a thousandth of a step either side")
+    low, high = sizing.cmim_capacitance(6.73, 6.73), sizing.cmim_capacitance(6.74, 6.74)
+    middle = 0.5 * (low + high)
+    step = high - low
+    assert sizing.square_side_for(middle) == pytest.approx(6.74)
+    assert sizing.square_side_for(middle - 1e-3 * step) == pytest.approx(6.73)
+    assert sizing.square_side_for(middle + 1e-3 * step) == pytest.approx(6.74)
 
 
 # Matching network
@@ -85,9 +93,15 @@ def test_matching_network_presents_ropt():
 
 
 def test_matching_network_rejects_ropt_below_l1_loss():
+    print("Ropt just below and just above X_array/Q = 1.5 ohm")
     c_array = sizing.array_capacitance(10.0)
-    with pytest.raises(ValueError):
-        sizing.matching_network(1.4, c_array)
+    floor = sizing.reactance(c_array) / 10.0
+    assert floor == pytest.approx(1.5)
+    for ropt in (1.4, floor * (1.0 - 1e-6)):
+        with pytest.raises(ValueError, match="L1 loss alone"):
+            sizing.matching_network(ropt, c_array)
+    network = sizing.matching_network(floor * (1.0 + 1e-3), c_array)
+    assert abs(network.input_impedance() - floor * (1.0 + 1e-3)) < 1e-6
 
 
 # Switches and budget
@@ -95,9 +109,35 @@ def test_matching_network_rejects_ropt_below_l1_loss():
 def test_array_on_resistance():
     assert close(sizing.array_on_resistance(92.56), 92.56 / 64)
     assert close(sizing.array_on_resistance(92.56, 32), 92.56 / 32)
+    assert close(sizing.array_on_resistance(92.56, 1), 92.56)
     assert close(sizing.unit_ron("tt"), 0.5 * (81.50 + 103.62))
     with pytest.raises(ValueError):
         sizing.array_on_resistance(92.56, 0)
+
+
+@pytest.mark.parametrize("code", [65, -1, 32.5])
+def test_code_outside_the_array_is_refused(code):
+    print(f"code {code} of 64 must be refused everywhere")
+    network = sizing.design_network()
+    unit = sizing.unit_capacitance()
+    calls = [
+        lambda: sizing.fundamental_amplitude(2.4, code),
+        lambda: sizing.array_on_resistance(92.56, code),
+        lambda: sizing.array_phasors(code, 2.4, unit),
+        lambda: sizing.loss_budget(code, 2.4, unit, network, switch_ohm=92.56),
+        lambda: sizing.design_budget(code, "tt"),
+        lambda: sizing.formula_ratio(code, "tt"),
+    ]
+    for call in calls:
+        with pytest.raises(ValueError, match="outside"):
+            call()
+
+
+def test_codes_at_the_ends_are_taken():
+    assert sizing.fundamental_amplitude(2.4, 0) == 0.0
+    assert close(sizing.fundamental_amplitude(2.4, 64), 2.0 / math.pi * 2.4)
+    assert sizing.design_budget(64, "tt").charge_sharing_watt == 0.0
+    assert sizing.array_phasors(0, 2.4, sizing.unit_capacitance(), load=50.0).rf == 0
 
 
 def test_budget_against_resistive_load():
@@ -129,6 +169,19 @@ def test_budget_edge_losses():
     assert full.total_efficiency < full.drain_efficiency
 
 
+def test_parked_path_loss_is_inside_charge_sharing():
+    print("code 32 with ideal switches: the loss outside the network is n(N-n)/N^2 C V^2 f, lossless parked path or not")
+    c_array = sizing.array_capacitance(10.0)
+    network = sizing.matching_network(10.0, c_array)
+    sharing = 32 * 32 / 64 ** 2 * c_array * 2.4 ** 2 * 2.4e9
+    for park in (0.0, 93.2, 500.0):
+        budget = sizing.loss_budget(32, 2.4, c_array / 64, network, switch_ohm=0.0, park_ohm=park)
+        print(f"  parked path {park:5.1f} ohm: loss {1e3 * (budget.drain_watt - budget.network_watt):.3f} mW, "
+              f"of which {1e3 * budget.parked_conduction_watt:.3f} mW in the parked path")
+        assert close(budget.drain_watt - budget.network_watt, sharing, 1e-9)
+        assert (budget.parked_conduction_watt > 1e-3) == (park > 0)
+
+
 def test_formula_ratio_at_full_code():
     print("bottom plates at full code see Ropt, so the ratio is Ropt/(Ropt + Ron/64)")
     expected = 10.0 / (10.0 + sizing.unit_ron("tt") / 64)
@@ -141,6 +194,7 @@ def test_report_runs():
     text = sizing.report()
     print(text)
     assert "VPARK decap     70 pF" in text
+    assert "drawn as 9 cap_cmim of 71.96 um square" in text
     assert "unit capacitor  6.73 um square" in text
 
 
@@ -188,6 +242,7 @@ def test_device_rejects_short_gate_and_bad_ng():
 
 def test_spec_figures():
     assert sizing.lowest_supply().vdd == 2.28
+    assert sizing.lowest_supply().name == "slow_hot"
     assert sizing.corner("slow_hot").cap == "wcs"
     assert sizing.spec_limit("amam_dev", "max") == 1.0
 
@@ -198,6 +253,14 @@ def test_bad_spec_raises(name):
     print(f"spec {name} must fail")
     with pytest.raises(sizing.SpecError):
         sizing.design_ropt(CASES / name)
+
+
+@pytest.mark.parametrize("name", ["supplies_rising.toml", "supplies_falling.toml"])
+def test_lowest_supply_in_either_order(name):
+    print(f"lowest supply of {name}")
+    assert [corner.vdd for corner in sizing.corners(CASES / name)] in ([2.2, 2.3, 2.4], [2.4, 2.3, 2.2])
+    lowest = sizing.lowest_supply(CASES / name)
+    assert (lowest.name, lowest.vdd) == ("low", 2.2)
 
 
 def test_unknown_corner_raises():
@@ -227,10 +290,44 @@ def test_feed_impedance_with_decap():
 def test_vpark_decap_is_smallest_within_limit():
     print("decap for 0.5 LSB, and 1 pF less must exceed it")
     unit = sizing.unit_capacitance()
-    decap = sizing.design_vpark_decap()
-    assert decap == pytest.approx(70e-12)
+    decap = sizing.design_vpark_decap().capacitance
+    assert decap == pytest.approx(70e-12, rel=1e-9, abs=0)
     assert sizing.vpark_deviation(decap, unit) <= 0.5
     assert sizing.vpark_deviation(decap - 1e-12, unit) > 0.5
+
+
+def test_vpark_decap_is_drawn_as_devices_within_mim_g():
+    print("70 pF against 8.45 pF for the largest 75 um square: nine devices of 71.96 um")
+    bank = sizing.design_vpark_decap()
+    largest = 1.5e-15 * 75.0 ** 2 + 40e-18 * 4 * 75.0
+    assert bank.devices == math.ceil(70e-12 / largest) == 9
+    assert bank.side_um == pytest.approx(71.96)
+    assert bank.side_um ** 2 <= 5625.0
+    assert bank.drawn >= bank.capacitance
+    assert 9 * sizing.cmim_capacitance(71.95, 71.95) < bank.capacitance
+    assert bank.area_um2 == pytest.approx(9 * 71.96 ** 2)
+
+
+def test_mim_bank_adds_a_device_just_past_a_whole_count():
+    largest = sizing.cmim_capacitance(75.0, 75.0)
+    exact = sizing.mim_bank(8 * largest)
+    assert (exact.devices, exact.side_um) == (8, pytest.approx(75.0))
+    past = sizing.mim_bank(8 * largest * (1.0 + 1e-6))
+    assert past.devices == 9
+    with pytest.raises(ValueError):
+        sizing.mim_bank(0.0)
+
+
+def test_mim_device_just_past_mim_g_is_refused():
+    print("cap_cmim of 75 um x 75 um passes, 75.01 um x 75 um (5625.75 um2) fails")
+    assert sizing.check_mim(75.0, 75.0) == pytest.approx(5625.0)
+    for width, length in ((75.01, 75.0), (75.0, 75.01)):
+        with pytest.raises(ValueError, match="MIM.g"):
+            sizing.check_mim(width, length)
+    with pytest.raises(ValueError, match="MIM.g"):
+        sizing.MimBank(70e-12, 9, 75.01)
+    with pytest.raises(ValueError, match="below"):
+        sizing.check_mim(1.13, 10.0)
 
 
 def test_fitted_deviation_picks_worst_in_both_orders():
@@ -262,8 +359,32 @@ def test_study_deck_matches_module():
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
     value = {key: float(text_value[:-1]) * scale[text_value[-1]] for key, text_value in params.items()}
     assert value["cu"] == pytest.approx(sizing.unit_capacitance(), abs=0.01e-15)
-    assert value["cdec"] == pytest.approx(sizing.design_vpark_decap())
-    assert value["lfeed"] == pytest.approx(sizing.VPARK_FEED_HENRY)
+    # SI values in farad and henry need abs=0, because approx otherwise allows 1e-12 absolute
+    assert value["cdec"] == pytest.approx(sizing.design_vpark_decap().capacitance, rel=1e-9, abs=0)
+    assert value["lfeed"] == pytest.approx(sizing.VPARK_FEED_HENRY, rel=1e-9, abs=0)
+
+
+def test_backoff_deck_matches_module():
+    print("benches/study/backoff_loss.sp parameters against the module")
+    text = (ROOT / "benches" / "study" / "backoff_loss.sp").read_text()
+    assert text.startswith("* ")
+    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+    found = re.findall(r"\b(\w+)=([0-9.]+)([fpn]?)(?=\s)", text.split(".control")[0])
+    value = {key: float(number) * scale[suffix] for key, number, suffix in found}
+    network = sizing.design_network()
+    assert value["cu"] == pytest.approx(sizing.unit_capacitance(), abs=0.01e-15)
+    assert value["cwcs"] == sizing.CAP_CORNER_SCALE["wcs"]
+    assert value["l1"] == pytest.approx(network.l1, rel=1e-4, abs=0)
+    assert value["c2"] == pytest.approx(network.c2, rel=1e-4, abs=0)
+    assert value["l3"] == pytest.approx(network.l3, rel=1e-9, abs=0)
+    assert value["qind"] == sizing.INDUCTOR_Q
+    assert value["cbp"] == pytest.approx(sizing.bottom_plate_capacitance(*sizing.unit_capacitor()), abs=1e-19)
+    for corner, key in (("tt", "tt"), ("slow_hot", "sh")):
+        entry = sizing.corner(corner)
+        assert (value[f"vdd_{key}"], value[f"vpark_{key}"]) == (entry.vdd, entry.vpark)
+        assert value[f"rsw_{key}"] == pytest.approx(sizing.unit_ron(corner))
+        assert value[f"rpark_{key}"] == sizing.STACK_RON_OHM[corner]["park"]
+        assert value[f"qstack_{key}"] == pytest.approx(sizing.UNIT_CHARGE_C[corner]["vddpa"], rel=1e-9, abs=0)
 
 
 # Study decks
