@@ -35,7 +35,7 @@ signoff: gds netlists views
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 test: venv
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -v -s tests
 
 clean:
 	rm -rf build

@@ -40,7 +40,11 @@ def _instance(layout, cells, item):
 
 
 def to_cell(design, layout, cells=None):
-    """Draws a laygo2 design as a new cell of layout; cells maps names of designs drawn before."""
+    """Draws a laygo2 design as a new cell of layout.
+
+    Instances of other designs are found in cells, which maps the names of designs drawn before and gains
+    the new cell.
+    """
     cells = {} if cells is None else cells
     cell = layout.create_cell(design.cellname)
     for name, item in design.items():
@@ -64,7 +68,7 @@ def to_cell(design, layout, cells=None):
 
 
 def write(designs, path):
-    """Writes designs, leaves first, into one GDS file; the last one is the top cell."""
+    """Writes designs into one GDS file, leaves first and the top cell last."""
     layout = db.Layout()
     layout.dbu = 0.001
     cells = {}

@@ -33,7 +33,7 @@ def _names(*names):
 
 
 def device(name, nets, model, **params):
-    """One kit device line; sizes in um."""
+    """One kit device line, with sizes in um."""
     if model not in MODELS:
         raise ValueError(f"{model!r} is not a kit device that the library uses")
     _names(name, *nets)
@@ -57,7 +57,6 @@ def subckt(name, ports, lines):
 
 
 def instance(name, nets, cell):
-    """A subcircuit instance of the library's own; never with m=."""
     _names(name, cell, *nets)
     return f"X{name} {' '.join(nets)} {cell}"
 
@@ -106,7 +105,6 @@ CELLS = {"cascode_stack": cascode_stack, "cap_unit": cap_unit, "cap_array": cap_
 
 
 def write(folder, kit=tech.KIT, names=None):
-    """Writes each cell's netlist into folder; returns the paths."""
     tech.check_kit(kit)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -232,7 +232,7 @@ def deck_schematic(source, target, library=None):
 
 
 def deck_layout(gds, target, top=None):
-    """Writes a copy of the layout without the tie labels; returns how many were removed.
+    """Writes a copy of the layout without the tie labels and returns how many were removed.
 
     With a top cell, the copy holds that cell flattened, and only the top
     cell's own labels name nets, so that the ports stay those of the cell.
@@ -302,7 +302,10 @@ def _shown(path):
 
 
 def _run(command, log, timeout, env=None):
-    """Runs a tool in its own process group; returns (exit code, seconds) or raises on time-out."""
+    """Runs a tool in its own process group and returns its exit code and run time in seconds.
+
+    A time-out raises subprocess.TimeoutExpired once the group is stopped.
+    """
     start = time.monotonic()
     with open(log, "w") as out:
         process = subprocess.Popen(command, stdout=out, stderr=subprocess.STDOUT,
@@ -397,7 +400,7 @@ def run_lvs(gds, top, schematic, run_dir=None, timeout=600, kit=KIT, deck=None):
     command = [sys.executable, str(deck), f"--layout={layout}", f"--netlist={copy}",
                f"--topcell={top}", "--run_mode=deep", f"--run_dir={lvs_dir}"]
     output = lvs_dir / "run_lvs.out"
-    say(f"{top}: running the kit LVS deck (deep), output in {_shown(output)}")
+    say(f"{top}: running {_shown(deck)} (deep), output in {_shown(output)}")
     try:
         code, seconds = _run(command, output, timeout)
     except subprocess.TimeoutExpired:

@@ -1,4 +1,7 @@
 # Templates and export
+import ast
+from pathlib import Path
+
 import klayout.db as db
 import numpy as np
 import pytest
@@ -50,3 +53,16 @@ def test_export_refuses_an_unknown_layer(tmp_path):
     design.append(Rect(xy=np.array([[0, 0], [10, 10]]), layer=["NoLayer", "drawing"], name="bad"))
     with pytest.raises(ValueError, match="layer map"):
         export.write([design], tmp_path / "bad.gds")
+
+
+
+def test_tech_imports_no_template():
+    print("reading every import of embgrid/tech, also those inside functions")
+    source = Path(__file__).resolve().parents[1] / "embgrid" / "tech" / "__init__.py"
+    imported = set()
+    for node in ast.walk(ast.parse(source.read_text())):
+        if isinstance(node, ast.ImportFrom):
+            imported |= {f"{node.module}.{alias.name}" for alias in node.names} | {node.module}
+        elif isinstance(node, ast.Import):
+            imported |= {alias.name for alias in node.names}
+    assert not [name for name in imported if name.startswith(("embgrid.templates", "embgrid.grids"))]

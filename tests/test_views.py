@@ -45,6 +45,7 @@ def draw_vtest(path):
 
 @pytest.fixture(scope="module")
 def vtest_gds(tmp_path_factory):
+    print("drawing the vtest cell from the kit's PCells")
     return draw_vtest(tmp_path_factory.mktemp("vtest") / "vtest.gds")
 
 
@@ -75,10 +76,10 @@ def test_deck_schematic_missing_file(tmp_path):
 
 
 def test_spice_numbers():
-    assert views.spice_number("6.8u") == pytest.approx(6.8e-6)
+    assert views.spice_number("6.8u") == pytest.approx(6.8e-6, rel=1e-9, abs=0)
     assert views.spice_number("1Meg") == pytest.approx(1e6)
-    assert views.spice_number("70.9fF") == pytest.approx(70.9e-15)
-    assert views.spice_number("1e-14") == pytest.approx(1e-14)
+    assert views.spice_number("70.9fF") == pytest.approx(70.9e-15, rel=1e-9, abs=0)
+    assert views.spice_number("1e-14") == pytest.approx(1e-14, rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         views.spice_number("wide")
 
@@ -195,6 +196,7 @@ def test_deck_outcomes_that_fail(tmp_path, vtest_gds, monkeypatch, mode, words):
 
 def test_deck_time_out_fails(tmp_path, vtest_gds, monkeypatch):
     monkeypatch.setenv("FAKE_LVS", "hang")
+    print("running a stand-in deck that hangs, against a 2 s time-out")
     result = views.run_lvs(vtest_gds, "vtest", CASES / "vtest.spice", run_dir=tmp_path / "run",
                            deck=FAKE_DECK, timeout=2)
     assert not result.passed
@@ -240,6 +242,7 @@ def test_pex_without_its_venv_fails(tmp_path, vtest_gds):
 # the kit deck itself, about 6 s a run
 
 def test_kit_deck_matches(tmp_path, vtest_gds):
+    print("running the kit LVS deck on vtest against its schematic")
     result = views.run_lvs(vtest_gds, "vtest", CASES / "vtest.spice", run_dir=tmp_path / "run")
     assert result.passed, result.reason
     summary = views.netlist_summary(result.netlist, "vtest")
@@ -247,6 +250,7 @@ def test_kit_deck_matches(tmp_path, vtest_gds):
 
 
 def test_kit_deck_finds_wrong_width(tmp_path, vtest_gds):
+    print("running the kit LVS deck on vtest against the wrong width")
     result = views.run_lvs(vtest_gds, "vtest", CASES / "vtest_wrong.spice", run_dir=tmp_path / "run")
     assert not result.passed
     assert result.reason == "netlists do not match"

@@ -61,13 +61,13 @@ def pa_stack():
     cap_x, cap_y = 3600, out.y1 - 3000
     _, top, bottom = cap.draw(canvas, cap_x, cap_y)
 
-    # bottom plate to out
+    # drop the bottom plate onto out
     via_y = out.y1 - 600
     canvas.rect("Metal5", Box(bottom.x1 - 100, via_y - 500, out.x1, via_y + 500))
     canvas.rect("Metal4", Box(out.x0, via_y - 500, out.x1, via_y + 500))
     canvas.via("Metal3", "Metal5", out.cx, via_y, columns=2, rows=2)
 
-    # ports
+    # label the ports
     ports["top"] = top
     stack.label(canvas, ports, {**GATE_LAYER, "top": "TopMetal1"})
     return [stack_canvas.design, canvas.design]

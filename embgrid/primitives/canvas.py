@@ -5,7 +5,7 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
 
-from embgrid import tech, templates
+from embgrid import grids, templates
 
 
 @dataclass
@@ -40,9 +40,9 @@ class Canvas:
     def __init__(self, name):
         self.design = Design(name=name, libname="embgrid")
         self.count = 0
-        grids = tech.grids()
-        self.placement = grids["placement"]
-        self.tracks = grids["tracks"]
+        found = grids.grids()
+        self.placement = found["placement"]
+        self.tracks = found["tracks"]
 
     def _name(self, stem):
         self.count += 1

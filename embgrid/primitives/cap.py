@@ -7,7 +7,7 @@ STRAP = 3000
 
 
 def draw(canvas=None, x=0, y=0, size=None):
-    """A cap_cmim with its MIM lower left at (x, y); returns the top plate and bottom plate boxes."""
+    """Places a cap_cmim with its MIM lower left at (x, y) and returns the canvas and its plate boxes."""
     canvas = canvas or Canvas("cap_unit")
     width, length = size or sizing.unit_capacitor()
     params = {"w": width, "l": length}
@@ -20,7 +20,10 @@ def draw(canvas=None, x=0, y=0, size=None):
 
 
 def array(canvas, rows, columns, gap=1000, size=None):
-    """Units on a common pitch, top plates joined on TopMetal2; returns the strap and each bottom plate, row by row."""
+    """Places units on a common pitch with their top plates joined on TopMetal2.
+
+    Returns the strap and the bottom plates, row by row.
+    """
     width, length = size or sizing.unit_capacitor()
     pitch_x = round(width * 1000) + 2 * PLATE_MARGIN + gap
     pitch_y = round(length * 1000) + 2 * PLATE_MARGIN + gap

@@ -16,7 +16,7 @@ VIA_PITCH = 410
 class Mos:
     name: str
     activ: Box
-    strips: list       # x centres, left to right; even indices are sources
+    strips: list       # x centres, left to right, with sources at even indices
     source_bar: Box
     drain_bar: Box
     gate_line: Box
@@ -29,7 +29,7 @@ def _via_column(canvas, x, bar):
 
 
 def mos(canvas, name, device, x, y, tap_width=0):
-    """Draws device with its Activ lower left at (x, y); sources are the even strips.
+    """Draws device with its Activ lower left at (x, y). The even strips are its sources.
 
     The source bar runs from tap_width left of the Activ, so that a body tap of the source net placed there
     shares it. The caller extends bars and the gate line to its tracks.
@@ -47,7 +47,7 @@ def mos(canvas, name, device, x, y, tap_width=0):
     for centre in centres:
         canvas.rect("Metal1", Box(centre - STRIP // 2, activ.y0, centre + STRIP // 2, activ.y1))
 
-    # source bar low, drain bar high
+    # draw the source bar low and the drain bar high
     half = height // 2
     source_bar = Box(activ.x0 - tap_width, activ.y0 + BAR_MARGIN, activ.x1, activ.y0 + half - BAR_MARGIN // 2)
     drain_bar = Box(activ.x0, activ.y0 + half + BAR_MARGIN // 2, activ.x1, activ.y1 - BAR_MARGIN)

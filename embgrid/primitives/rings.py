@@ -10,7 +10,7 @@ WELL_ENCLOSURE = 400  # NWell beyond the n+ ring's Activ
 
 
 def tap(canvas, kind, x, y, width, height):
-    """A ptap1 or ntap1 with its Activ lower left at (x, y); returns its Metal1 box."""
+    """Places a ptap1 or ntap1 with its Activ lower left at (x, y) and returns its Metal1 box."""
     template = templates.ptap1() if kind == "ptap1" else templates.ntap1()
     params = {"w": width / 1000, "l": height / 1000}
     canvas.pcell(template, params, x, y)
@@ -19,9 +19,9 @@ def tap(canvas, kind, x, y, width, height):
 
 
 def tub(canvas, inner, ring=TUB_RING, top=0):
-    """An isolated p-well: nBuLay under inner, closed by an NWell ring; top widens the ring's upper side.
+    """Draws an isolated p-well with nBuLay under inner and an NWell ring around it.
 
-    Returns the ring's outer box.
+    The top argument widens the ring's upper side. Returns the ring's outer box.
     """
     outer = Box(inner.x0 - ring, inner.y0 - ring, inner.x1 + ring, inner.y1 + ring + top)
     canvas.rect("NWell", Box(outer.x0, outer.y0, outer.x1, inner.y0))

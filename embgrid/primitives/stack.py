@@ -15,7 +15,7 @@ WELL_MARGIN = 600     # NWell beyond its Activ
 GATE_ROOM = 800       # below a device's Activ, for its gate poly and line
 BAND_GAP = 3500       # between wells or tubs on different nets
 TRACK = tech.TRACK_WIDTH
-TRACKS = {"out": 13600, "mid": 15100, "supply": 16600, "sl": 600}   # left edges; centres lie on the track grid
+TRACKS = {"out": 13600, "mid": 15100, "supply": 16600, "sl": 600}   # left edges, with centres on the track grid
 
 
 def _track(canvas, column, y0, y1):
@@ -41,7 +41,7 @@ def _to_track(canvas, bar, column):
 
 
 def _to_left(canvas, line):
-    """Runs a gate line to the cell's left edge, where the level above picks it up; returns the stub."""
+    """Runs a gate line to the cell's left edge, where the level above picks it up, and returns the stub."""
     stub = Box(0, line.y0, line.x0, line.y1)
     canvas.rect("Metal2", stub)
     return stub
@@ -59,16 +59,16 @@ def _tapped(canvas, kind, name, device, y, tap_width):
 
 
 def draw(canvas=None, devices=None):
-    """Draws the stack into canvas; returns the canvas and the boxes that carry each port."""
+    """Draws the stack and returns the canvas and the box that carries each port."""
     canvas = canvas or Canvas("cascode_stack")
     devices = devices or sizing.stack()
     ports = {}
 
-    # MN1 on the substrate
+    # place MN1 on the substrate
     y = GATE_ROOM + 200
     mn1, _ = _tapped(canvas, "ptap1", "MN1", devices["MN1"], y, PTAP_WIDTH)
 
-    # MN2 in its tub on midn, CN in the tub ring's wide top on VMID
+    # place MN2 in its tub on midn and CN in the tub ring's wide top on VMID
     inner_y0 = mn1.activ.y1 + BAND_GAP // 2 + TUB_RING
     mn2, tap_box = _tapped(canvas, "ptap1", "MN2", devices["MN2"], inner_y0 + GATE_ROOM, PTAP_WIDTH)
     inner = Box(tap_box.x0 - TUB_MARGIN, inner_y0, mn2.activ.x1 + TUB_MARGIN, mn2.activ.y1 + TUB_MARGIN)
@@ -76,16 +76,16 @@ def draw(canvas=None, devices=None):
     top = cn.activ.y1 + WELL_MARGIN - inner.y1 - TUB_RING
     lower_tub = tub(canvas, Box(inner.x0, inner.y0, max(inner.x1, cn.activ.x1 + WELL_MARGIN - TUB_RING), inner.y1), top=top)
 
-    # MP2 in its own NWell on midp
+    # place MP2 in its own NWell on midp
     well_y0 = lower_tub.y1 + BAND_GAP
     mp2, tap_box = _tapped(canvas, "ntap1", "MP2", devices["MP2"], well_y0 + GATE_ROOM + 200, NTAP_WIDTH)
     canvas.rect("NWell", Box(tap_box.x0 - WELL_MARGIN, well_y0, mp2.activ.x1 + WELL_MARGIN, mp2.activ.y1 + WELL_MARGIN))
 
-    # MP1 in the VDDPA NWell, which also rings CP's tub
+    # place MP1 in the VDDPA NWell, which also rings CP's tub
     well_y0 = mp2.activ.y1 + WELL_MARGIN + BAND_GAP
     mp1, mp1_tap = _tapped(canvas, "ntap1", "MP1", devices["MP1"], well_y0 + GATE_ROOM + 200, NTAP_WIDTH)
 
-    # CP in its tub on VPARK, directly above
+    # place CP in its tub on VPARK, directly above
     inner_y0 = mp1.activ.y1 + WELL_MARGIN + TUB_RING
     cp, cp_tap = _tapped(canvas, "ptap1", "CP", devices["CP"], inner_y0 + GATE_ROOM, PTAP_WIDTH)
     x0 = min(mp1_tap.x0 - WELL_MARGIN, cp_tap.x0 - TUB_MARGIN - TUB_RING)
@@ -94,10 +94,11 @@ def draw(canvas=None, devices=None):
     upper_tub = tub(canvas, inner)
     canvas.rect("NWell", Box(x0, well_y0, x1, upper_tub.y0))
 
+    # cover the well and the tub with nBuLay
     # The kit derives nBuLay under wide NWell, so one drawn nBuLay spans the well and the tub to leave no notch (NBL.b).
     canvas.rect("nBuLay", Box(x0 + TUB_NBL_INSET, well_y0 + TUB_NBL_INSET, x1 - TUB_NBL_INSET, upper_tub.y0 + TUB_NBL_INSET))
 
-    # out, midn and midp tracks
+    # route the out, midn and midp tracks
     out = _track(canvas, "out", mn2.drain_bar.y0, mp2.drain_bar.y1)
     _to_track(canvas, mn2.drain_bar, "out")
     _to_track(canvas, mp2.drain_bar, "out")
@@ -108,7 +109,7 @@ def draw(canvas=None, devices=None):
     for bar in (mp2.source_bar, mp1.drain_bar, cp.drain_bar):
         _to_track(canvas, bar, "mid")
 
-    # supply tracks, one stretch per rail
+    # route the supply tracks, one stretch per rail
     ports["VSSPA"] = _track(canvas, "supply", mn1.source_bar.y0, mn1.source_bar.y1)
     _to_track(canvas, mn1.source_bar, "supply")
     ports["VMID"] = _track(canvas, "supply", mn2.gate_line.y0, cn.source_bar.y1)
@@ -119,7 +120,7 @@ def draw(canvas=None, devices=None):
     ports["VPARK"] = _track(canvas, "supply", cp.source_bar.y0, cp.source_bar.y1)
     _to_track(canvas, cp.source_bar, "supply")
 
-    # gate lines to the left edge, sl joined on its own track
+    # run the gate lines to the left edge and join sl on its own track
     ports["gn"] = _to_left(canvas, mn1.gate_line)
     ports["gp"] = _to_left(canvas, mp1.gate_line)
     ports["sh"] = _to_left(canvas, cp.gate_line)

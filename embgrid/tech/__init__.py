@@ -3,9 +3,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
-
 KIT = "ihp-sg13g2"
 LIBRARY = "SG13_dev"
 
@@ -57,7 +54,6 @@ TRACK_WIDTH = 800
 
 
 def check_finger(w_um, ng):
-    """Returns the finger width in um; raises ValueError where the kit's PCell would draw a broken device."""
     if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
         raise ValueError(f"ng = {ng!r} must be a positive integer")
     finger = w_um / ng
@@ -70,7 +66,6 @@ def check_finger(w_um, ng):
 
 
 def pdk_root():
-    """The kit folder under PDK_ROOT; fails when the kit is not installed."""
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     folder = Path(root, KIT)
     if not folder.is_dir():
@@ -79,7 +74,7 @@ def pdk_root():
 
 
 def check_kit(name):
-    """Refuses a kit other than SG13G2."""
+    """Refuses a kit other than SG13G2 and returns the kit folder."""
     if name != KIT:
         raise ValueError(f"unknown kit {name!r}: embgrid supports {KIT} only")
     return pdk_root()
@@ -103,37 +98,3 @@ def load_pcells():
     if library is None:
         raise RuntimeError(f"the kit's {LIBRARY} PCell library did not register")
     return library
-
-
-def _routing(name, pitch_x, pitch_y, vlayer, hlayer, vwidth, hwidth, via):
-    """A uniform routing grid with one via template at every crossing."""
-    vgrid = OneDimGrid(name=f"{name}_v", scope=[0, pitch_x], elements=[0])
-    hgrid = OneDimGrid(name=f"{name}_h", scope=[0, pitch_y], elements=[0])
-    viamap = CircularMappingArray(elements=np.array([[via]]), dtype=object)
-    return RoutingGrid(
-        name=name, vgrid=vgrid, hgrid=hgrid,
-        vwidth=CircularMapping([vwidth]), hwidth=CircularMapping([hwidth]),
-        vextension=CircularMapping([vwidth // 2]), hextension=CircularMapping([hwidth // 2]),
-        vlayer=CircularMapping([[vlayer, "drawing"]], dtype=object),
-        hlayer=CircularMapping([[hlayer, "drawing"]], dtype=object),
-        pin_vlayer=CircularMapping([[vlayer, "pin"]], dtype=object),
-        pin_hlayer=CircularMapping([[hlayer, "pin"]], dtype=object),
-        viamap=viamap, primary_grid="horizontal",
-        vextension0=CircularMapping([vwidth // 2]), hextension0=CircularMapping([hwidth // 2]),
-    )
-
-
-def grids():
-    """The placement grid and the routing grids of the library."""
-    from embgrid.templates import via_template
-
-    placement = PlacementGrid(
-        name="placement",
-        vgrid=OneDimGrid(name="placement_x", scope=[0, 5], elements=[0]),
-        hgrid=OneDimGrid(name="placement_y", scope=[0, 5], elements=[0]),
-    )
-    return {
-        "placement": placement,
-        "tracks": _routing("tracks", TRACK_PITCH, TRACK_PITCH, "Metal3", "Metal2", TRACK_WIDTH, TRACK_WIDTH,
-                           via_template("Metal2", "Metal3")),
-    }

@@ -15,7 +15,7 @@ def _um(value):
 
 @dataclass(frozen=True)
 class Geometry:
-    """A PCell variant as drawn, in nm: its box and the shapes that routing needs."""
+    """The box of a PCell variant as drawn and the shapes that routing needs, in nm."""
     bbox: tuple
     activ: tuple
     strips: tuple   # Metal1 source and drain strips, left to right, as (x0, y0, x1, y1)
@@ -115,7 +115,7 @@ def cmim():
 
 
 class ViaTemplate(PCellTemplate):
-    """A via_stack from one metal to another; params give the cut array (columns, rows)."""
+    """A via_stack from one metal to another, with its cut array given as columns and rows in params."""
 
     def __init__(self, bottom, top):
         self.layers = {"b_layer": bottom, "t_layer": top}
