@@ -1,12 +1,16 @@
 Design review
 =============
 
-The plan of the power-unit array (*embgrid architecture*) was read twice
-against the specification table. Each failing case that holds is listed
-below with its severity, the fix that the plan now carries or the reason there
-is none, and the test or run that must cover it. Most of those tests are not
-built yet, and the last column says so. Nothing on this page has been run
-unless the column says it exists.
+These tables tie every failing case that a review of the power-unit array
+found to the fix that the design carries and to the test or run that must show
+the fix works. A case is closed when that test or run exists and passes. Use
+the last column to see what still has to be built before a case can close.
+Nothing in the tables has been run unless that column says it exists.
+
+The first and second reviews read the plan (*embgrid architecture*) against
+the specification table. The third measured the landed central cell by second
+simulations and read the revised plan (*Design review of the power-unit array
+plan*, Review of the central cell and the revised plan).
 
 First review
 ------------
@@ -131,7 +135,7 @@ Second review
 The second review read the plan and the specification for failures in
 sequencing, bias and power-up. Nothing in it was simulated. Each of its four
 cases was checked here against the plan as written, and all four hold. The
-rules are given in full on the *Power unit* page.
+rules are given in full on the *Power unit* page (Sequencing and power-up).
 
 .. list-table::
    :header-rows: 1
@@ -148,12 +152,11 @@ rules are given in full on the *Power unit* page.
        state nets settle 60 ps after the carrier is gated off, ``out`` stays
        low for 260 ps with about 1.6 V on MP2 drain to source (MN2 suffers
        the same when ``out`` is high). Hand calculation:
-       1.6 V · √(260 ps / 417 ps) = 1.26 V, while 1.2 V allows
-       417 ps · (1.2 / 1.6)² = 234 ps.
+       1.6 V · √(260 ps / 417 ps) = 1.26 V, above the 1.2 V limit.
      - high
      - EN changes no later than a stated time before LO rises, derived from
-       the sequence delay and the 1.2 V limit. At 2.4 V, EN must change at
-       least the sequence delay less 26 ps before LO rises.
+       the sequence delay and the 1.2 V limit. The bound is given on the
+       *Power unit* page (EN window).
      - Not built yet. The ``pa`` transitions run with EN at both ends of the
        allowed window.
    * - 2
@@ -180,8 +183,9 @@ rules are given in full on the *Power unit* page.
      - The decoupling is sized in the sizing module from the AM-AM limit with
        a stated feed impedance, and placed in the schematic and the
        floorplan.
-     - ``embgrid.sizing.vpark_decap`` gives 70 pF for a 1 nH feed
-       (``test_vpark_decap_is_smallest_within_limit``). The study deck
+     - ``embgrid.sizing.vpark_decap`` sizes the decoupling for a 1 nH feed
+       (figures on the *Sizing* page,
+       ``test_vpark_decap_is_smallest_within_limit``). The study deck
        ``benches/study/vpark_feed.sp``, run once with ngspice, agrees with the
        module's phasor model (figures and command on the *Sizing* page), and
        ``test_study_deck_matches_module`` holds the deck's values to the
@@ -199,3 +203,117 @@ rules are given in full on the *Power unit* page.
        has a DC default to its parked level.
      - Not built yet. The power-up ramp outside CI runs with VDDD late and
        once with VDDD never applied.
+
+Review of the central cell
+--------------------------
+
+The third review simulated the extracted ``pa_stack`` at the three corners, an
+ideal-switch array of 64 units with the network, and 64 extracted stacks for
+simulation cost, and then read the revised plan. Cases R1 to R6 come from the
+measurements and R7 to R11 from the reading. The figures in the failing-case
+column are the review's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Magic's netlist keeps one transistor per finger. 64 extracted stacks
+       ran at 16.1 s per simulated ns with 2,112 transistors and at 3.6 s with
+       the fingers merged (384). With every fault re-run at three corners, the
+       old ``amam`` length would take about two hours on two cores.
+     - high
+     - The benches run on the project's finger-merged KLayout extraction,
+       given to ``signoff`` as ``extracted =``. ``amam`` takes one period a
+       code (at most 36 ns) and ``pa`` at most 10 ns.
+     - Not built yet. The finger merge and the speed of ``pa_unit`` and of 64
+       copies on both netlists come with the unit layout
+       (``scope:klayout_views``).
+   * - R2
+     - The parked path is not an AC ground. At ``slow_hot`` with a code 63
+       swing, a parked ``out`` swings from 0.54 to 1.54 V and MN2 pulls
+       ``midn`` below VMID, which the 2 µm CN cannot hold.
+     - high
+     - The AM-AM limit is split into 0.4 LSB for the VPARK feed, 0.3 LSB for
+       the parked path and 0.3 LSB for the rest. The parked path is sized at
+       ``slow_hot`` and the code 63 swing, ``sl`` follows the PMOS threshold,
+       and the unit bench holds the parked-to-switching resistance ratio.
+     - Not built yet. The unit bench at three corners and three swings comes
+       with ``pa_unit``. Note that ``VPARK_DEV_SHARE`` in the sizing module
+       still gives the feed 0.5 LSB.
+   * - R3
+     - MP2 is overstressed once the parked ``sl`` falls to 0.14 V at tt or
+       0.08 V at ``slow_hot``.
+     - high
+     - A DC-held reference sets ``sl``, and every MP2 and CN pair stays at
+       least 0.1 V inside 1.2 V.
+     - Not built yet. The code 0 DC point in the stress measure and the
+       ``sl`` level per corner come with ``pa_unit`` (``scope:review:park_hold``).
+   * - R4
+     - A parked MN1 holds exactly 1.2000 V at tt and ``fast_cold``, and fails
+       once the ripple on ``midn`` exceeds about 11 mV rms.
+     - medium
+     - Accepted as a static pair at its nominal supply. The unit bench reports
+       the ``midn`` ripple.
+     - Not built yet. The parked cases of the unit bench come with
+       ``pa_unit``.
+   * - R5
+     - The VPARK decoupling was planned as one MIM square, larger than MIM.g
+       allows for one device.
+     - medium
+     - The decoupling is a bank of at least nine devices, spread along the
+       columns.
+     - ``test_vpark_decap_is_drawn_as_devices_within_mim_g`` and
+       ``test_mim_device_just_past_mim_g_is_refused`` in
+       ``tests/test_sizing.py``. The DRC of the array comes with the array.
+   * - R6
+     - The loss budget counted the parked branch's conduction twice at
+       back-off, 19.3 % at code 32 and tt against 19.8 % by simulation.
+     - low
+     - The double count is removed (figures on the *Sizing* page).
+     - ``test_parked_path_loss_is_inside_charge_sharing`` in
+       ``tests/test_sizing.py``.
+   * - R7
+     - The revised budget still gave 99 minutes of CI on two cores and about
+       60 on four, before the patched layouts are re-extracted.
+     - high
+     - One period a code, ``pa`` at 10 ns, fault extraction counted. CI must
+       end within 45 minutes on 8 cores and 60 on 4, and the two-core figure
+       is measured and listed while it exceeds 60 minutes.
+     - Not measured yet. CI is timed at each change of a bench or of the
+       array once the benches exist.
+   * - R8
+     - A unit of 28 devices cannot meet the state table, the power-up default
+       and the fan-out. A device-by-device count gives at least 34.
+     - high
+     - The budget is 36 devices a unit, held in a test.
+     - Not built yet. The device-count test comes with ``pa_unit``.
+   * - R9
+     - A parked path at twice the switching path costs 0.7 to 1.4 LSB, and
+       with its growth with the swing at ``slow_hot`` the AM-AM row likely
+       fails there.
+     - high
+     - As R2.
+     - Not built yet. A short staircase on 64 copies of the extracted unit at
+       tt and ``slow_hot`` runs before the array is drawn.
+   * - R10
+     - A constant lag correction of the staircase fails its own 0.02 LSB
+       consistency check at ``slow_hot``, because the lag follows the local
+       step.
+     - medium
+     - The per-period envelope response is identified in the run and
+       deconvolved, and each corrected reading is held to its dwell.
+     - Not built yet. The separate run with ten-period dwells comes with the
+       ``amam`` bench.
+   * - R11
+     - CI time and the ``slow_hot`` AM-AM were first to be measured after the
+       array layout, though either can change the unit.
+     - medium
+     - CI time is estimated on the schematic unit and measured on 64 copies of
+       the extracted unit before the array is drawn.
+     - Not built yet. As R1 and R9.

@@ -167,15 +167,15 @@ You must change EN only while LO is low, and you must keep LO running while EN
 is high. Park every unit before you stop LO, because a unit whose carrier stops
 with ``out`` at a rail holds its cascode above 1.2 V at fast_cold.
 
-Requirements from the second review
------------------------------------
+Sequencing and power-up
+-----------------------
 
-The second design review of the plan adds four requirements. They apply to
-parts that are not built yet, namely the drivers, the code-driver slice, the
-VPARK decoupling and the benches.
+Four rules govern how a unit changes state, where its parked levels come from
+and how it comes up. They apply to parts that are not built yet, namely the
+drivers, the code-driver slice, the VPARK decoupling and the benches.
 
-Latest EN change
-~~~~~~~~~~~~~~~~
+EN window
+~~~~~~~~~
 
 A unit that is being parked keeps its last switching level until its state nets
 have settled. Take the LO fall as time zero, the EN change at :math:`t_{EN}`,
@@ -216,15 +216,15 @@ VPARK decoupling
 ~~~~~~~~~~~~~~~~
 
 Every parked unit returns the AC current of its capacitor through VPARK, about
-25 mA peak at code 32. An impedance in the VPARK feed sits in series with the
+40 mA peak at code 32 (*embgrid architecture*, Supplies and ports). An impedance in the VPARK feed sits in series with the
 parked half of the array and pulls the open-circuit output away from n/N. The
 on-chip VPARK decoupling must be sized from the specification's AM-AM limit for
 a stated feed impedance, drawn in the schematic and given its area in the
-floorplan. The sizing module gives 70 pF of cap_cmim for a 1 nH feed
-(``embgrid.sizing.vpark_decap``, derivation on the *Sizing* page), about 16
-times the capacitance of the whole array, so its area (about 46,700 µm²) is
-reserved before the array layout is drawn. Note that a
-capacitor that resonates with the feed inductance near the carrier makes the
+floorplan. ``embgrid.sizing.vpark_decap`` sizes it for a 1 nH feed and splits
+it into cap_cmim devices within the kit's largest MIM area. Its value, device
+count and area are on the *Sizing* page (VPARK decoupling). The area is close
+to that of the 64 units, so it is reserved before the array layout is drawn.
+Note that a capacitor that resonates with the feed inductance near the carrier makes the
 error larger, not smaller.
 
 The ``amam`` and ``pa`` benches drive VPARK through the same stated feed

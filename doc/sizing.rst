@@ -183,9 +183,12 @@ edges), made with ``deck switching`` in the same way as the Ron deck.
      - 77.1
      - 34.5
 
-Drain power is the fundamental power of the switching units plus the
-charge-sharing loss n(N−n)/N²·C·VDD²·f, the stack charge times VDDPA and the
-bottom-plate charge. The gate charges are counted in the total efficiency
+Drain power is the fundamental power into the network and the conduction loss
+of the switching units, plus the charge-sharing loss n(N−n)/N²·C·VDD²·f, the
+stack charge times VDDPA and the bottom-plate charge. The parked units carry
+the current of the charge sharing, so their conduction loss is part of that
+term and is not added again. The report prints it beside the charge-sharing
+figure for reference. The gate charges are counted in the total efficiency
 only, at 1.2 V each and with a factor of 5/3 for the FO4 driver chains.
 Level shifters and code drivers are not counted. Each corner uses its own
 capacitor corner, with the network left tuned to the typical capacitor.
@@ -206,8 +209,8 @@ capacitor corner, with the network left tuned to the typical capacitor.
    * - tt
      - 32
      - 11.60
-     - 19.3
-     - 15.8
+     - 19.9
+     - 16.3
    * - slow_hot
      - 64
      - 16.79
@@ -216,8 +219,8 @@ capacitor corner, with the network left tuned to the typical capacitor.
    * - slow_hot
      - 32
      - 10.72
-     - 17.5
-     - 14.5
+     - 18.3
+     - 15.1
    * - fast_cold
      - 64
      - 17.74
@@ -226,13 +229,65 @@ capacitor corner, with the network left tuned to the typical capacitor.
    * - fast_cold
      - 32
      - 11.73
-     - 20.1
-     - 16.3
+     - 20.6
+     - 16.6
 
 At full code and tt, VDDPA supplies 166.6 mW. Of this, 89.1 mW enters the
 network, 12.9 mW is lost in the switches and 63.7 mW goes into the stack
-charges, which are the largest loss. At code 32, charge sharing adds
-15.3 mW.
+charges, which are the largest loss. At code 32, VDDPA supplies 72.6 mW, and
+charge sharing takes 15.3 mW of it. 2.3 mW of that falls in the parked paths
+at the fundamental.
+
+The study deck ``benches/study/backoff_loss.sp`` checks the budget with a
+second simulation. It lumps the switching units and the parked units of an
+ideal-switch array into two groups, each behind its unit resistance divided by
+the group size, drives the network from sources that switch in 1 ps, and adds
+the stack and bottom-plate charges in its control block. You run it with::
+
+    ngspice -b benches/study/backoff_loss.sp
+
+.. list-table:: Budget against the study deck (ngspice-45, 9 s)
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Pout, budget (dBm)
+     - Pout, deck (dBm)
+     - Drain efficiency, budget (%)
+     - Drain efficiency, deck (%)
+   * - tt
+     - 64
+     - 17.62
+     - 17.62
+     - 34.7
+     - 34.67
+   * - tt
+     - 32
+     - 11.60
+     - 11.60
+     - 19.9
+     - 19.96
+   * - slow_hot
+     - 64
+     - 16.79
+     - 16.79
+     - 33.3
+     - 33.33
+   * - slow_hot
+     - 32
+     - 10.72
+     - 10.72
+     - 18.3
+     - 18.33
+
+At code 32 and tt the deck loses 17.7 mW in its two resistors, against
+18.0 mW of charge sharing and switching-unit conduction in the budget. Adding
+the parked conduction again, as the budget did before, gives 19.3 % at tt and
+17.5 % at ``slow_hot``. The deck's sources must switch much faster than the
+6 to 10 ps loop that the two groups form at code 32. With 30 ps ramps they
+take back part of the charge-sharing energy, and the code-32 efficiency reads
+about 2.5 points high. A CMOS switch charges its node from a fixed VDDPA and
+gets no such energy back.
 
 ``formula_ratio(code, corner)`` gives the mean bottom-plate fundamental over
 (2/π)(n/N)·VDD after the predicted Ron drop, for comparison with the ``amam``
@@ -322,8 +377,12 @@ about 11 LSB at code 32 without decoupling. It also shows that 35 pF leaves
 the code-32 output 1.1 LSB high rather than 1 LSB, and that a fitted deviation
 of 1.04 LSB at 35 pF would use the whole AM-AM limit.
 
-70 pF of cap_cmim takes about 46,700 µm², close to a 216 µm square. A
-thin-oxide MOS capacitor from VPARK to VSSPA would hold 1.35 V, above the
+One cap_cmim may not exceed 5,625 µm² of MIM (MIM.g in the kit's DRC deck),
+so ``vpark_decap()`` returns the decap as a bank of equal square devices, the
+fewest that hold it. The largest device (75 µm square) holds 8.45 pF, so
+70 pF needs **nine devices of 71.96 µm square**, 70.01 pF and 46,604 µm² of
+MIM in all. ``check_mim()`` refuses a device past 5,625 µm² or with a side
+below the PCell's 1.14 µm. A thin-oxide MOS capacitor from VPARK to VSSPA would hold 1.35 V, above the
 1.2 V device limit, so the decap is drawn as MIM unless it is returned to a
 rail within 1.2 V of VPARK.
 

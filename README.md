@@ -13,11 +13,23 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` 
 
 The virtual environment holds laygo2, klayout, numpy, pyyaml, matplotlib and pytest from PyPI, and psutil, which the kit's PCell library imports when it loads. laygo2's own GDS export needs gdspy, which is not used: `embgrid.export` writes GDS through klayout.db.
 
+## Documentation
+
+The pages under `doc/` are written as a user guide. Read them in this order:
+
+| page | file | contents |
+|---|---|---|
+| Power unit | `doc/pa_unit.rst` | the unit cell, its states and gate levels, its drivers and ports, and the sequencing and power-up rules |
+| Sizing | `doc/sizing.rst` | how `embgrid.sizing` sets the devices, the unit capacitor, the load, the matching network, the loss budget and the VPARK decoupling |
+| Extraction views | `doc/extraction.rst` | the kit's KLayout LVS and the klayout-pex extraction beside signoff's, and what each one is good for |
+| Design review | `doc/design_review.rst` | every failing case of the reviews with its fix and the test or run that covers it |
+
 ## Library
 
 | part | contents |
 |---|---|
-| `embgrid/tech` | SG13G2 layer map, placement and routing grids, the rules that the templates use, the loader of the kit's SG13_dev PCells |
+| `embgrid/tech` | SG13G2 layer map, the rules that the templates use, the loader of the kit's SG13_dev PCells |
+| `embgrid/grids.py` | the laygo2 placement grid and the Metal3-over-Metal2 track grid |
 | `embgrid/templates` | laygo2 templates over the kit's nmos, pmos, ptap1, ntap1, cmim and via_stack PCells |
 | `embgrid/primitives` | the stacked cascode switch with its clamps, the cap_cmim unit, taps, tap rings and the isolated tub |
 | `embgrid/blocks` | the cells that are signed off, and the GDS writer (`python -m embgrid.blocks build/gds CELL ...`) |
