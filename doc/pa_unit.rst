@@ -216,16 +216,17 @@ VPARK decoupling
 ~~~~~~~~~~~~~~~~
 
 Every parked unit returns the AC current of its capacitor through VPARK, about
-40 mA peak at code 32 (*embgrid architecture*, Supplies and ports). An impedance in the VPARK feed sits in series with the
-parked half of the array and pulls the open-circuit output away from n/N. The
+40 mA peak at code 32 (*embgrid architecture*, Supplies and ports). An
+impedance in the VPARK feed sits in series with the parked half of the array
+and pulls the open-circuit output away from n/N. The
 on-chip VPARK decoupling must be sized from the specification's AM-AM limit for
 a stated feed impedance, drawn in the schematic and given its area in the
 floorplan. ``embgrid.sizing.vpark_decap`` sizes it for a 1 nH feed and splits
 it into cap_cmim devices within the kit's largest MIM area. Its value, device
 count and area are on the *Sizing* page (VPARK decoupling). The area is close
 to that of the 64 units, so it is reserved before the array layout is drawn.
-Note that a capacitor that resonates with the feed inductance near the carrier makes the
-error larger, not smaller.
+Note that a capacitor that resonates with the feed inductance near the carrier
+makes the error larger, not smaller.
 
 The ``amam`` and ``pa`` benches drive VPARK through the same stated feed
 impedance instead of an ideal source.

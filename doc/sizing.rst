@@ -235,7 +235,7 @@ capacitor corner, with the network left tuned to the typical capacitor.
 At full code and tt, VDDPA supplies 166.6 mW. Of this, 89.1 mW enters the
 network, 12.9 mW is lost in the switches and 63.7 mW goes into the stack
 charges, which are the largest loss. At code 32, VDDPA supplies 72.6 mW, and
-charge sharing takes 15.3 mW of it. 2.3 mW of that falls in the parked paths
+charge sharing takes 15.3 mW of it. Of that, 2.3 mW falls in the parked paths
 at the fundamental.
 
 The study deck ``benches/study/backoff_loss.sp`` checks the budget with a
