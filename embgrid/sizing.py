@@ -209,7 +209,9 @@ def lowest_supply(path=SPEC_PATH):
 
 def check_code(code, units=UNITS, least=0):
     """Refuses a code that is not a whole number of units from least to units."""
-    if isinstance(code, bool) or int(code) != code or not least <= code <= units:
+    if isinstance(code, bool) or not isinstance(code, (int, float)) or math.isnan(code):
+        raise ValueError(f"code {code!r} is not a number")
+    if int(code) != code or not least <= code <= units:
         raise ValueError(f"code {code} is outside {least} to {units}")
     return int(code)
 
@@ -278,6 +280,8 @@ def square_side_for(capacitance, grid_um=GRID_UM):
 
 def check_mim(w_um, l_um):
     """Refuses a cap_cmim that the kit's DRC deck or PCell would not take."""
+    if not (math.isfinite(w_um) and math.isfinite(l_um)):
+        raise ValueError(f"cap_cmim of {w_um} um x {l_um} um is not a size")
     if min(w_um, l_um) < MIM_MIN_SIDE_UM:
         raise ValueError(f"cap_cmim side {min(w_um, l_um):g} um is below {MIM_MIN_SIDE_UM} um")
     if w_um * l_um > MIM_MAX_AREA_UM2 + 1e-9:
@@ -586,8 +590,8 @@ class MimBank:
 
 def mim_bank(capacitance, grid_um=GRID_UM):
     """Fewest equal square cap_cmim devices, each within MIM.g, that hold `capacitance`."""
-    if capacitance <= 0:
-        raise ValueError("the capacitance must be positive")
+    if not capacitance > 0 or math.isinf(capacitance):
+        raise ValueError(f"capacitance {capacitance} must be positive and finite")
     largest = math.floor(math.sqrt(MIM_MAX_AREA_UM2) / grid_um + 1e-9) * grid_um
     count = math.ceil(capacitance / cmim_capacitance(largest, largest) - 1e-9)
     side = math.ceil(_exact_side(capacitance / count) / grid_um - 1e-6) * grid_um

@@ -16,6 +16,15 @@ def close(value, expected, relative=1e-6):
     return math.isclose(value, expected, rel_tol=relative)
 
 
+def deck_values(name):
+    """Numbers given as key=value in a study deck ahead of its control block, in SI units."""
+    text = (ROOT / "benches" / "study" / name).read_text()
+    assert text.startswith("* ")
+    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+    found = re.findall(r"\b(\w+)=([0-9.]+)([fpn]?)(?=\s)", text.split(".control")[0])
+    return {key: float(number) * scale[suffix] for key, number, suffix in found}
+
+
 # Load and capacitors
 
 def test_ropt_from_power_and_supply():
@@ -130,6 +139,13 @@ def test_code_outside_the_array_is_refused(code):
     ]
     for call in calls:
         with pytest.raises(ValueError, match="outside"):
+            call()
+
+
+@pytest.mark.parametrize("code", [None, "32", float("nan"), True])
+def test_garbled_code_is_refused(code):
+    for call in (lambda: sizing.check_code(code), lambda: sizing.fundamental_amplitude(2.4, code)):
+        with pytest.raises(ValueError, match="not a number"):
             call()
 
 
@@ -314,8 +330,9 @@ def test_mim_bank_adds_a_device_just_past_a_whole_count():
     assert (exact.devices, exact.side_um) == (8, pytest.approx(75.0))
     past = sizing.mim_bank(8 * largest * (1.0 + 1e-6))
     assert past.devices == 9
-    with pytest.raises(ValueError):
-        sizing.mim_bank(0.0)
+    for garbled in (0.0, -70e-12, float("nan"), float("inf")):
+        with pytest.raises(ValueError, match="positive and finite"):
+            sizing.mim_bank(garbled)
 
 
 def test_mim_device_just_past_mim_g_is_refused():
@@ -328,6 +345,8 @@ def test_mim_device_just_past_mim_g_is_refused():
         sizing.MimBank(70e-12, 9, 75.01)
     with pytest.raises(ValueError, match="below"):
         sizing.check_mim(1.13, 10.0)
+    with pytest.raises(ValueError, match="not a size"):
+        sizing.check_mim(float("nan"), 10.0)
 
 
 def test_fitted_deviation_picks_worst_in_both_orders():
@@ -353,11 +372,7 @@ def test_fitted_deviation_needs_codes():
 
 def test_study_deck_matches_module():
     print("benches/study/vpark_feed.sp parameters against the module")
-    text = (ROOT / "benches" / "study" / "vpark_feed.sp").read_text()
-    assert text.startswith("* ")
-    params = dict(re.findall(r"\b(cu|cdec|lfeed)=([0-9.]+[fpn])", text))
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
-    value = {key: float(text_value[:-1]) * scale[text_value[-1]] for key, text_value in params.items()}
+    value = deck_values("vpark_feed.sp")
     assert value["cu"] == pytest.approx(sizing.unit_capacitance(), abs=0.01e-15)
     # SI values in farad and henry need abs=0, because approx otherwise allows 1e-12 absolute
     assert value["cdec"] == pytest.approx(sizing.design_vpark_decap().capacitance, rel=1e-9, abs=0)
@@ -366,11 +381,7 @@ def test_study_deck_matches_module():
 
 def test_backoff_deck_matches_module():
     print("benches/study/backoff_loss.sp parameters against the module")
-    text = (ROOT / "benches" / "study" / "backoff_loss.sp").read_text()
-    assert text.startswith("* ")
-    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9}
-    found = re.findall(r"\b(\w+)=([0-9.]+)([fpn]?)(?=\s)", text.split(".control")[0])
-    value = {key: float(number) * scale[suffix] for key, number, suffix in found}
+    value = deck_values("backoff_loss.sp")
     network = sizing.design_network()
     assert value["cu"] == pytest.approx(sizing.unit_capacitance(), abs=0.01e-15)
     assert value["cwcs"] == sizing.CAP_CORNER_SCALE["wcs"]
