@@ -4,9 +4,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := cascode_stack cap_unit cap_array guard_ring pa_stack
 
-.PHONY: all venv gds netlists views pex signoff test clean
+.PHONY: all venv gds netlists views pex signoff bench test clean
 
-all: signoff
+all: signoff bench
 
 venv: $(VENV)/.installed
 
@@ -33,6 +33,9 @@ signoff: gds netlists views
 	mkdir -p build
 	signoff run signoff/pa_array.toml 2>&1 | tee build/signoff.txt
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+bench: netlists
+	$(MAKE) -C benches/pa_unit -j$$(nproc) PY=$(abspath $(PY))
 
 test: venv
 	$(PY) -m pytest -v -s tests

@@ -49,9 +49,11 @@ summarized here. Their fixes are part of the plan.
        they settle, and the state and enable paths are matched. Stress is the
        largest rms over every one-period window through steady states and
        transitions.
-     - Not built yet. The unit bench at every corner comes with ``pa_unit``,
-       and the ``pa`` transitions (0 to 64, 64 to 63, 32 to 0 and back) with
-       the ``pa`` bench.
+     - Open. The unit bench (``benches/pa_unit``) runs an enable and a
+       disable at every corner with the sliding stress measure. It misses the
+       limit at tt and ``fast_cold`` (figures on the *Power unit* page, rows
+       ``pa_unit:bench:*`` in ``signoff/pending``). The ``pa`` transitions
+       come with the ``pa`` bench.
    * - 3
      - The simulation budget allowed far too little time per ``amam`` run for
        an array of about 2,000 devices, and Magic's netlist keeps one
@@ -157,8 +159,10 @@ rules are given in full on the *Power unit* page (Sequencing and power-up).
      - EN changes no later than a stated time before LO rises, derived from
        the sequence delay and the 1.2 V limit. The bound is given on the
        *Power unit* page (EN window).
-     - Not built yet. The ``pa`` transitions run with EN at both ends of the
-       allowed window.
+     - Open. The unit's sequence delay is 333 ps at ``slow_hot`` (unit
+       bench), which leaves no EN time by this rule
+       (``scope:review:en_window``). The unit bench runs EN at the LO fall and
+       34 ps after it.
    * - 2
      - No port supplies the parked ``sl`` level of about 0.45 V. If a
        diode-connected device sets it, the gate-only node keeps falling
@@ -170,8 +174,10 @@ rules are given in full on the *Power unit* page (Sequencing and power-up).
      - high
      - The parked level is held by a defined DC bias current or a
        low-impedance reference.
-     - Not built yet. The DC operating point at code 0, at every corner,
-       joins the stress measure.
+     - ``sl_reference`` (a diode-connected PMOS pair with a bias current)
+       holds the parked ``sl``. The stress measure counts the code 0
+       operating point of every parked run, and the unit bench reports the
+       level per corner (*Power unit* page).
    * - 3
      - The plan calls for on-chip decoupling of VPARK but never sizes, places
        or budgets it, and the benches drive VPARK from an ideal source. Hand
@@ -201,8 +207,10 @@ rules are given in full on the *Power unit* page (Sequencing and power-up).
      - high
      - Every code-driver output at 0 V means parked, and the ``sh`` shifter
        has a DC default to its parked level.
-     - Not built yet. The power-up ramp outside CI runs with VDDD late and
-       once with VDDD never applied.
+     - The unit bench runs a 200 ns power-up ramp with VDDD late and once
+       with VDDD never applied, at every corner. The unit comes up parked in
+       both. The stress misses of these runs are listed in
+       ``signoff/pending``.
 
 Review of the central cell
 --------------------------
@@ -243,25 +251,28 @@ column are the review's own.
        the parked path and 0.3 LSB for the rest. The parked path is sized at
        ``slow_hot`` and the code 63 swing, ``sl`` follows the PMOS threshold,
        and the unit bench holds the parked-to-switching resistance ratio.
-     - Not built yet. The unit bench at three corners and three swings comes
-       with ``pa_unit``. Note that ``VPARK_DEV_SHARE`` in the sizing module
-       still gives the feed 0.5 LSB.
+     - ``sizing.park_ratio_window()`` gives 0.859 to 1.148 at ``slow_hot``
+       for 0.3 LSB (``test_park_ratio_window_costs_its_share``), and the unit
+       bench holds the ratio inside it at every corner and swing (*Power unit*
+       page). The VPARK feed is sized for 0.4 LSB.
    * - R3
      - MP2 is overstressed once the parked ``sl`` falls to 0.14 V at tt or
        0.08 V at ``slow_hot``.
      - high
      - A DC-held reference sets ``sl``, and every MP2 and CN pair stays at
        least 0.1 V inside 1.2 V.
-     - Not built yet. The code 0 DC point in the stress measure and the
-       ``sl`` level per corner come with ``pa_unit`` (``scope:review:park_hold``).
+     - The unit bench reports ``sl`` at the code 0 operating point per
+       corner (0.30 to 0.36 V) and holds every MP2 and CN pair there to
+       1.1 V.
    * - R4
      - A parked MN1 holds exactly 1.2000 V at tt and ``fast_cold``, and fails
        once the ripple on ``midn`` exceeds about 11 mV rms.
      - medium
      - Accepted as a static pair at its nominal supply. The unit bench reports
        the ``midn`` ripple.
-     - Not built yet. The parked cases of the unit bench come with
-       ``pa_unit``.
+     - The parked cases of the unit bench report the ``midn`` level. The
+       parked MN1 itself stays within 1.2 V, but other static pairs do not
+       (rows ``pa_unit:bench:*``).
    * - R5
      - The VPARK decoupling was planned as one MIM square, larger than MIM.g
        allows for one device.
@@ -292,7 +303,8 @@ column are the review's own.
        and the fan-out. A device-by-device count gives at least 34.
      - high
      - The budget is 36 devices a unit, held in a test.
-     - Not built yet. The device-count test comes with ``pa_unit``.
+     - ``test_unit_device_budget`` holds ``pa_unit`` to 31.3 devices with
+       its shares.
    * - R9
      - A parked path at twice the switching path costs 0.7 to 1.4 LSB, and
        with its growth with the swing at ``slow_hot`` the AM-AM row likely
@@ -316,4 +328,6 @@ column are the review's own.
      - medium
      - CI time is estimated on the schematic unit and measured on 64 copies of
        the extracted unit before the array is drawn.
-     - Not built yet. As R1 and R9.
+     - The CI time is estimated from 64 schematic units
+       (``benches/study/array64.sp``, *Power unit* page). The ``slow_hot``
+       staircase waits for the extracted unit, as R9.

@@ -95,8 +95,11 @@ static driver does at its nominal supply.
 Drivers
 -------
 
-Every driver is an inverter chain tapered at a fan-out of about 4, built
-inside one domain so that each device sees the voltage of that domain only.
+Every device of a driver sees the voltage of one domain only. The schematic is
+written by ``embgrid/netlist.py`` into ``cells/pa_unit.spice`` from the sizes
+in ``embgrid.sizing.drivers()``, ``row_drivers()`` and ``reference()``, and
+contains ``pa_unit``, ``pa_row`` (one row's carrier buffers, shared by eight
+units) and ``sl_reference`` (the parked-level reference, shared by the array).
 
 .. list-table::
    :header-rows: 1
@@ -104,27 +107,278 @@ inside one domain so that each device sees the voltage of that domain only.
    * - Domain
      - Rails
      - Contents
-   * - low side
-     - VSSPA to VMID
-     - MN1 driver, ``sl`` driver
-   * - high side
-     - VMID to VDRV
-     - MP1 driver, ``sh`` driver, level shifters
    * - digital
      - VSSD to VDDD
-     - code-driver slice, which gates LO with EN and orders the state changes
+     - code-driver slice: two inverters from EN to ``en_d``
+   * - low side
+     - VREF to VMID
+     - ``park`` (from ``en_d``), ``en_l`` and the ``sl`` driver (both from
+       ``park``)
+   * - low side
+     - VSSPA to VMID
+     - NOR of ``lo_l`` and ``park`` into ``gn``, the row's low-side carrier
+   * - high side
+     - VMID to VDRV
+     - state shifter into ``en_h``, ``sh`` inverter, NAND of ``lo_h`` and
+       ``en_h`` into ``gp``, the row's high-side carrier
 
-The low side takes digital levels directly. The high side is reached through
-level shifters from 0 to 1.2 V into VMID to VDRV. The carrier path to MP1 may
-be capacitively coupled (a MIM unit into a latch), but every high-side gate
-must have a DC-defined level in every state and at power-up. The ``sh`` path
-therefore uses a static shifter with stacked devices, because a unit that
-comes up with CP on while it switches shorts VPARK.
+The state logic runs between VREF and VMID rather than from VSSPA. ``sl``
+carries the ripple that MP2's gate picks up from its switching drain and
+source, and a gate at 0 V below it would sit a full domain away. The low VREF
+level also keeps the shifter's cascodes inside 1.2 V while ``en_l`` is low.
 
-A state change is the main hazard of the unit. A state net that moves ahead of
-the others puts up to 2.4 V on a device for tens of picoseconds. The code-driver
-slice gates the carrier off before ``sl`` and ``sh`` move and releases it after
-they settle, and the paths of ``sl``, ``sh`` and the MN1 enable are matched.
+The state shifter is not a latch. While the unit is parked, ``en_l`` is at
+VREF and a cascode pair (a PMOS and an NMOS with their gates on VMID and their
+bodies on their sources) pulls ``en_h`` down to about VMID + 0.3 V against a
+weak pull-up (two PMOS of 0.3 µm by 4 µm in series). When ``en_l`` rises, the
+pull is released and ``en_h`` goes to VDRV. Its level is therefore a function
+of ``en_l`` alone. A unit whose code driver gives 0 V, and a unit without
+VDDD, has ``park`` at VMID, ``en_l`` at VREF and comes up parked. A cap_cmim
+from ``en_l`` moves ``en_h`` ahead of the weak pull-up, and one to VDRV
+carries it up with the rails at power-up. ``en_h`` enables the NAND that
+drives MP1, and its inverse is ``sh``, the CP gate.
+
+The carrier is buffered once per row. Two inverters make ``lo_l`` for the
+NORs. The high-side carrier ``lo_h`` comes from a latch between VMID and VDRV
+that both carrier phases flip through two cap_cmim devices, followed by an
+inverter. The latch finds its phase within a few periods from any state.
+
+The parked ``sl`` level is held by ``sl_reference``: a diode-connected PMOS
+pair from VPARK with an NMOS pair to VSSPA as its bias current (0.23 mA at
+tt, the VPARK current of the parked runs) and 5.4 pF of cap_cmim. VREF sits a PMOS threshold and a fixed overdrive below
+VPARK, so MP2 has about the same overdrive at every corner. The ``sl`` driver
+pulls ``sl`` down to VREF and up to VMID, and ``sl`` and ``sh`` are decoupled
+to VMID by small cap_cmim devices.
+
+.. list-table:: Devices (one device line, whatever its fingers)
+   :header-rows: 1
+
+   * - Part
+     - sg13_lv devices
+   * - stack and clamps
+     - 6
+   * - code-driver slice
+     - 4
+   * - ``park``, ``en_l`` and ``sl`` drivers
+     - 6
+   * - state shifter and ``sh`` inverter
+     - 6
+   * - NAND and NOR final stages
+     - 8
+   * - ``pa_unit``
+     - 30
+   * - share of ``pa_row`` (10 devices for 8 units)
+     - 1.25
+   * - share of ``sl_reference`` (4 devices for 64 units)
+     - 0.06
+   * - a unit with its shares
+     - 31.31
+
+``python -m embgrid.netlist cells`` prints the count, and
+``test_unit_device_budget`` holds it to the budget of 36.
+
+Unit bench
+----------
+
+``benches/pa_unit`` simulates one ``pa_unit`` with one ``pa_row`` and one
+``sl_reference`` at each corner of the specification. Rails are ideal sources.
+The load is one sixty-fourth of the array's network: every impedance of the
+matching network of ``embgrid.sizing.design_network()`` times 64, with the
+inductor losses of Q = 10. You run every case with::
+
+    make -C benches/pa_unit            # every run, then the check
+    make -C benches/pa_unit tt-parked8 # one run
+
+``make`` runs the bench after signoff. Each run writes its deck
+(``python -m embgrid.benches CORNER CASE``), simulates it at reltol 1e-4 with
+one thread, and measures it with ``python -m embgrid.measure.unit``. The
+stress figure covers every sg13_lv device of the deck, the row and the
+reference included.
+
+.. list-table:: Cases
+   :header-rows: 1
+
+   * - Case
+     - Stimulus
+     - Figures
+   * - ``switching``
+     - EN high, LO at 2.4 GHz, 6 ns
+     - edge times at ``out``, rail currents, mean ``sl``
+   * - ``parked8``, ``parked32``, ``parked63``
+     - EN low, the top plate driven with the array's fundamental at that code
+       (``embgrid.benches.top_swing``), 4 ns, and the code 0 operating point
+     - ``sl`` level, parked-path resistance and its ratio to the switching
+       path, ``out`` and ``midn`` extremes, ``midn`` ripple
+   * - ``window_early``, ``window_late``
+     - EN rises after 6 periods and falls 8 periods later, each time at the LO
+       fall and 34 ps after it
+     - sequence delays of the enable and the disable
+   * - ``powerup_vddd_late``, ``powerup_no_vddd``
+     - the PA rails ramp together over 200 ns, VDDD 5 ns after them or never,
+       EN low
+     - ``out``, ``sl`` and ``sh`` at the end
+
+The parked-path resistance is Re(V/I) of the fundamentals of ``out`` and of the
+current into the top plate. Its ratio is taken to the switching-path
+resistance of ``embgrid.sizing.unit_ron``, the figure that the AM-AM model
+uses. The sequence delay runs from the middle of the EN edge to the later of
+``sl`` and ``sh`` crossing half of their swing.
+
+``python -m embgrid.measure.unit check build/pa_unit`` holds every run to its
+limits: ``stress_vrms`` at most 1.2 V, ``stress_dynamic_vrms`` at most
+1.15 V, the parked ratio inside the window of the *Sizing* page, VPARK minus
+``sl`` at the operating point at most 1.05 V, every MP2 and CN pair at the
+operating point at most 1.1 V, the disable sequence within
+``sizing.SEQUENCE_DELAY_S`` (200 ps), and a power-up that ends parked. Each
+miss must be listed in ``signoff/pending`` under
+``pa_unit:bench:CORNER:FIGURE`` with every missing case and its figure, and a
+row whose figure is met fails the check. The check also compares the run with
+the committed table ``benches/pa_unit/results.txt``, which
+``make -C benches/pa_unit results`` writes.
+
+Results
+~~~~~~~
+
+These figures come from ``make -C benches/pa_unit results`` with ngspice-45
+on the schematic (``benches/pa_unit/results.txt``). Stress figures are in V,
+rms over one period.
+
+.. list-table:: tt (2.4 V, 27 °C)
+   :header-rows: 1
+
+   * - Case
+     - stress
+     - stress with AC
+     - Other figures
+   * - switching
+     - 1.2098
+     - 1.2098
+     - ``out`` 42.0 ps rise, 43.5 ps fall, VDDPA 0.97 mA, VDRV 0.53 mA,
+       VMID 0.18 mA, VPARK 0.23 mA, mean ``sl`` 1.182 V
+   * - parked8
+     - 1.2068
+     - 1.2068
+     - 83.0 Ω, ratio 0.897, ``sl`` 0.331 V
+   * - parked32
+     - 1.2067
+     - 1.2067
+     - 84.3 Ω, ratio 0.911
+   * - parked63
+     - 1.2067
+     - 1.2067
+     - 89.1 Ω, ratio 0.963, ``out`` 1.09 to 1.54 V, ``midn`` down to 1.164 V
+   * - window, EN at the LO fall
+     - 1.2137
+     - 1.2137
+     - disable 226 ps, enable 351 ps
+   * - window, EN 34 ps later
+     - 1.2144
+     - 1.2144
+     - disable 222 ps, enable 353 ps
+   * - power-up, VDDD late
+     - 1.2069
+     - 1.2069
+     - ends parked (``sh`` 2.400 V, ``out`` 1.350 V)
+   * - power-up, no VDDD
+     - 1.2002
+     - 1.2000
+     - ends parked
+
+.. list-table:: slow_hot (2.28 V, 85 °C)
+   :header-rows: 1
+
+   * - Case
+     - stress
+     - stress with AC
+     - Other figures
+   * - switching
+     - 1.1481
+     - 1.1480
+     - ``out`` 51.6 ps rise, 62.7 ps fall, VDDPA 0.74 mA, mean ``sl`` 1.119 V
+   * - parked8
+     - 1.1606
+     - 1.1477
+     - 108.8 Ω, ratio 0.903, ``sl`` 0.302 V
+   * - parked32
+     - 1.1606
+     - 1.1477
+     - 112.6 Ω, ratio 0.935
+   * - parked63
+     - 1.1606
+     - 1.1476
+     - 130.1 Ω, ratio 1.080, ``out`` 0.88 to 1.53 V, ``midn`` down to 1.099 V
+   * - window, EN at the LO fall
+     - 1.1884
+     - 1.1884
+     - disable 333 ps, enable 472 ps
+   * - window, EN 34 ps later
+     - 1.1610
+     - 1.1610
+     - disable 333 ps, enable 475 ps
+   * - power-up, VDDD late
+     - 1.2269
+     - 1.2269
+     - ends parked
+   * - power-up, no VDDD
+     - 1.2269
+     - 1.1400
+     - ends parked
+
+.. list-table:: fast_cold (2.4 V, −40 °C)
+   :header-rows: 1
+
+   * - Case
+     - stress
+     - stress with AC
+     - Other figures
+   * - switching
+     - 1.2000
+     - 1.1866
+     - ``out`` 35.8 ps rise, 36.2 ps fall, VDDPA 1.07 mA, mean ``sl`` 1.181 V
+   * - parked8
+     - 1.2066
+     - 1.2066
+     - 66.8 Ω, ratio 0.894, ``sl`` 0.362 V
+   * - parked32
+     - 1.2065
+     - 1.2065
+     - 67.5 Ω, ratio 0.903
+   * - parked63
+     - 1.2065
+     - 1.2065
+     - 69.5 Ω, ratio 0.930
+   * - window, EN at the LO fall
+     - 1.3502
+     - 1.3502
+     - disable 183 ps, enable 313 ps
+   * - window, EN 34 ps later
+     - 1.3364
+     - 1.3364
+     - disable 178 ps, enable 315 ps
+   * - power-up, VDDD late
+     - 1.2066
+     - 1.2066
+     - ends parked
+   * - power-up, no VDDD
+     - 1.2002
+     - 1.2000
+     - ends parked
+
+The parked ratio stays inside 0.859 to 1.148 at every corner and swing, and
+every MP2 and CN pair at the code 0 operating point stays at or below 1.02 V.
+At ``slow_hot`` with the code 63 swing a parked ``out`` swings from 0.88 to
+1.53 V and MN2 pulls ``midn`` down to 1.10 V, 40 mV below VMID, with 24 mV
+rms of ripple. The rail currents of the parked cases are those of the row's
+carrier buffers and of the reference, which the bench gives to one unit.
+
+The stress limit is met at ``slow_hot`` in the steady cases and the window
+runs, and missed elsewhere. Most misses are static pairs across a full domain
+at exactly 1.2 V that carry 10 to 40 mV of coupled ripple, which puts them
+above 1.2 V rms: ``en_h`` against VMID while switching, ``gn`` against VMID in
+the parked state. In the window runs at tt and ``fast_cold``, MN1 is released
+before ``sh`` has fallen, and MP2 holds VPARK against a low ``out`` for a few
+periods. At power-up ``en_h`` lags the 200 ns VDRV ramp behind its weak
+pull-up. Each miss is listed in ``signoff/pending`` with its figures.
 
 Ports
 -----
@@ -171,8 +425,8 @@ Sequencing and power-up
 -----------------------
 
 Four rules govern how a unit changes state, where its parked levels come from
-and how it comes up. They apply to parts that are not built yet, namely the
-drivers, the code-driver slice, the VPARK decoupling and the benches.
+and how it comes up. The unit bench checks the first, second and fourth on
+the schematic unit. The VPARK decoupling waits for the array.
 
 EN window
 ~~~~~~~~~
@@ -191,26 +445,53 @@ only if
 
 With T = 417 ps and 1.6 V, the bound is 234 ps, which is 26 ps after LO rises
 (hand calculation). EN must therefore change at least :math:`t_{seq}` less
-26 ps before LO rises. With a sequence delay of 60 ps, for example, EN must
-change at least 34 ps before the LO rise. :math:`t_{seq}` and
-:math:`V_{hold}` are taken from the unit bench at its worst corner, and the
-resulting limit is stated with the interface rules above. The ``pa``
-transitions run with EN at both ends of the allowed window, once at the LO fall
-and once at the latest allowed time.
+26 ps before LO rises.
+
+The unit bench measures :math:`t_{seq}` of the disable as 226 ps at tt,
+333 ps at ``slow_hot`` and 183 ps at ``fast_cold``. At the worst corner the
+rule asks EN to change 307 ps before LO rises, which is earlier than the LO
+fall, so **no EN time within the LO-low half meets the rule yet**. The state
+path (slice, ``park``, ``en_l``, shifter, ``sh``) must become faster before a
+window can be stated (``scope:review:en_window`` in ``signoff/pending``).
+Until then the unit bench runs EN at the LO fall and 34 ps after it, the
+window that a 200 ps sequence delay would give (``sizing.SEQUENCE_DELAY_S``).
+Both runs meet the stress limit at ``slow_hot`` and miss it at tt and
+``fast_cold`` (Results above), because the cascodes hold a level while the
+parked path takes over, rather than through the hold that this rule assumes.
 
 Parked gate level
 ~~~~~~~~~~~~~~~~~
 
-No port supplies the parked ``sl`` level of about 0.45 V, and the ``sl`` driver
-runs from VSSPA to VMID. The level must be held by a defined DC bias current or
-by a low-impedance reference. A diode-connected device that only charges a
-gate node is not allowed. ``sl`` drives gates alone, so nothing holds such a
-level, and subthreshold conduction keeps pulling it down by some 60 to 100 mV
-per decade of time. Below 0.15 V, MP2 has more than 1.2 V from gate to source,
-drain and body, which all sit at VPARK (1.35 V), in every parked unit.
+No port supplies the parked ``sl`` level. A diode-connected device that only
+charges a gate node is not allowed, because subthreshold conduction keeps
+pulling such a node down by some 60 to 100 mV per decade of time, and below
+about 0.15 V MP2 has more than 1.2 V from gate to source, drain and body.
+``sl_reference`` therefore holds VREF with a bias current, and the ``sl``
+driver connects ``sl`` to VREF in every parked unit. The code 0 operating point
+of the parked runs is part of the stress measure at every corner.
 
-A ``pa`` run of 15 ns cannot show this decay. The DC operating point at code 0
-is therefore added to the stress measure at every corner.
+.. list-table:: Parked ``sl`` at the code 0 operating point (unit bench)
+   :header-rows: 1
+
+   * - Corner
+     - VPARK
+     - ``sl``
+     - VPARK − ``sl``
+   * - tt
+     - 1.35 V
+     - 0.331 V
+     - 1.019 V
+   * - slow_hot
+     - 1.29 V
+     - 0.302 V
+     - 0.988 V
+   * - fast_cold
+     - 1.35 V
+     - 0.362 V
+     - 0.988 V
+
+MP2's parked gate-to-drain stays below 1.05 V and 0.17 V or more above the
+level at which the review found MP2 overstressed.
 
 VPARK decoupling
 ~~~~~~~~~~~~~~~~
@@ -218,15 +499,13 @@ VPARK decoupling
 Every parked unit returns the AC current of its capacitor through VPARK, about
 40 mA peak at code 32 (*embgrid architecture*, Supplies and ports). An
 impedance in the VPARK feed sits in series with the parked half of the array
-and pulls the open-circuit output away from n/N. The
-on-chip VPARK decoupling must be sized from the specification's AM-AM limit for
-a stated feed impedance, drawn in the schematic and given its area in the
-floorplan. ``embgrid.sizing.vpark_decap`` sizes it for a 1 nH feed and splits
-it into cap_cmim devices within the kit's largest MIM area. Its value, device
-count and area are on the *Sizing* page (VPARK decoupling). The area is close
-to that of the 64 units, so it is reserved before the array layout is drawn.
-Note that a capacitor that resonates with the feed inductance near the carrier
-makes the error larger, not smaller.
+and pulls the open-circuit output away from n/N. ``embgrid.sizing.vpark_decap``
+sizes the on-chip decoupling for a 1 nH feed and 0.4 LSB of ``amam_dev`` and
+splits it into cap_cmim devices within the kit's largest MIM area. Its value,
+device count and area are on the *Sizing* page (VPARK decoupling). The area is
+close to that of the 64 units, so it is reserved before the array layout is
+drawn. Note that a capacitor that resonates with the feed inductance near the
+carrier makes the error larger, not smaller.
 
 The ``amam`` and ``pa`` benches drive VPARK through the same stated feed
 impedance instead of an ideal source.
@@ -235,22 +514,52 @@ Power-up without VDDD
 ~~~~~~~~~~~~~~~~~~~~~
 
 VDRV, VMID and VPARK track VDDPA at power-up, but nothing orders VDDD against
-them. Every code-driver output at 0 V must therefore mean parked. With VDDD at
-0 V, MN1 is off, the MP1 gate rests at VDRV, the ``sl`` driver gives the parked
-level, and a DC default in the ``sh`` shifter brings CP on. Without that default, a static shifter whose
-complementary inputs are both low has no valid input. A unit could then come up
-unparked without a carrier, which overstresses its cascode, or with CP and MP1
-both on, which shorts VDDPA to VPARK.
+them. Every code-driver output at 0 V means parked: with ``en_d`` at 0 V,
+``park`` is at VMID, ``en_l`` at VREF, and the shifter pulls ``en_h`` low, so
+MP1 is off, MN1 is off, ``sl`` is at VREF and CP is on. The unit bench ramps
+the PA rails over 200 ns with VDDD 5 ns after them and once with VDDD never
+applied, and the unit ends parked at every corner in both. The stress during
+these ramps is listed with the other misses. A regulator ramps in microseconds,
+so the bench's ramp is the harder case for the weak pull-up of ``en_h``.
 
-The power-up ramp outside CI runs with VDDD rising after the PA rails, and once
-with VDDD never applied.
+Cost of the array
+-----------------
+
+The study deck ``benches/study/array64.sp``, written by
+``python -m embgrid.study deck``, holds 64 schematic units, their eight rows and
+one reference (2,004 sg13_lv devices), with the network on RF and the VPARK
+decoupling behind a 1 nH feed. Every unit switches (code 64). You time it with
+``python -m embgrid.study run``, which runs 10 ns at tt on one thread with a
+5 ps maximum step and schedules the runs of one CI from that speed.
+
+.. list-table:: Cost of 64 schematic units (``python -m embgrid.study run``, ngspice-45, 8-core machine otherwise idle)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - simulation speed
+     - 28.3 s per simulated ns, 14.1 ms per device and ns
+   * - one CI (9 ``amam`` runs of 36 ns, 6 ``pa`` runs of 10 ns)
+     - 384 simulated ns, 181 CPU-minutes
+   * - simulation time on 8 cores
+     - 33.9 minutes (limit 45)
+   * - on 4 cores
+     - 50.9 minutes (limit 60)
+   * - on 2 cores
+     - 91.4 minutes (limit 60)
+
+DRC, LVS and the extractions (about 10 minutes on 8 cores) come on top. The
+schematic unit costs more per device than the extracted stacks of the review
+(9.3 ms), so the figures are measured again on the extracted unit. The
+two-core figure is over its limit and stands in ``signoff/pending`` as
+``ci:two_cores``.
 
 Status
 ------
 
-``pa_unit`` is not built yet. Of its parts only the central cell ``pa_stack``
-exists. The drivers, level shifters, code-driver slice and VPARK decoupling,
-the unit bench, the ``pa`` and ``amam`` benches, the stress measure and the
-power-up ramp do not exist, so none of the runs named on this page has been
-made. The VPARK decoupling value exists only as a sizing figure and a study
-deck (``benches/study/vpark_feed.sp``).
+``pa_unit`` exists as a schematic with its row and reference, within its device
+budget, and the unit bench runs it at every corner. It does not meet the
+stress limit at tt and ``fast_cold`` and in the power-up ramps, and its
+sequence delay leaves no EN window. Each miss is listed in ``signoff/pending``.
+The layouts of the unit, the row and the reference, the ``pa`` and ``amam``
+benches and the VPARK decoupling in the array do not exist yet.

@@ -155,6 +155,14 @@ tt Ron deck with the CP line set to ``w=8u ng=2`` and from
 0.01 LSB at tt and 0.19 LSB at ``slow_hot``. CN only holds ``midn`` at VMID
 against leakage and stays at one 2 µm finger.
 
+The parked path is not a fixed resistor. Its resistance grows with the swing on
+the top plate, most at ``slow_hot``. The AM-AM limit gives it 0.3 LSB, so
+``sizing.park_ratio_window()`` finds the parked-to-switching resistance ratios
+that cost exactly 0.3 LSB of fitted deviation at ``slow_hot`` with an ideal
+VPARK: **0.859 to 1.148**. The unit bench measures the parked path's
+resistance at the code 8, 32 and 63 swings at every corner and holds its ratio
+to ``unit_ron`` inside this window (*Power unit* page).
+
 Loss budget
 -----------
 
@@ -314,10 +322,11 @@ over codes 8 to 63 removes only part of it.
 
 The decap is therefore sized on the ``amam_dev`` figure itself, the largest
 deviation from the gain line through the origin over codes 8 to 63. The VPARK
-feed is given half of the 1 LSB limit, and the rest is left for capacitor
-mismatch, the switches and the devices. ``design_vpark_decap()`` returns the
-smallest decap in 1 pF steps that meets 0.5 LSB with 1 nH, which is
-**70 pF**. 69 pF gives more than 0.5 LSB.
+feed is given 0.4 LSB of the 1 LSB limit, the parked path 0.3 LSB (see
+below), and the rest is left for capacitor mismatch, the switches and the
+devices. ``design_vpark_decap()`` returns the smallest decap in 1 pF steps
+that meets 0.4 LSB with 1 nH, which is **86 pF**. 85 pF gives more than
+0.4 LSB.
 
 .. list-table:: Open-circuit output with 1 nH in the VPARK feed
    :header-rows: 1
@@ -334,13 +343,13 @@ smallest decap in 1 pF steps that meets 0.5 LSB with 1 nH, which is
      - 33.11
      - 1.33
      - 1.04
-   * - 70 pF
-     - 32.53
-     - 0.63
-     - 0.49
+   * - 86 pF
+     - 32.43
+     - 0.51
+     - 0.40
 
 With the network loaded on RF and the corner resistances, the fitted deviation
-with the 70 pF decap is 0.47 LSB at tt, 0.43 LSB at ``slow_hot`` and 0.39 LSB
+with the 86 pF decap is 0.38 LSB at tt, 0.33 LSB at ``slow_hot`` and 0.33 LSB
 at ``fast_cold``.
 
 The study deck ``benches/study/vpark_feed.sp`` checks the formula with the
@@ -365,12 +374,12 @@ with::
    * - code 32, 35 pF
      - 33.1137
      - 33.1145
-   * - code 32, 70 pF
-     - 32.5296
-     - 32.5303
-   * - code 21, 70 pF
-     - 21.6287
-     - 21.6293
+   * - code 32, 86 pF
+     - 32.4271
+     - 32.4279
+   * - code 21, 86 pF
+     - 21.5070
+     - 21.5075
 
 The simulation confirms the loss of
 about 11 LSB at code 32 without decoupling. It also shows that 35 pF leaves
@@ -380,7 +389,7 @@ of 1.04 LSB at 35 pF would use the whole AM-AM limit.
 One cap_cmim may not exceed 5,625 µm² of MIM (MIM.g in the kit's DRC deck),
 so ``vpark_decap()`` returns the decap as a bank of equal square devices, the
 fewest that hold it. The largest device (75 µm square) holds 8.45 pF, so
-70 pF needs **nine devices of 71.96 µm square**, 70.01 pF and 46,604 µm² of
+86 pF needs **eleven devices of 72.15 µm square**, 86.02 pF and 57,262 µm² of
 MIM in all. ``check_mim()`` refuses a device past 5,625 µm² or with a side
 below the PCell's 1.14 µm. A thin-oxide MOS capacitor from VPARK to VSSPA would hold 1.35 V, above the
 1.2 V device limit, so the decap is drawn as MIM unless it is returned to a

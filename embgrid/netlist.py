@@ -101,7 +101,261 @@ def pa_stack():
     ])
 
 
-CELLS = {"cascode_stack": cascode_stack, "cap_unit": cap_unit, "cap_array": cap_array, "guard_ring": guard_ring, "pa_stack": pa_stack}
+# Primitives
+
+def _number(value):
+    return f"{value:g}".replace(".", "p")
+
+
+def _tag(part):
+    tag = _number(part.w_um)
+    if part.ng > 1:
+        tag += f"f{part.ng}"
+    if abs(part.l_um - sizing.GATE_LENGTH_UM) > 1e-9:
+        tag += f"l{_number(part.l_um)}"
+    return tag
+
+
+def _parts(part):
+    """One device for both places of a pair, or a tuple (at a, at b)."""
+    return part if isinstance(part, tuple) else (part, part)
+
+
+def _check_pair(n, p):
+    for part in _parts(n):
+        if part.model != "sg13_lv_nmos":
+            raise ValueError(f"expected an sg13_lv NMOS, got {part.model}")
+    for part in _parts(p):
+        if part.model != "sg13_lv_pmos":
+            raise ValueError(f"expected an sg13_lv PMOS, got {part.model}")
+
+
+def _pair_tag(part):
+    first, second = _parts(part)
+    return _tag(first) if first == second else f"{_tag(first)}_{_tag(second)}"
+
+
+def _line(name, nets, part):
+    return device(name, nets, part.model, w=part.w_um, l=part.l_um, ng=part.ng)
+
+
+def inverter(n, p):
+    """Inverter driver, NMOS body on vss and PMOS body on vdd. Returns its name and subcircuit."""
+    _check_pair(n, p)
+    name = f"inv_n{_tag(n)}_p{_tag(p)}"
+    return name, subckt(name, ["in", "out", "vdd", "vss"], [
+        _line("MN", ("out", "in", "vss", "vss"), n),
+        _line("MP", ("out", "in", "vdd", "vdd"), p),
+    ])
+
+
+def switch_pair(part, series):
+    """Two devices of one type between a and b, in series (g1 at a) or in parallel.
+
+    `part` is one device for both places or a tuple (at g1, at g2).
+    """
+    first, second = _parts(part)
+    if first.model not in ("sg13_lv_nmos", "sg13_lv_pmos") or second.model != first.model:
+        raise ValueError(f"a switch pair needs two sg13_lv devices of one type, got {first.model} and {second.model}")
+    kind = "n" if first.model == "sg13_lv_nmos" else "p"
+    name = f"pair_{kind}{'s' if series else 'p'}_{_pair_tag(part)}"
+    if series:
+        lines = [_line("M1", ("a", "g1", "m", "body"), first), _line("M2", ("m", "g2", "b", "body"), second)]
+    else:
+        lines = [_line("M1", ("a", "g1", "b", "body"), first), _line("M2", ("a", "g2", "b", "body"), second)]
+    return name, subckt(name, ["a", "b", "g1", "g2", "body"], lines)
+
+
+def _gate(kind, n, p):
+    """NAND or NOR from a series pair and a parallel pair. Input a sits next to the output."""
+    _check_pair(n, p)
+    nand = kind == "nand"
+    low, low_text = switch_pair(n, series=nand)
+    high, high_text = switch_pair(p, series=not nand)
+    name = f"{kind}_n{_pair_tag(n)}_p{_pair_tag(p)}"
+    text = subckt(name, ["a", "b", "y", "vdd", "vss"], [
+        instance("N", ["y", "vss", "a", "b", "vss"], low),
+        instance("P", ["y", "vdd", "a", "b", "vdd"], high),
+    ])
+    return name, [low_text, high_text, text]
+
+
+def nand(n, p):
+    return _gate("nand", n, p)
+
+
+def nor(n, p):
+    return _gate("nor", n, p)
+
+
+def cascode_pair(n, p):
+    """The cascode core of a stacked switch: PMOS from hi and NMOS from lo, drains joined, gates on g.
+
+    Each device has its body on its source, so that no junction sees the full swing of the drains.
+    """
+    _check_pair(n, p)
+    name = f"cascode_n{_tag(n)}_p{_tag(p)}"
+    return name, subckt(name, ["hi", "lo", "g"], [
+        _line("MP", ("mid", "g", "hi", "hi"), p),
+        _line("MN", ("mid", "g", "lo", "lo"), n),
+    ])
+
+
+class Library:
+    """Subcircuits in the order they are first used, each once."""
+
+    def __init__(self):
+        self.texts = {}
+
+    def add(self, made):
+        name, texts = made
+        for text in [texts] if isinstance(texts, str) else texts:
+            key = text.split()[1]
+            if key in self.texts and self.texts[key] != text:
+                raise ValueError(f"two different subcircuits named {key}")
+            self.texts.setdefault(key, text)
+        return name
+
+    def text(self):
+        return "\n".join(self.texts.values())
+
+
+# The power unit
+
+UNIT_PORTS = ["VDDPA", "VDRV", "VMID", "VPARK", "VSSPA", "VDDD", "VSSD", "VREF", "lo_l", "lo_h", "EN", "top"]
+ROW_PORTS = ["VDRV", "VMID", "VSSPA", "LO", "lo_l", "lo_h"]
+REFERENCE_PORTS = ["VPARK", "VMID", "VSSPA", "VREF"]
+
+
+def _pa_unit(library, parts=None):
+    parts = parts or sizing.drivers()
+    kick = sizing.SHIFTER_KICK_UM
+    hold = sizing.SHIFTER_HOLD_UM
+    sizing.check_mim(kick, kick)
+    sizing.check_mim(hold, hold)
+
+    def inv(role):
+        return library.add(inverter(*parts[role]))
+
+    lines = [
+        # code-driver slice in the digital tub
+        instance("slice_in", ["EN", "en_b", "VDDD", "VSSD"], inv("slice_in")),
+        instance("slice_out", ["en_b", "en_d", "VDDD", "VSSD"], inv("slice_out")),
+
+        # low-side state between the parked-level reference and VMID, so that the
+        # shifter's cascodes and the sl driver keep every pair inside 1.2 V
+        instance("park", ["en_d", "park", "VMID", "VREF"], inv("park")),
+        instance("enable", ["park", "en_l", "VMID", "VREF"], inv("enable")),
+        instance("sl", ["park", "sl", "VMID", "VREF"], inv("sl")),
+        device("Csl", ("sl", "VMID"), "cap_cmim", w=sizing.SL_DECAP_UM, l=sizing.SL_DECAP_UM),
+
+        # static state shifter: while the unit is parked, a cascode pair pulls en_h
+        # down against a weak pull-up, so that its level follows en_l alone and
+        # the unit comes up parked. A capacitor from en_l moves en_h ahead of the
+        # pull-up, and one to VDRV carries it up with the rails.
+        instance("shift", ["en_h", "en_l", "VMID"], library.add(cascode_pair(*parts["cascode"]))),
+        instance("pullup", ["VDRV", "en_h", "VMID", "VMID", "VDRV"], library.add(switch_pair(parts["pullup"], series=True))),
+        device("Ckick", ("en_h", "en_l"), "cap_cmim", w=kick, l=kick),
+        device("Chold", ("en_h", "VDRV"), "cap_cmim", w=hold, l=hold),
+        instance("sh", ["en_h", "sh", "VDRV", "VMID"], inv("sh")),
+        device("Csh", ("sh", "VMID"), "cap_cmim", w=sizing.SH_DECAP_UM, l=sizing.SH_DECAP_UM),
+
+        # final stages gate the row's carrier
+        instance("gp", ["lo_h", "en_h", "gp", "VDRV", "VMID"], library.add(nand(*parts["gp"]))),
+        instance("gn", ["lo_l", "park", "gn", "VMID", "VSSPA"], library.add(nor(*parts["gn"]))),
+
+        instance("stack", ["VDDPA", "VPARK", "VMID", "VSSPA", "gp", "sl", "sh", "gn", "top"], "pa_stack"),
+    ]
+    return subckt("pa_unit", UNIT_PORTS, lines)
+
+
+def _pa_row(library, parts=None):
+    parts = parts or sizing.row_drivers()
+    side = sizing.CARRIER_COUPLING_UM
+    sizing.check_mim(side, side)
+
+    def inv(role):
+        return library.add(inverter(*parts[role]))
+
+    # The high-side carrier is a latch flipped by both carrier phases through
+    # cap_cmim devices, so that it finds its phase from any starting state.
+    return subckt("pa_row", ROW_PORTS, [
+        instance("carrier_in", ["LO", "lo_b", "VMID", "VSSPA"], inv("carrier_in")),
+        instance("carrier_low", ["lo_b", "lo_l", "VMID", "VSSPA"], inv("carrier_low")),
+        device("Cphase_a", ("high_a", "lo_b"), "cap_cmim", w=side, l=side),
+        device("Cphase_b", ("high_b", "lo_l"), "cap_cmim", w=side, l=side),
+        instance("latch_a", ["high_a", "high_b", "VDRV", "VMID"], inv("carrier_latch")),
+        instance("latch_b", ["high_b", "high_a", "VDRV", "VMID"], inv("carrier_latch")),
+        instance("carrier_high", ["high_a", "lo_h", "VDRV", "VMID"], inv("carrier_high")),
+    ])
+
+
+def _sl_reference(library, parts=None):
+    sink, diode = (parts or sizing.reference())["reference"]
+    count, side = sizing.REFERENCE_DECAP
+    sizing.check_mim(side, side)
+
+    # A diode-connected PMOS pair from VPARK with a sink current puts VREF a PMOS
+    # threshold plus a fixed overdrive below VPARK.
+    lines = [
+        instance("diode", ["VPARK", "VREF", "VREF", "VREF", "VPARK"], library.add(switch_pair(diode, series=True))),
+        instance("sink", ["VREF", "VSSPA", "VMID", "VMID", "VSSPA"], library.add(switch_pair(sink, series=True))),
+    ]
+    lines += [device(f"Cdecap{index}", ("VREF", "VSSPA"), "cap_cmim", w=side, l=side) for index in range(count)]
+    return subckt("sl_reference", REFERENCE_PORTS, lines)
+
+
+def pa_unit():
+    """The unit, its row's carrier buffers and the parked-level reference, with every primitive they use."""
+    library = Library()
+    cells = [_pa_unit(library), _pa_row(library), _sl_reference(library)]
+    return library.text() + "\n" + "\n".join(cells)
+
+
+def _subckts(text):
+    found = {}
+    name = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            name = words[1]
+            found[name] = []
+        elif words[0] == ".ends":
+            name = None
+        elif name and words[0].startswith("X"):
+            found[name].append(words)
+    return found
+
+
+def device_count(cell, text=None):
+    """sg13_lv devices in `cell`, one a device line whatever its fingers."""
+    found = _subckts(text or pa_unit())
+    if cell not in found:
+        raise ValueError(f"no subcircuit {cell}")
+    total = 0
+    for words in found[cell]:
+        model = words[-1] if "=" not in words[-1] else next(word for word in reversed(words) if "=" not in word)
+        if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            total += 1
+        elif model in found:
+            total += device_count(model, text)
+        elif model == "pa_stack":
+            total += len(sizing.stack())
+        elif model != "cap_cmim":
+            raise ValueError(f"{cell}: instance of unknown cell {model}")
+    return total
+
+
+def unit_share():
+    """Devices of one unit with its share of the row and of the reference."""
+    return (device_count("pa_unit") + device_count("pa_row") / sizing.ROW_UNITS
+            + device_count("sl_reference") / sizing.REFERENCE_UNITS)
+
+
+CELLS = {"cascode_stack": cascode_stack, "cap_unit": cap_unit, "cap_array": cap_array, "guard_ring": guard_ring,
+         "pa_stack": pa_stack, "pa_unit": pa_unit}
 
 
 def write(folder, kit=tech.KIT, names=None):
@@ -119,3 +373,5 @@ def write(folder, kit=tech.KIT, names=None):
 
 if __name__ == "__main__":
     write(sys.argv[1] if len(sys.argv) > 1 else "cells")
+    print(f"pa_unit: {device_count('pa_unit')} devices, pa_row {device_count('pa_row')}, "
+          f"sl_reference {device_count('sl_reference')}, {unit_share():.2f} a unit with its shares")

@@ -48,9 +48,11 @@ LOADED_Q = 1.5
 # Output bond wire, taken as the series L3 of the network
 L3_HENRY = 1.0e-9
 
-# Share of the amam_dev limit given to the VPARK feed. The rest is left for
-# capacitor mismatch, Ron asymmetry and the devices.
-VPARK_DEV_SHARE = 0.5
+# Shares of the amam_dev limit: the VPARK feed, the parked path, and the rest
+# (capacitor mismatch, Ron asymmetry and the devices)
+VPARK_DEV_SHARE = 0.4
+PARK_DEV_SHARE = 0.3
+PARK_SIZING_CORNER = "slow_hot"
 VPARK_FEED_HENRY = 1.0e-9
 AMAM_CODES = range(8, 64)
 
@@ -137,6 +139,81 @@ def stack():
         "CP": Device("sg13_lv_nmos", 36.0, GATE_LENGTH_UM, 8),
         "CN": Device("sg13_lv_pmos", 2.0, GATE_LENGTH_UM, 1),
     }
+
+
+
+def nmos(w_um, ng=1, l_um=GATE_LENGTH_UM):
+    return Device("sg13_lv_nmos", w_um, l_um, ng)
+
+
+def pmos(w_um, ng=1, l_um=GATE_LENGTH_UM):
+    return Device("sg13_lv_pmos", w_um, l_um, ng)
+
+
+# Units that share one row's carrier buffers, and units that share the
+# parked-level reference
+ROW_UNITS = 8
+REFERENCE_UNITS = UNITS
+
+
+def drivers():
+    """Devices of the unit's drivers, its state shifter and its code-driver slice.
+
+    Each entry is (NMOS, PMOS) of one inverter, NAND, NOR or cascode pair, and
+    the pull-up is one PMOS for both places of a series pair. Where the two
+    devices of a switch pair differ, the entry holds a tuple (at a, at b).
+    """
+    return {
+        "slice_in": (nmos(2.0), pmos(4.0)),
+        "slice_out": (nmos(4.0), pmos(8.0, 2)),
+        "park": (nmos(12.0, 3), pmos(16.0, 4)),
+        "enable": (nmos(8.0, 2), pmos(8.0, 2)),
+        "sl": (nmos(8.0, 2), pmos(16.0, 4)),
+        "cascode": (nmos(4.0), pmos(8.0, 2)),
+        "pullup": pmos(0.3, 1, 4.0),
+        "sh": (nmos(16.0, 4), pmos(16.0, 4)),
+        "gp": (nmos(8.0, 2), (pmos(8.0, 2), pmos(16.0, 4))),
+        "gn": ((nmos(4.0), nmos(1.0)), pmos(16.0, 4)),
+    }
+
+
+def row_drivers():
+    """Devices of one row's carrier buffers, as (NMOS, PMOS) of each inverter."""
+    return {
+        "carrier_in": (nmos(8.0, 2), pmos(16.0, 4)),
+        "carrier_low": (nmos(12.0, 4), pmos(24.0, 8)),
+        "carrier_high": (nmos(12.0, 4), pmos(24.0, 8)),
+        "carrier_latch": (nmos(1.0), pmos(2.0)),
+    }
+
+
+# Capacitors in um of cap_cmim side: the row's high-side carrier coupling, and
+# the state shifter's kick from en_l and hold to VDRV
+CARRIER_COUPLING_UM = 10.0
+SHIFTER_KICK_UM = 10.0
+SHIFTER_HOLD_UM = 4.0
+
+# Decoupling of sl and sh to VMID, in um of cap_cmim side. MP2's and CP's
+# gates couple to their switching drains, and a static gate net with ripple
+# puts its driver's pairs above 1.2 V rms.
+SL_DECAP_UM = 6.0
+SH_DECAP_UM = 6.0
+
+
+def reference():
+    """Devices of the parked-level reference, as (sink NMOS, diode PMOS), each a series pair."""
+    return {"reference": (nmos(1.4), pmos(4.0))}
+
+
+# Sequence delay that the unit is designed for, from an EN change to sl and sh
+# at half swing. The late window runs of the unit bench change EN at the time
+# that this delay allows (Power unit page, EN window), and the bench misses a
+# corner whose measured delay is longer. The window ends this much after LO rises.
+SEQUENCE_DELAY_S = 200e-12
+EN_WINDOW_SLACK_S = 26e-12
+
+# Decoupling of the parked-level reference: cap_cmim devices and their side in um
+REFERENCE_DECAP = (4, 30.0)
 
 
 # Specification
@@ -642,6 +719,33 @@ def loaded_deviation(corner_name="tt", decap=None, park_ohm=None, path=SPEC_PATH
                               park_ohm=park_ohm, feed=feed, load=load)
         levels[code] = abs(state.rf)
     return fitted_deviation(levels)
+
+
+def park_ratio_window(share=PARK_DEV_SHARE, corner_name=PARK_SIZING_CORNER, path=SPEC_PATH, step=1e-4):
+    """Parked-to-switching resistance ratios, below and above 1, that cost `share` of amam_dev.
+
+    The deviation is the fitted AM-AM deviation with an ideal VPARK at the
+    corner, with the parked path at ratio times the switching path.
+    """
+    limit = share * spec_limit("amam_dev", "max", path)
+    switch = unit_ron(corner_name)
+
+    def cost(ratio):
+        return loaded_deviation(corner_name, None, park_ohm=ratio * switch, path=path)
+
+    def edge(inside, outside):
+        if cost(outside) <= limit:
+            raise ValueError(f"a parked path at {outside} times the switching path still costs "
+                             f"at most {limit:g} LSB")
+        while abs(outside - inside) > step:
+            middle = 0.5 * (inside + outside)
+            if cost(middle) <= limit:
+                inside = middle
+            else:
+                outside = middle
+        return inside
+
+    return edge(1.0, 0.1), edge(1.0, 10.0)
 
 
 # Study decks

@@ -81,3 +81,110 @@ def test_duplicate_port_is_refused():
 def test_wrong_kit_is_refused(tmp_path):
     with pytest.raises(ValueError, match="nokit"):
         netlist.write(tmp_path, kit="nokit")
+
+
+# Primitives and the power unit
+
+def _devices(text, cell):
+    lines = netlist._subckts(text)[cell]
+    return {words[0]: words for words in lines}
+
+
+def test_inverter_primitive():
+    print("inverter driver: NMOS body on vss, PMOS body on vdd")
+    name, text = netlist.inverter(sizing.nmos(1.0), sizing.pmos(2.0))
+    assert name == "inv_n1_p2"
+    assert text.splitlines()[0] == ".subckt inv_n1_p2 in out vdd vss"
+    devices = _devices(text, name)
+    assert devices["XMN"][1:6] == ["out", "in", "vss", "vss", "sg13_lv_nmos"]
+    assert devices["XMP"][1:6] == ["out", "in", "vdd", "vdd", "sg13_lv_pmos"]
+
+
+def test_switch_pair_series_and_parallel():
+    print("switch pair: series through m with g1 at a, parallel between a and b")
+    name, text = netlist.switch_pair(sizing.nmos(4.0), series=True)
+    devices = _devices(text, name)
+    assert devices["XM1"][1:5] == ["a", "g1", "m", "body"] and devices["XM2"][1:5] == ["m", "g2", "b", "body"]
+    name, text = netlist.switch_pair((sizing.pmos(8.0, 2), sizing.pmos(16.0, 4)), series=False)
+    assert name == "pair_pp_8f2_16f4"
+    devices = _devices(text, name)
+    assert devices["XM1"][1:5] == ["a", "g1", "b", "body"] and devices["XM2"][1:5] == ["a", "g2", "b", "body"]
+    assert "w=16u" in " ".join(devices["XM2"])
+
+
+def test_switch_pair_refuses_two_types():
+    with pytest.raises(ValueError, match="one type"):
+        netlist.switch_pair((sizing.nmos(1.0), sizing.pmos(1.0)), series=True)
+
+
+def test_nand_and_nor_are_two_switch_pairs():
+    print("NAND: series NMOS pair to vss and parallel PMOS pair to vdd, NOR the other way round")
+    _, texts = netlist.nand(sizing.nmos(8.0, 2), sizing.pmos(8.0, 2))
+    cells = netlist._subckts("\n".join(texts))
+    nand = {words[0]: words for words in cells["nand_n8f2_p8f2"]}
+    assert nand["XN"][1:] == ["y", "vss", "a", "b", "vss", "pair_ns_8f2"]
+    assert nand["XP"][1:] == ["y", "vdd", "a", "b", "vdd", "pair_pp_8f2"]
+    _, texts = netlist.nor(sizing.nmos(4.0), sizing.pmos(16.0, 4))
+    cells = netlist._subckts("\n".join(texts))
+    nor = {words[0]: words for words in cells["nor_n4_p16f4"]}
+    assert nor["XN"][-1] == "pair_np_4" and nor["XP"][-1] == "pair_ps_16f4"
+
+
+def test_cascode_pair_bodies_on_their_sources():
+    print("shifter cascodes: PMOS body on hi, NMOS body on lo, gates on g")
+    name, text = netlist.cascode_pair(sizing.nmos(4.0), sizing.pmos(8.0, 2))
+    devices = _devices(text, name)
+    assert devices["XMP"][1:5] == ["mid", "g", "hi", "hi"]
+    assert devices["XMN"][1:5] == ["mid", "g", "lo", "lo"]
+
+
+def test_unit_device_budget():
+    print("pa_unit within 36 sg13_lv devices with its share of the row and the reference")
+    unit = netlist.device_count("pa_unit")
+    share = netlist.unit_share()
+    print(f"  pa_unit {unit}, pa_row {netlist.device_count('pa_row')}, "
+          f"sl_reference {netlist.device_count('sl_reference')}, {share:.2f} a unit")
+    assert unit == 30
+    assert share == pytest.approx(30 + 10 / 8 + 4 / 64)
+    assert share <= 36
+
+
+def test_device_count_against_a_hand_count():
+    print("a cell of two inverters and a stack counts 2 + 2 + 6")
+    text = "\n".join([
+        netlist.inverter(sizing.nmos(1.0), sizing.pmos(2.0))[1],
+        ".subckt top a b",
+        "Xi1 a m VDD VSS inv_n1_p2",
+        "Xi2 m b VDD VSS inv_n1_p2",
+        "Xs VDDPA VPARK VMID VSSPA a b a b top pa_stack",
+        "XC1 a b cap_cmim w=6.73u l=6.73u",
+        ".ends",
+    ])
+    assert netlist.device_count("top", text) == 10
+
+
+def test_device_count_refuses_an_unknown_cell():
+    text = ".subckt top a\nXq a nokit_cell\n.ends\n"
+    with pytest.raises(ValueError, match="unknown cell"):
+        netlist.device_count("top", text)
+    with pytest.raises(ValueError, match="no subcircuit"):
+        netlist.device_count("absent", text)
+
+
+def test_unit_state_nets_and_rails():
+    print("pa_unit: sl driven between VMID and VREF, carrier gated in the final stages")
+    unit = _devices(netlist.pa_unit(), "pa_unit")
+    assert unit["Xsl"][1:5] == ["park", "sl", "VMID", "VREF"]
+    assert unit["Xgp"][1:6] == ["lo_h", "en_h", "gp", "VDRV", "VMID"]
+    assert unit["Xgn"][1:6] == ["lo_l", "park", "gn", "VMID", "VSSPA"]
+    assert unit["Xslice_out"][3:5] == ["VDDD", "VSSD"]
+    assert unit["Xstack"][-1] == "pa_stack"
+    assert " m=" not in netlist.pa_unit()
+
+
+def test_reference_is_a_diode_with_a_sink():
+    print("sl_reference: diode-connected PMOS pair from VPARK and an NMOS pair to VSSPA with VMID on its gates")
+    reference = _devices(netlist.pa_unit(), "sl_reference")
+    assert reference["Xdiode"][1:6] == ["VPARK", "VREF", "VREF", "VREF", "VPARK"]
+    assert reference["Xsink"][1:6] == ["VREF", "VSSPA", "VMID", "VMID", "VSSPA"]
+    assert sum(1 for key in reference if key.startswith("XCdecap")) == sizing.REFERENCE_DECAP[0]

@@ -209,8 +209,8 @@ def test_formula_ratio_at_full_code():
 def test_report_runs():
     text = sizing.report()
     print(text)
-    assert "VPARK decap     70 pF" in text
-    assert "drawn as 9 cap_cmim of 71.96 um square" in text
+    assert "VPARK decap     86 pF" in text
+    assert "drawn as 11 cap_cmim of 72.15 um square" in text
     assert "unit capacitor  6.73 um square" in text
 
 
@@ -304,24 +304,47 @@ def test_feed_impedance_with_decap():
 
 
 def test_vpark_decap_is_smallest_within_limit():
-    print("decap for 0.5 LSB, and 1 pF less must exceed it")
+    print("decap for 0.4 LSB, and 1 pF less must exceed it")
     unit = sizing.unit_capacitance()
     decap = sizing.design_vpark_decap().capacitance
-    assert decap == pytest.approx(70e-12, rel=1e-9, abs=0)
-    assert sizing.vpark_deviation(decap, unit) <= 0.5
-    assert sizing.vpark_deviation(decap - 1e-12, unit) > 0.5
+    assert decap == pytest.approx(86e-12, rel=1e-9, abs=0)
+    assert sizing.vpark_deviation(decap, unit) <= 0.4
+    assert sizing.vpark_deviation(decap - 1e-12, unit) > 0.4
 
 
 def test_vpark_decap_is_drawn_as_devices_within_mim_g():
-    print("70 pF against 8.45 pF for the largest 75 um square: nine devices of 71.96 um")
+    print("86 pF against 8.45 pF for the largest 75 um square: eleven devices of 72.15 um")
     bank = sizing.design_vpark_decap()
     largest = 1.5e-15 * 75.0 ** 2 + 40e-18 * 4 * 75.0
-    assert bank.devices == math.ceil(70e-12 / largest) == 9
-    assert bank.side_um == pytest.approx(71.96)
+    assert bank.devices == math.ceil(86e-12 / largest) == 11
+    assert bank.side_um == pytest.approx(72.15)
     assert bank.side_um ** 2 <= 5625.0
     assert bank.drawn >= bank.capacitance
-    assert 9 * sizing.cmim_capacitance(71.95, 71.95) < bank.capacitance
-    assert bank.area_um2 == pytest.approx(9 * 71.96 ** 2)
+    assert 11 * sizing.cmim_capacitance(72.14, 72.14) < bank.capacitance
+    assert bank.area_um2 == pytest.approx(11 * 72.15 ** 2)
+
+
+def test_amam_shares_add_up_to_the_limit():
+    print("VPARK feed 0.4, parked path 0.3, the rest 0.3 of amam_dev")
+    assert sizing.VPARK_DEV_SHARE == 0.4 and sizing.PARK_DEV_SHARE == 0.3
+    assert sizing.VPARK_DEV_SHARE + sizing.PARK_DEV_SHARE < 1.0
+
+
+def test_park_ratio_window_costs_its_share():
+    print("parked-to-switching ratio window at slow_hot for 0.3 LSB")
+    low, high = sizing.park_ratio_window()
+    switch = sizing.unit_ron("slow_hot")
+    assert 0.8 < low < 1.0 < high < 1.2
+    for ratio in (low, high):
+        assert sizing.loaded_deviation("slow_hot", None, park_ohm=ratio * switch) <= 0.3
+    # just past each edge the parked path costs more than its share
+    assert sizing.loaded_deviation("slow_hot", None, park_ohm=(low - 2e-3) * switch) > 0.3
+    assert sizing.loaded_deviation("slow_hot", None, park_ohm=(high + 2e-3) * switch) > 0.3
+
+
+def test_park_ratio_window_refuses_a_share_out_of_reach():
+    with pytest.raises(ValueError, match="still costs"):
+        sizing.park_ratio_window(share=5.0)
 
 
 def test_mim_bank_adds_a_device_just_past_a_whole_count():

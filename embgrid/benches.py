@@ -1,0 +1,155 @@
+# Unit bench decks
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from embgrid import sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "pa_unit"
+CELL_FILES = ["cap_unit", "cascode_stack", "pa_stack", "pa_unit"]
+
+LO_EDGE_S = 20e-12
+STEP_S = 2e-12
+
+# Rail ramp of the power-up runs. A regulator ramps in microseconds, which
+# the bench cannot afford, so the ramp is the slowest that keeps a run short.
+RAMP_S = 200e-9
+DIGITAL_RAMP_S = 5e-9
+RAMP_STEP_S = 10e-12
+
+# Carrier periods before the first EN change of a window run, and between its two changes
+SETTLE_PERIODS = 6
+HOLD_PERIODS = 8
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    source: str
+    stop: float
+    start: float
+    rails: bool = True
+    load: bool = True
+    operating_point: bool = False
+    code: int = 0
+    late: bool = False
+    vddd_at: float = 0.0
+    step: float = STEP_S
+
+
+def cases():
+    period = 1.0 / sizing.CARRIER_HZ
+    window_stop = (SETTLE_PERIODS + 2 * HOLD_PERIODS) * period
+    result = [Case("switching", "switching", 6e-9, 3e-9)]
+    result += [Case(f"parked{code}", "parked", 4e-9, 1.5e-9, load=False, operating_point=True, code=code)
+               for code in (8, 32, 63)]
+    result += [Case("window_early", "window", window_stop, 2e-9),
+               Case("window_late", "window", window_stop, 2e-9, late=True)]
+    result += [Case("powerup_vddd_late", "powerup", RAMP_S + 20e-9, 0.0, rails=False, load=False,
+                    vddd_at=RAMP_S + 5e-9, step=RAMP_STEP_S),
+               Case("powerup_no_vddd", "powerup", RAMP_S + 10e-9, 0.0, rails=False, load=False, vddd_at=1.0,
+                    step=RAMP_STEP_S)]
+    return result
+
+
+def case(name):
+    for entry in cases():
+        if entry.name == name:
+            return entry
+    raise ValueError(f"the unit bench has no case {name!r}")
+
+
+def late_enable_delay():
+    """Latest EN change after an LO fall that the EN window allows, in s."""
+    period = 1.0 / sizing.CARRIER_HZ
+    return period / 2.0 - (sizing.SEQUENCE_DELAY_S - sizing.EN_WINDOW_SLACK_S)
+
+
+def top_swing(code, corner_name, path=sizing.SPEC_PATH):
+    """Fundamental amplitude of the joined top plates at `code`, in V."""
+    entry = sizing.corner(corner_name, path)
+    unit_cap = sizing.CAP_CORNER_SCALE[entry.cap] * sizing.unit_capacitance(path)
+    network = sizing.design_network(path)
+    state = sizing.array_phasors(code, entry.vdd, unit_cap, switch_ohm=sizing.unit_ron(corner_name),
+                                 park_ohm=sizing.STACK_RON_OHM[corner_name]["park"],
+                                 load=network.network_impedance())
+    return abs(state.rf)
+
+
+def load_values(path=sizing.SPEC_PATH):
+    """The matching network with every impedance times the unit count."""
+    network = sizing.design_network(path)
+    omega = 2.0 * math.pi * network.frequency
+    scale = sizing.UNITS
+    return {
+        "l1": network.l1 * scale,
+        "r1": omega * network.l1 / network.q * scale,
+        "c2": network.c2 / scale,
+        "l3": network.l3 * scale,
+        "r3": omega * network.l3 / network.q * scale,
+        "rload": network.load * scale,
+    }
+
+
+def _params(values):
+    return "\n".join(f".param {key}={value:.6g}" for key, value in values.items())
+
+
+def deck(corner_name, case_name, path=sizing.SPEC_PATH):
+    entry = sizing.corner(corner_name, path)
+    run = case(case_name)
+    osdi, models = sizing._kit_paths()
+    period = 1.0 / sizing.CARRIER_HZ
+    values = {"vdd": entry.vdd, "vmid": entry.vmid, "vpark": entry.vpark, "vddd": entry.vddd,
+              "f0": sizing.CARRIER_HZ, "per": period, "tlo": LO_EDGE_S}
+    if run.load:
+        values.update(load_values(path))
+    if run.source == "parked":
+        values["swing"] = top_swing(run.code, corner_name, path)
+    if run.source == "window":
+        values["ton"] = SETTLE_PERIODS * period
+        values["toff"] = (SETTLE_PERIODS + HOLD_PERIODS) * period
+        values["ten"] = late_enable_delay() if run.late else 0.0
+    if run.source == "powerup":
+        values["tramp"] = RAMP_S
+        values["tddd"] = run.vddd_at
+        values["tdddramp"] = DIGITAL_RAMP_S
+
+    parts = [f"{ROOT / 'cells' / name}.spice" for name in CELL_FILES] + [BENCH / "unit.cir"]
+    if run.rails:
+        parts.append(BENCH / "rails_dc.cir")
+    if run.load:
+        parts.append(BENCH / "load.cir")
+    parts.append(BENCH / "cases" / f"{run.source}.cir")
+
+    control = (BENCH / "unit.control").read_text().split("\n", 1)[1].format(
+        osdi=osdi, step=f"{run.step:g}", stop=f"{run.stop:g}",
+        operating_point="op\nwrite op.raw" if run.operating_point else "")
+    lines = [
+        f"* pa_unit bench, {run.name} at {entry.name}, written by python -m embgrid.benches from benches/pa_unit",
+        f".lib {models} mos_{entry.process}",
+        f".lib {models.parent / 'cornerCAP.lib'} cap_{entry.cap}",
+        f".temp {entry.temp:g}",
+        ".options reltol=1e-4",
+        _params(values),
+        *(f".include {part}" for part in parts),
+        control.rstrip(),
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m embgrid.benches")
+    parser.add_argument("corner")
+    parser.add_argument("case")
+    arguments = parser.parse_args(argv)
+    sys.stdout.write(deck(arguments.corner, arguments.case))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

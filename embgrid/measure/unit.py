@@ -1,0 +1,363 @@
+# Unit bench figures
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from embgrid import benches, sizing
+from embgrid.measure import stress
+from embgrid.measure.raw import OPERATING_POINT, TRANSIENT, read_raw
+
+RAILS = ["vddpa", "vdrv", "vmid", "vpark", "vddd"]
+OUT = "v(xdut.xstack.out)"
+SL = "v(xdut.sl)"
+SH = "v(xdut.sh)"
+MIDN = "v(xdut.xstack.xstack.midn)"
+
+PARK_GATE_DEVICES = {"xdut.xstack.xstack.xmp2", "xdut.xstack.xstack.xcn"}
+
+# Share of a state net's swing at which it counts as moved
+SETTLED = 0.5
+
+# Unit bench limits beyond the stress limit
+DYNAMIC_LIMIT_V = 1.15
+PARK_GATE_LIMIT_V = 1.1
+MP2_PARKED_GATE_DRAIN_V = 1.05
+POWERUP_TOLERANCE_V = 0.05
+BENCH_KEY = "pa_unit:bench"
+
+# Figures are read back at 0.1 mV, so a value on a limit must not miss by rounding
+EDGE_V = 1e-9
+
+
+def _vector(plot, name):
+    if name not in plot.vectors:
+        raise ValueError(f"the {plot.name} plot has no vector {name}")
+    values = plot.vectors[name]
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return values
+
+
+def _span(time, start, stop, period):
+    """The last whole number of periods that fit between start and stop."""
+    count = math.floor((stop - start) / period + 1e-9)
+    if count < 1:
+        raise ValueError(f"no whole period between {start:g} s and {stop:g} s")
+    return stop - count * period, stop
+
+
+def average(time, values, start, stop):
+    """Time average over [start, stop] of piecewise-linear data."""
+    if not time[0] <= start < stop <= time[-1] * (1 + 1e-12):
+        raise ValueError(f"average from {start:g} s to {stop:g} s is outside the run")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    return float(np.trapezoid(np.interp(grid, time, values), grid) / (stop - start))
+
+
+def fundamental(time, values, frequency, start, stop, points_per_period=512):
+    """Peak phasor of the fundamental over whole periods that end at stop, cosine reference."""
+    period = 1.0 / frequency
+    first, last = _span(time, start, stop, period)
+    if first < time[0] or last > time[-1] * (1 + 1e-12):
+        raise ValueError(f"fundamental from {first:g} s to {last:g} s is outside the run")
+    count = round((last - first) / period)
+    grid = first + np.arange(count * points_per_period) * period / points_per_period
+    samples = np.interp(grid, time, values)
+    return complex(2.0 * np.mean(samples * np.exp(-2j * np.pi * frequency * (grid - first))))
+
+
+def crossings(time, values, level, rising):
+    """Times at which values cross level in the given sense, linearly interpolated."""
+    above = values > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def edge_times(time, values, low, high, start):
+    """Mean 10 to 90 % rise and fall times of the whole edges after start, in s.
+
+    An edge counts only if the net does not turn back across its starting
+    level before it reaches the far one, so that ringing on a plateau is not
+    taken for an edge.
+    """
+    if not high > low:
+        raise ValueError(f"edge levels {low:g} V and {high:g} V are not in order")
+    ten_level = low + 0.1 * (high - low)
+    ninety_level = low + 0.9 * (high - low)
+    result = []
+    for rising in (True, False):
+        begin_level, end_level = (ten_level, ninety_level) if rising else (ninety_level, ten_level)
+        begins = crossings(time, values, begin_level, rising)
+        ends = crossings(time, values, end_level, rising)
+        turns = crossings(time, values, begin_level, not rising)
+        widths = []
+        for moment in begins[begins >= start]:
+            later = ends[ends > moment]
+            if not later.size:
+                continue
+            back = turns[(turns > moment) & (turns < later[0])]
+            if not back.size:
+                widths.append(later[0] - moment)
+        if not widths:
+            raise ValueError(f"no {'rising' if rising else 'falling'} edge after {start:g} s")
+        result.append(float(np.mean(widths)))
+    return tuple(result)
+
+
+def settle_time(time, values, start, final, other):
+    """First time after start at which values come within SETTLED of the step from other to final."""
+    level = final - SETTLED * (final - other)
+    # keep the sample before start, so that a crossing that straddles it is found
+    first = max(int(np.searchsorted(time, start)) - 1, 0)
+    found = crossings(time[first:], values[first:], level, rising=final > other)
+    found = found[found >= start]
+    if found.size == 0:
+        raise ValueError(f"the net does not reach {level:.4g} V after {start:g} s")
+    return float(found[0])
+
+
+def park_resistance(plot, frequency, start, stop):
+    """Effective series resistance of the parked path at the carrier: Re(V(out)/I(out)), in ohm."""
+    time = _vector(plot, "time")
+    voltage = fundamental(time, _vector(plot, OUT), frequency, start, stop)
+    # i(vtop) flows into the source's plus node, so the current into the top plate is its negative
+    current = -fundamental(time, _vector(plot, "i(vtop)"), frequency, start, stop)
+    if abs(current) == 0:
+        raise ValueError("no carrier current into the parked unit")
+    return (voltage / current).real
+
+
+def figures(run_dir, corner_name, case_name, path=sizing.SPEC_PATH):
+    """Every figure of one run, as (name, value) pairs in print order."""
+    run_dir = Path(run_dir)
+    entry = sizing.corner(corner_name, path)
+    run = benches.case(case_name)
+    period = 1.0 / sizing.CARRIER_HZ
+    plots = read_raw(run_dir / "tran.raw")
+    transient = next((plot for plot in plots if plot.name == TRANSIENT), None)
+    if transient is None:
+        raise ValueError(f"{run_dir / 'tran.raw'} has no transient plot")
+    time = _vector(transient, "time")
+    if time[-1] < run.stop * (1 - 1e-9):
+        raise ValueError(f"{run_dir / 'tran.raw'} ends at {time[-1]:g} s, before the case's {run.stop:g} s")
+    start, stop = _span(time, run.start, time[-1], period)
+    result = []
+
+    # stress over every device of the deck
+    op = run_dir / "op.raw" if run.operating_point else None
+    measured = stress.measure_files(run_dir / "deck.sp", run_dir / "tran.raw", period, run.start, op)
+    result += [("stress_vrms", measured.stress_vrms), ("stress_dynamic_vrms", measured.stress_dynamic_vrms)]
+
+    # rail currents, drawn from each rail
+    for rail in RAILS:
+        result.append((f"i_{rail}_ma", -1e3 * average(time, _vector(transient, f"i({rail})"), start, stop)))
+
+    if run.source == "switching":
+        rise, fall = edge_times(time, _vector(transient, OUT), 0.0, entry.vdd, start)
+        result += [("out_rise_ps", rise * 1e12), ("out_fall_ps", fall * 1e12),
+                   ("sl_mean_v", average(time, _vector(transient, SL), start, stop))]
+
+    if run.source == "parked":
+        park = park_resistance(transient, sizing.CARRIER_HZ, start, stop)
+        out = _vector(transient, OUT)[time >= start]
+        midn = _vector(transient, MIDN)[time >= start]
+        sl_op = None
+        if op is not None:
+            points = [plot for plot in read_raw(op) if plot.name == OPERATING_POINT]
+            sl_op = float(_vector(points[0], SL)[0])
+        mp2_cn = [abs(item.op_volts) for item in measured.pairs
+                  if item.op_volts is not None and item.device in PARK_GATE_DEVICES]
+        if not mp2_cn:
+            raise ValueError("the operating point holds no pair of MP2 or CN")
+        result += [("sl_dc_v", average(time, _vector(transient, SL), start, stop)),
+                   ("sl_op_v", sl_op),
+                   ("mp2_cn_op_v", max(mp2_cn)),
+                   ("park_ohm", park),
+                   ("park_ratio", park / sizing.unit_ron(corner_name)),
+                   ("out_min_v", float(out.min())), ("out_max_v", float(out.max())),
+                   ("midn_min_v", float(midn.min())),
+                   ("midn_ripple_mv", 1e3 * float(np.std(midn)))]
+
+    if run.source == "window":
+        ten = benches.late_enable_delay() if run.late else 0.0
+        on = benches.SETTLE_PERIODS * period + ten + benches.LO_EDGE_S / 2
+        off = (benches.SETTLE_PERIODS + benches.HOLD_PERIODS) * period + ten + benches.LO_EDGE_S / 2
+        sl, sh = _vector(transient, SL), _vector(transient, SH)
+        vref = average(time, _vector(transient, "v(vref)"), start, on)
+        enable = max(settle_time(time, sl, on, entry.vmid, vref),
+                     settle_time(time[time < off], sh[time < off], on, entry.vmid, entry.vdd))
+        disable = max(settle_time(time, sl, off, vref, entry.vmid),
+                      settle_time(time, sh, off, entry.vdd, entry.vmid))
+        result += [("sequence_enable_ps", (enable - on) * 1e12), ("sequence_disable_ps", (disable - off) * 1e12)]
+
+    if run.source == "powerup":
+        end = time[-1]
+        result += [(f"{name}_end_v", float(np.interp(end, time, _vector(transient, vector))))
+                   for name, vector in (("out", OUT), ("sl", SL), ("sh", SH))]
+    return result, measured
+
+
+def _printed(value):
+    return "none" if value is None else f"{value:.4f}"
+
+
+def run_lines(found, measured):
+    lines = [f"{name} = {_printed(value)}" for name, value in found]
+    return lines + stress.report_lines(measured)[2:]
+
+
+def read_figures(path):
+    """Figures of one run as written by this module, name to float."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} does not exist")
+    result = {}
+    for line in path.read_text().splitlines():
+        if " = " not in line:
+            continue
+        name, value = line.split(" = ", 1)
+        name = name.strip()
+        if name in result:
+            raise ValueError(f"{path} gives {name} twice")
+        try:
+            result[name] = None if value.strip() == "none" else float(value)
+        except ValueError as error:
+            raise ValueError(f"{path}: cannot read {line!r}") from error
+        if result[name] is not None and not math.isfinite(result[name]):
+            raise ValueError(f"{path}: {name} is not a finite number")
+    if "stress_vrms" not in result:
+        raise ValueError(f"{path} holds no stress_vrms")
+    return result
+
+
+def misses(corner_name, case_name, values, path=sizing.SPEC_PATH):
+    """The figures of one run that miss their limit, name to printed value."""
+    entry = sizing.corner(corner_name, path)
+    run = benches.case(case_name)
+    checks = [("stress_vrms", lambda value: value <= stress.LIMIT_VRMS),
+              ("stress_dynamic_vrms", lambda value: value <= DYNAMIC_LIMIT_V)]
+    if run.source == "parked":
+        low, high = sizing.park_ratio_window(path=path)
+        checks += [("park_ratio", lambda value: low <= value <= high),
+                   ("sl_op_v", lambda value: entry.vpark - value <= MP2_PARKED_GATE_DRAIN_V),
+                   ("mp2_cn_op_v", lambda value: value <= PARK_GATE_LIMIT_V)]
+    if run.source == "window":
+        checks += [("sequence_disable_ps", lambda value: value <= sizing.SEQUENCE_DELAY_S * 1e12)]
+    if run.source == "powerup":
+        checks += [("sh_end_v", lambda value: value >= entry.vdd - POWERUP_TOLERANCE_V - EDGE_V),
+                   ("out_end_v", lambda value: abs(value - entry.vpark) <= POWERUP_TOLERANCE_V + EDGE_V)]
+    found = {}
+    for name, passes in checks:
+        if values.get(name) is None:
+            raise ValueError(f"{corner_name}-{case_name} has no figure {name}")
+        if not passes(values[name]):
+            found[name] = _printed(values[name])
+    return found
+
+
+def read_pending(path):
+    rows = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0].startswith(BENCH_KEY + ":"):
+            if words[0] in rows:
+                raise ValueError(f"{path} lists {words[0]} twice")
+            rows[words[0]] = words[1] if len(words) > 1 else ""
+    return rows
+
+
+RESULT_FIGURES = ["stress_vrms", "stress_dynamic_vrms", "park_ratio", "sl_op_v", "midn_min_v",
+                  "sequence_disable_ps", "sequence_enable_ps", "out_rise_ps", "out_fall_ps"]
+
+
+def results_text(table):
+    lines = ["# pa_unit bench figures, generated by python -m embgrid.measure.unit check build/pa_unit --write",
+             "run " + " ".join(RESULT_FIGURES)]
+    for run, values in table.items():
+        lines.append(run + " " + " ".join(_printed(values.get(name)) for name in RESULT_FIGURES))
+    return "\n".join(lines) + "\n"
+
+
+def check(runs_dir, pending_path, results_path, write=False, path=sizing.SPEC_PATH):
+    """Problems of the bench against its limits, the pending rows and the committed results."""
+    runs_dir = Path(runs_dir)
+    table, missed = {}, {}
+    for entry in sizing.corners(path):
+        for run in benches.cases():
+            name = f"{entry.name}-{run.name}"
+            table[name] = read_figures(runs_dir / name / "figures.txt")
+            for figure, value in misses(entry.name, run.name, table[name], path).items():
+                missed.setdefault(f"{BENCH_KEY}:{entry.name}:{figure}", []).append(f"{run.name}={value}")
+
+    problems = []
+    rows = read_pending(pending_path)
+    for key, items in missed.items():
+        if key not in rows:
+            problems.append(f"{key} misses ({' '.join(items)}) and has no pending row")
+            continue
+        given = re.split(r"[\s;,]+", rows[key])
+        absent = [item for item in items if item not in given]
+        if absent:
+            problems.append(f"{key}: the pending row does not give {' '.join(absent)}")
+        cases = {item.split("=")[0] for item in items}
+        stale = [word for word in given if "=" in word and word.split("=")[0] not in cases]
+        if stale:
+            problems.append(f"{key}: the pending row still gives {' '.join(stale)}, which is met now")
+    for key in rows:
+        if key not in missed:
+            problems.append(f"{key} is met now: remove its pending row")
+
+    text = results_text(table)
+    if write:
+        Path(results_path).write_text(text)
+    elif not Path(results_path).is_file() or Path(results_path).read_text() != text:
+        problems.append(f"{results_path} differs from this run: write it with --write and commit it")
+    return problems, missed
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] == "check":
+        parser = argparse.ArgumentParser(prog="python -m embgrid.measure.unit check")
+        parser.add_argument("runs_dir")
+        parser.add_argument("--pending", default="signoff/pending")
+        parser.add_argument("--results", default="benches/pa_unit/results.txt")
+        parser.add_argument("--write", action="store_true")
+        arguments = parser.parse_args(argv[1:])
+        try:
+            problems, missed = check(arguments.runs_dir, arguments.pending, arguments.results, arguments.write)
+        except (OSError, ValueError, sizing.SpecError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        for key, items in missed.items():
+            print(f"missed {key} {' '.join(items)}")
+        for problem in problems:
+            print(f"FAIL {problem}")
+        print(f"pa_unit bench: {len(missed)} figures missed, all listed" if not problems
+              else f"pa_unit bench: {len(problems)} problems")
+        return 1 if problems else 0
+
+    parser = argparse.ArgumentParser(prog="python -m embgrid.measure.unit")
+    parser.add_argument("run_dir")
+    parser.add_argument("corner")
+    parser.add_argument("case")
+    arguments = parser.parse_args(argv)
+    try:
+        found, measured = figures(arguments.run_dir, arguments.corner, arguments.case)
+    except (OSError, ValueError, sizing.SpecError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(run_lines(found, measured)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

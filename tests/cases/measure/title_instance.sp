@@ -1,0 +1,3 @@
+XM1 d g 0 b sg13_lv_nmos w=1u l=0.13u
+XM2 d g 0 b sg13_lv_nmos w=1u l=0.13u
+.end

@@ -1,0 +1,51 @@
+# Unit bench deck writer
+import math
+
+import pytest
+
+from embgrid import benches, sizing
+
+
+def test_load_is_the_network_times_the_unit_count():
+    print("unit load: every impedance of the matching network times 64")
+    network = sizing.design_network()
+    values = benches.load_values()
+    omega = 2 * math.pi * 2.4e9
+    assert values["l1"] == pytest.approx(64 * network.l1, rel=1e-12, abs=0)
+    assert values["c2"] == pytest.approx(network.c2 / 64, rel=1e-12, abs=0)
+    assert values["r1"] == pytest.approx(64 * omega * network.l1 / 10, rel=1e-12, abs=0)
+    assert values["r3"] == pytest.approx(64 * omega * 1e-9 / 10, rel=1e-12, abs=0)
+    assert values["rload"] == 3200.0
+
+
+def test_top_swing_grows_with_the_code():
+    print("parked top-plate swing at codes 8, 32 and 63 at tt, against the phasor model")
+    swings = [benches.top_swing(code, "tt") for code in (8, 32, 63)]
+    assert swings[0] < swings[1] < swings[2]
+    state = sizing.array_phasors(32, 2.4, sizing.unit_capacitance(), switch_ohm=sizing.unit_ron("tt"),
+                                 park_ohm=sizing.STACK_RON_OHM["tt"]["park"],
+                                 load=sizing.design_network().network_impedance())
+    assert swings[1] == pytest.approx(abs(state.rf), rel=1e-12)
+
+
+def test_late_enable_time():
+    print("latest EN change: half a period less the sequence delay plus 26 ps")
+    period = 1 / 2.4e9
+    assert benches.late_enable_delay() == pytest.approx(period / 2 - (200e-12 - 26e-12), rel=1e-9, abs=0)
+
+
+def test_deck_of_a_parked_run():
+    print("the parked deck at slow_hot names its corner, its swing and an operating point")
+    text = benches.deck("slow_hot", "parked63")
+    assert text.startswith("* pa_unit bench, parked63 at slow_hot")
+    assert "mos_ss" in text and "cap_wcs" in text and ".temp 85" in text
+    assert f".param swing={benches.top_swing(63, 'slow_hot'):.6g}" in text
+    assert "write op.raw" in text
+    assert "load.cir" not in text and "cases/parked.cir" in text
+
+
+def test_unknown_case_and_corner_are_refused():
+    with pytest.raises(ValueError, match="no case"):
+        benches.case("parked64")
+    with pytest.raises(sizing.SpecError, match="no corner"):
+        benches.deck("nokit_corner", "switching")

@@ -1,0 +1,273 @@
+# Tests of the unit bench figures
+import cmath
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from embgrid import sizing
+from embgrid.measure import unit
+from embgrid.measure.raw import read_raw
+
+CASES = Path(__file__).parent / "cases" / "unit_figures"
+FREQUENCY = sizing.CARRIER_HZ
+PERIOD = 1.0 / FREQUENCY
+
+
+def write_raw(path, plots):
+    """Writes plots [(name, {vector: values})] as a binary raw file, the way ngspice's write does."""
+    with open(path, "wb") as out:
+        for name, vectors in plots:
+            names = list(vectors)
+            table = np.column_stack([np.asarray(vectors[vector], dtype=float) for vector in names])
+            kinds = ["time" if vector == "time" else "current" if vector.startswith("i(") else "voltage"
+                     for vector in names]
+            header = ["Title: * unit figures test", "Date: Thu Jan  1 00:00:00  1970", f"Plotname: {name}",
+                      "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:"]
+            header += [f"\t{index}\t{vector}\t{kind}" for index, (vector, kind) in enumerate(zip(names, kinds))]
+            out.write(("\n".join(header) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
+    return path
+
+
+def uneven_grid(stop, points, breakpoints=(), seed=3):
+    """Random sample times over [0, stop] that hold every breakpoint, so the steps are not uniform."""
+    rng = np.random.default_rng(seed)
+    inside = [moment for moment in breakpoints if 0.0 <= moment <= stop]
+    return np.unique(np.concatenate([[0.0, stop], inside, rng.uniform(0.0, stop, points)]))
+
+
+def trapezoid(low, high, rise, fall, periods, period=PERIOD):
+    """Breakpoints of a square wave whose edges take the given 10 to 90 % times."""
+    up, down = rise / 0.8, fall / 0.8
+    points = []
+    for index in range(periods):
+        begin = index * period
+        points += [(begin, low), (begin + up, high), (begin + period / 2, high),
+                   (begin + period / 2 + down, low)]
+    points.append((periods * period, low))
+    return points
+
+
+def sample(points, time):
+    moments, values = zip(*points)
+    return np.interp(time, moments, values)
+
+
+# fundamental
+
+def test_fundamental_against_hand_calculation():
+    print("fundamental of 0.2 V + 0.7 V at 30 deg + 0.1 V third harmonic on an uneven grid is 0.7 V at 30 deg")
+    time = uneven_grid(5 * PERIOD, 8000)
+    omega = 2 * math.pi * FREQUENCY
+    values = (0.2 + 0.7 * np.cos(omega * time + math.radians(30))
+              + 0.1 * np.cos(3 * omega * time + math.radians(50)))
+    found = unit.fundamental(time, values, FREQUENCY, PERIOD, 5 * PERIOD)
+    print(f"  {abs(found):.6f} V at {math.degrees(cmath.phase(found)):.4f} deg")
+    assert abs(found) == pytest.approx(0.7, rel=1e-4)
+    assert math.degrees(cmath.phase(found)) == pytest.approx(30.0, abs=0.02)
+
+
+def test_fundamental_of_a_sine_is_cosine_referenced():
+    print("a sine of 0.4 V comes out as 0.4 V at -90 deg")
+    time = uneven_grid(4 * PERIOD, 6000)
+    found = unit.fundamental(time, 0.4 * np.sin(2 * math.pi * FREQUENCY * time), FREQUENCY, 0.0, 4 * PERIOD)
+    assert found == pytest.approx(-0.4j, abs=1e-4)
+
+
+def test_fundamental_span_past_the_run():
+    print("a fundamental over a span that ends after the run is refused")
+    time = np.linspace(0.0, 2e-9, 2001)
+    values = np.cos(2 * math.pi * FREQUENCY * time)
+    with pytest.raises(ValueError):
+        unit.fundamental(time, values, FREQUENCY, 0.0, 5e-9)
+
+
+# park resistance
+
+@pytest.fixture(scope="module")
+def park_run(tmp_path_factory):
+    """Runs rc_park.sp through ngspice with the given series resistor, returns the transient plot."""
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on the path")
+    deck = (CASES / "rc_park.sp").read_text()
+    assert ".param rpark=100\n" in deck
+
+    def run(ohm):
+        folder = tmp_path_factory.mktemp(f"park{ohm:g}")
+        (folder / "rc_park.sp").write_text(deck.replace(".param rpark=100\n", f".param rpark={ohm:g}\n"))
+        result = subprocess.run(["ngspice", "-b", "rc_park.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=120)
+        assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+        return next(plot for plot in read_raw(folder / "tran.raw") if plot.name == "Transient Analysis")
+
+    return run
+
+
+@pytest.mark.parametrize("ohm", [100.0, 50.0])
+def test_park_resistance_of_an_rc_path(park_run, ohm):
+    print(f"ngspice: 70 fF into {ohm:g} ohm to a 1.35 V rail measures {ohm:g} ohm within 1 %")
+    plot = park_run(ohm)
+    found = unit.park_resistance(plot, FREQUENCY, 1.5e-9, plot.vectors["time"][-1])
+    print(f"  park_resistance = {found:.4f} ohm")
+    assert found == pytest.approx(ohm, rel=0.01)
+
+
+# edge times
+
+def test_edge_times_of_a_trapezoid():
+    print("a trapezoid with 30 ps rise and 50 ps fall after slower edges before the start gives (30 ps, 50 ps)")
+    stop = 10 * PERIOD
+    points = trapezoid(0.1, 1.3, 30e-12, 50e-12, 10)
+    slow = [(moment, value) for moment, value in trapezoid(0.1, 1.3, 80e-12, 90e-12, 3) if moment < 3 * PERIOD]
+    points = slow + [(moment, value) for moment, value in points if moment >= 3 * PERIOD]
+    time = uneven_grid(stop, 3000, [moment for moment, _ in points])
+    rise, fall = unit.edge_times(time, sample(points, time), 0.1, 1.3, 3 * PERIOD)
+    print(f"  rise {rise * 1e12:.3f} ps, fall {fall * 1e12:.3f} ps")
+    assert rise == pytest.approx(30e-12, rel=1e-6)
+    assert fall == pytest.approx(50e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("sense, points", [
+    ("rising", [(0.0, 0.0), (0.2e-9, 0.0), (0.25e-9, 1.2), (0.5e-9, 1.2), (0.55e-9, 0.0), (4e-9, 0.0)]),
+    ("falling", [(0.0, 0.0), (2e-9, 0.0), (2.05e-9, 1.2), (4e-9, 1.2)]),
+])
+def test_edge_times_without_an_edge_after_start(sense, points):
+    print(f"a waveform with no {sense} edge after 1 ns is refused")
+    time = uneven_grid(4e-9, 500, [moment for moment, _ in points])
+    with pytest.raises(ValueError, match=f"no {sense} edge after"):
+        unit.edge_times(time, sample(points, time), 0.0, 1.2, 1e-9)
+
+
+def test_edge_times_ignore_a_dip_on_the_plateau():
+    print("a dip to 80 % of the swing on the high plateau does not count as a falling edge")
+    points = [(0.0, 0.0), (1e-9, 0.0), (1.0375e-9, 1.0), (2e-9, 1.0), (2.1e-9, 0.8), (2.2e-9, 1.0),
+              (3e-9, 1.0), (3.0625e-9, 0.0), (4e-9, 0.0)]
+    time = uneven_grid(4e-9, 500, [moment for moment, _ in points])
+    rise, fall = unit.edge_times(time, sample(points, time), 0.0, 1.0, 0.5e-9)
+    print(f"  rise {rise * 1e12:.3f} ps, fall {fall * 1e12:.3f} ps")
+    assert rise == pytest.approx(30e-12, rel=1e-6)
+    assert fall == pytest.approx(50e-12, rel=1e-6)
+
+
+# settle time
+
+@pytest.mark.parametrize("other, final, begin, ramp", [(1.2, 0.6, 1.0e-9, 200e-12), (0.3, 1.5, 2.0e-9, 400e-12)],
+                         ids=["falling", "rising"])
+def test_settle_time(other, final, begin, ramp):
+    print(f"a net ramped from {other:g} V to {final:g} V over {ramp * 1e12:g} ps from {begin * 1e9:g} ns "
+          f"settles at mid-ramp")
+    # cross the level once before the start, which must not count
+    points = [(0.0, other), (0.2e-9, other), (0.25e-9, final), (0.3e-9, final), (0.35e-9, other),
+              (begin, other), (begin + ramp, final), (4e-9, final)]
+    time = uneven_grid(4e-9, 700, [moment for moment, _ in points])
+    found = unit.settle_time(time, sample(points, time), 0.5e-9, final, other)
+    assert found == pytest.approx(begin + unit.SETTLED * ramp, abs=1e-16)
+
+
+def test_settle_time_never_reached():
+    print("a net that stops short of the mid level is refused")
+    time = uneven_grid(4e-9, 500, [1e-9, 1.2e-9])
+    values = sample([(0.0, 1.2), (1e-9, 1.2), (1.2e-9, 0.95), (4e-9, 0.95)], time)
+    with pytest.raises(ValueError, match="does not reach 0.9 V"):
+        unit.settle_time(time, values, 0.5e-9, 0.6, 1.2)
+
+
+# average
+
+def test_average_against_hand_calculation():
+    print("a 0 to 1 V trapezoid averages 2.75 V ns / 3 ns = 0.91667 V from 0.5 ns to 3.5 ns")
+    points = [(0.0, 0.0), (1e-9, 1.0), (3e-9, 1.0), (4e-9, 0.0)]
+    time = uneven_grid(4e-9, 300, [moment for moment, _ in points])
+    assert 0.5e-9 not in time and 3.5e-9 not in time
+    found = unit.average(time, sample(points, time), 0.5e-9, 3.5e-9)
+    assert found == pytest.approx(2.75 / 3, rel=1e-12)
+
+
+@pytest.mark.parametrize("start, stop", [(-0.1e-9, 1e-9), (1e-9, 4.1e-9), (2e-9, 2e-9)],
+                         ids=["before", "after", "empty"])
+def test_average_outside_the_run(start, stop):
+    print(f"an average from {start * 1e9:g} ns to {stop * 1e9:g} ns on a 4 ns run is refused")
+    time = uneven_grid(4e-9, 100)
+    with pytest.raises(ValueError, match="outside the run"):
+        unit.average(time, np.ones_like(time), start, stop)
+
+
+# figures of a whole run
+
+RAIL_MA = {"vddpa": 5.0, "vdrv": 1.5, "vmid": -0.25, "vpark": 0.0, "vddd": 0.125}
+
+
+def switching_run(run_dir, stop=6e-9, drop=()):
+    """Writes a synthetic switching run: deck.sp and tran.raw with a 30/50 ps trapezoid on the output."""
+    run_dir.mkdir(exist_ok=True)
+    shutil.copy(CASES / "unit_stub.sp", run_dir / "deck.sp")
+    vdd = sizing.corner("tt").vdd
+    points = trapezoid(0.0, vdd, 30e-12, 50e-12, math.ceil(stop / PERIOD))
+    time = uneven_grid(stop, 8000, [moment for moment, _ in points])
+    vectors = {"time": time, "v(d)": 0.5 + 0.3 * np.sin(2 * math.pi * FREQUENCY * time),
+               "v(g)": np.full_like(time, 0.4), unit.OUT: sample(points, time), unit.SL: np.full_like(time, 0.61)}
+    vectors.update({f"i({rail})": np.full_like(time, -1e-3 * value) for rail, value in RAIL_MA.items()})
+    for name in drop:
+        del vectors[name]
+    write_raw(run_dir / "tran.raw", [("Transient Analysis", vectors)])
+    return run_dir
+
+
+def test_figures_of_a_switching_run(tmp_path):
+    print("figures of a synthetic switching run give the rail currents, 30/50 ps edges and 0.61 V on SL")
+    found, measured = unit.figures(switching_run(tmp_path / "run"), "tt", "switching")
+    found = dict(found)
+    for rail, value in RAIL_MA.items():
+        assert found[f"i_{rail}_ma"] == pytest.approx(value, abs=1e-12)
+    assert found["out_rise_ps"] == pytest.approx(30.0, rel=1e-6)
+    assert found["out_fall_ps"] == pytest.approx(50.0, rel=1e-6)
+    assert found["sl_mean_v"] == pytest.approx(0.61, rel=1e-12)
+    assert measured.stress_vrms > 0.5
+
+
+def test_figures_missing_run_folder(tmp_path):
+    print("figures of a run folder that does not exist are refused")
+    with pytest.raises(ValueError, match="does not exist"):
+        unit.figures(tmp_path / "none", "tt", "switching")
+
+
+def test_figures_missing_tran_raw(tmp_path):
+    print("figures of a run folder without tran.raw are refused")
+    run_dir = switching_run(tmp_path / "run")
+    (run_dir / "tran.raw").unlink()
+    with pytest.raises(ValueError, match=r"tran\.raw does not exist"):
+        unit.figures(run_dir, "tt", "switching")
+
+
+def test_figures_garbled_tran_raw(tmp_path):
+    print("figures of a tran.raw cut short in its data are refused")
+    run_dir = switching_run(tmp_path / "run")
+    data = (run_dir / "tran.raw").read_bytes()
+    (run_dir / "tran.raw").write_bytes(data[:-1000])
+    with pytest.raises(ValueError, match="truncated"):
+        unit.figures(run_dir, "tt", "switching")
+
+
+def test_figures_without_a_transient(tmp_path):
+    print("figures of a tran.raw holding only an operating point are refused")
+    run_dir = switching_run(tmp_path / "run")
+    write_raw(run_dir / "tran.raw", [("Operating Point", {"v(d)": [0.5], "v(g)": [0.4]})])
+    with pytest.raises(ValueError, match="has no transient plot"):
+        unit.figures(run_dir, "tt", "switching")
+
+
+def test_figures_without_sl(tmp_path):
+    print("figures of a switching run whose raw file lacks v(xdut.sl) are refused")
+    run_dir = switching_run(tmp_path / "run", drop=[unit.SL])
+    with pytest.raises(ValueError, match=r"no vector v\(xdut\.sl\)"):
+        unit.figures(run_dir, "tt", "switching")
+
+
+def test_figures_of_a_run_cut_short(tmp_path):
+    print("a switching run that ends at 4 ns of its 6 ns is refused")
+    run_dir = switching_run(tmp_path / "run", stop=4e-9)
+    with pytest.raises(ValueError):
+        unit.figures(run_dir, "tt", "switching")

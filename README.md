@@ -6,7 +6,7 @@ embgrid is a Python library of laygo2 templates and grids for the 1.2 V CMOS dev
 
 You need the SG13G2 kit under `$PDK_ROOT`, ngspice, Magic, netgen and KLayout on your path, and the sign-off tool `signoff`, which judges every layout and bench of the project. Then two commands cover everything:
 
-    make        # creates .venv, builds every layout and netlist from source, runs signoff run signoff/pa_array.toml
+    make        # creates .venv, builds every layout and netlist from source, runs signoff run signoff/pa_array.toml and the unit bench
     make test   # creates .venv and runs the tests
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds what is not built or not met yet.
@@ -19,7 +19,7 @@ The pages under `doc/` are written as a user guide. Read them in this order:
 
 | page | file | contents |
 |---|---|---|
-| Power unit | `doc/pa_unit.rst` | the unit cell, its states and gate levels, its drivers and ports, and the sequencing and power-up rules |
+| Power unit | `doc/pa_unit.rst` | the unit cell, its states and gate levels, its drivers and ports, the unit bench and its results, and the sequencing and power-up rules |
 | Sizing | `doc/sizing.rst` | how `embgrid.sizing` sets the devices, the unit capacitor, the load, the matching network, the loss budget and the VPARK decoupling |
 | Extraction views | `doc/extraction.rst` | the kit's KLayout LVS and the klayout-pex extraction beside signoff's, and what each one is good for |
 | Design review | `doc/design_review.rst` | every failing case of the reviews with its fix and the test or run that covers it |
@@ -36,6 +36,9 @@ The pages under `doc/` are written as a user guide. Read them in this order:
 | `embgrid/sizing.py` | device widths, the unit capacitor, Ropt, the matching network and the VPARK decoupling, as code |
 | `embgrid/netlist.py` | the schematic netlists under `cells/` (`python -m embgrid.netlist cells`) |
 | `embgrid/views.py` | the project's own KLayout LVS and extraction |
+| `embgrid/measure` | the stress measure (`python -m embgrid.measure stress`), the ngspice raw reader and the unit bench figures and check |
+| `embgrid/benches.py` | the unit bench decks (`python -m embgrid.benches CORNER CASE`) |
+| `embgrid/study.py` | the cost study of 64 schematic units (`python -m embgrid.study deck` or `run`) |
 
 The kit's PCells load in a plain Python once `embgrid.tech.load_pcells()` has put the kit's pycell library on the path. A template builds each PCell variant once in a scratch layout to learn its box and its source, drain and gate shapes, so that placement and routing can use them.
 
@@ -46,6 +49,7 @@ The kit's PCells load in a plain Python once `embgrid.tech.load_pcells()` has pu
 | `cascode_stack` | MP1, MP2, MN2, MN1 and the clamps CP and CN | VDDPA VPARK VMID VSSPA gp sl sh gn out |
 | `cap_unit` | one cap_cmim | top bottom |
 | `pa_stack` | `cascode_stack` with its `cap_unit` above the PMOS wells | VDDPA VPARK VMID VSSPA gp sl sh gn top |
+| `pa_unit` | `pa_stack` with its drivers, state shifter and code-driver slice, schematic only (`cells/pa_unit.spice`, which also holds `pa_row`, `sl_reference` and the primitives) | VDDPA VDRV VMID VPARK VSSPA VDDD VSSD VREF lo_l lo_h EN top |
 
 MP2 sits in its own NWell on `midp`. MN2 sits in an isolated p-well on `midn` (nBuLay under a closed NWell ring on VMID, whose wide upper side also holds CN). CP sits in an isolated p-well on VPARK whose ring is the VDDPA NWell of MP1. The gate nets leave on the left edge, the supplies on the right.
 
@@ -56,3 +60,7 @@ MP2 sits in its own NWell on `midp`. MN2 sits in an isolated p-well on `midn` (n
 ## Sign-off
 
 `signoff/pa_array.toml` lists the cells for `drc`, `lvs` and `pex`, and includes `signoff/pa_array.limits.toml`, an exact copy of the locked specification. The array `pa_array` keeps `layout = ""` until it is drawn. `signoff/pending` lists every row that is not met or not built yet, with its reason.
+
+## Unit bench
+
+`make` ends with the unit bench (`make bench`, or `make -C benches/pa_unit` on its own), which simulates `pa_unit` at the three corners of the specification in 24 runs and checks each figure against its limit. A miss must stand in `signoff/pending` under `pa_unit:bench:CORNER:FIGURE` with its figures, and the figures must match the committed table `benches/pa_unit/results.txt` (`make -C benches/pa_unit results` rewrites it). The cases and the results are on the Power unit page.
