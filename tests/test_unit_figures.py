@@ -11,25 +11,11 @@ import pytest
 from embgrid import sizing
 from embgrid.measure import unit
 from embgrid.measure.raw import read_raw
+from rawfiles import write_raw
 
 CASES = Path(__file__).parent / "cases" / "unit_figures"
 FREQUENCY = sizing.CARRIER_HZ
 PERIOD = 1.0 / FREQUENCY
-
-
-def write_raw(path, plots):
-    """Writes plots [(name, {vector: values})] as a binary raw file, the way ngspice's write does."""
-    with open(path, "wb") as out:
-        for name, vectors in plots:
-            names = list(vectors)
-            table = np.column_stack([np.asarray(vectors[vector], dtype=float) for vector in names])
-            kinds = ["time" if vector == "time" else "current" if vector.startswith("i(") else "voltage"
-                     for vector in names]
-            header = ["Title: * unit figures test", "Date: Thu Jan  1 00:00:00  1970", f"Plotname: {name}",
-                      "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:"]
-            header += [f"\t{index}\t{vector}\t{kind}" for index, (vector, kind) in enumerate(zip(names, kinds))]
-            out.write(("\n".join(header) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
-    return path
 
 
 def uneven_grid(stop, points, breakpoints=(), seed=3):

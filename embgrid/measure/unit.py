@@ -113,7 +113,7 @@ def edge_times(time, values, low, high, start):
 
 
 def settle_time(time, values, start, final, other):
-    """First time after start at which values come within SETTLED of the step from other to final."""
+    """First time after start at which values have gone SETTLED of the way from other to final."""
     level = final - SETTLED * (final - other)
     # keep the sample before start, so that a crossing that straddles it is found
     first = max(int(np.searchsorted(time, start)) - 1, 0)
