@@ -145,10 +145,11 @@ inverter. The latch finds its phase within a few periods from any state.
 
 The parked ``sl`` level is held by ``sl_reference``: a diode-connected PMOS
 pair from VPARK with an NMOS pair to VSSPA as its bias current (0.23 mA at
-tt, the VPARK current of the parked runs) and 5.4 pF of cap_cmim. VREF sits a PMOS threshold and a fixed overdrive below
-VPARK, so MP2 has about the same overdrive at every corner. The ``sl`` driver
-pulls ``sl`` down to VREF and up to VMID, and ``sl`` and ``sh`` are decoupled
-to VMID by small cap_cmim devices.
+tt, the VPARK current of the parked runs) and 5.4 pF of cap_cmim. VREF sits a
+PMOS threshold and an overdrive below VPARK, so MP2's parked overdrive follows
+the PMOS threshold, and the parked-path ratio stays between 0.89 and 1.08 at
+every corner (Results). The ``sl`` driver pulls ``sl`` down to VREF and up to
+VMID, and ``sl`` and ``sh`` are decoupled to VMID by small cap_cmim devices.
 
 .. list-table:: Devices (one device line, whatever its fingers)
    :header-rows: 1
