@@ -70,13 +70,7 @@ def late_enable_delay():
 
 def top_swing(code, corner_name, path=sizing.SPEC_PATH):
     """Fundamental amplitude of the joined top plates at `code`, in V."""
-    entry = sizing.corner(corner_name, path)
-    unit_cap = sizing.CAP_CORNER_SCALE[entry.cap] * sizing.unit_capacitance(path)
-    network = sizing.design_network(path)
-    state = sizing.array_phasors(code, entry.vdd, unit_cap, switch_ohm=sizing.unit_ron(corner_name),
-                                 park_ohm=sizing.STACK_RON_OHM[corner_name]["park"],
-                                 load=network.network_impedance())
-    return abs(state.rf)
+    return abs(sizing.loaded_state(code, corner_name, path).rf)
 
 
 def load_values(path=sizing.SPEC_PATH):

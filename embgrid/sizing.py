@@ -141,7 +141,6 @@ def stack():
     }
 
 
-
 def nmos(w_um, ng=1, l_um=GATE_LENGTH_UM):
     return Device("sg13_lv_nmos", w_um, l_um, ng)
 
@@ -519,17 +518,20 @@ def array_phasors(code, vdd, unit_cap, switch_ohm=0.0, park_ohm=0.0, feed=0j,
     return ArrayState(source, rf, unit_current, parked_current, mean)
 
 
+def loaded_state(code, corner_name="tt", path=SPEC_PATH):
+    """Array phasors at `code` with the corner's supply, capacitor and resistances, loaded by the network."""
+    entry = corner(corner_name, path)
+    return array_phasors(code, entry.vdd, CAP_CORNER_SCALE[entry.cap] * unit_capacitance(path),
+                         switch_ohm=unit_ron(corner_name),
+                         park_ohm=STACK_RON_OHM[corner_name]["park"],
+                         load=design_network(path).network_impedance())
+
+
 def formula_ratio(code, corner_name="tt", path=SPEC_PATH):
     """Predicted mean bottom-plate fundamental over (2/pi)(n/N)VDD, loaded by the network."""
     check_code(code, least=1)
-    entry = corner(corner_name, path)
-    supply = entry.vdd
-    network = design_network(path)
-    state = array_phasors(code, supply, CAP_CORNER_SCALE[entry.cap] * unit_capacitance(path),
-                          switch_ohm=unit_ron(corner_name),
-                          park_ohm=STACK_RON_OHM[corner_name]["park"],
-                          load=network.network_impedance())
-    return abs(state.bottom_plate_mean) / fundamental_amplitude(supply, code)
+    state = loaded_state(code, corner_name, path)
+    return abs(state.bottom_plate_mean) / fundamental_amplitude(corner(corner_name, path).vdd, code)
 
 
 # Loss budget
@@ -727,6 +729,8 @@ def park_ratio_window(share=PARK_DEV_SHARE, corner_name=PARK_SIZING_CORNER, path
     The deviation is the fitted AM-AM deviation with an ideal VPARK at the
     corner, with the parked path at ratio times the switching path.
     """
+    if isinstance(share, bool) or not isinstance(share, (int, float)) or not 0 < share < math.inf:
+        raise ValueError(f"share {share!r} must be a positive number")
     limit = share * spec_limit("amam_dev", "max", path)
     switch = unit_ron(corner_name)
 

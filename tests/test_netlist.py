@@ -112,6 +112,14 @@ def test_switch_pair_series_and_parallel():
     assert "w=16u" in " ".join(devices["XM2"])
 
 
+def test_gates_refuse_swapped_types():
+    print("an inverter, NAND or NOR with its NMOS and PMOS swapped is refused")
+    with pytest.raises(ValueError, match="expected an sg13_lv NMOS"):
+        netlist.inverter(sizing.pmos(1.0), sizing.pmos(2.0))
+    with pytest.raises(ValueError, match="expected an sg13_lv PMOS"):
+        netlist.nand(sizing.nmos(1.0), (sizing.pmos(1.0), sizing.nmos(1.0)))
+
+
 def test_switch_pair_refuses_two_types():
     with pytest.raises(ValueError, match="one type"):
         netlist.switch_pair((sizing.nmos(1.0), sizing.pmos(1.0)), series=True)

@@ -347,6 +347,12 @@ def test_park_ratio_window_refuses_a_share_out_of_reach():
         sizing.park_ratio_window(share=5.0)
 
 
+@pytest.mark.parametrize("share", [0.0, -0.3, float("nan"), float("inf"), "0.3", True])
+def test_park_ratio_window_refuses_a_garbled_share(share):
+    with pytest.raises(ValueError, match="positive number"):
+        sizing.park_ratio_window(share=share)
+
+
 def test_mim_bank_adds_a_device_just_past_a_whole_count():
     largest = sizing.cmim_capacitance(75.0, 75.0)
     exact = sizing.mim_bank(8 * largest)
