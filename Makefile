@@ -2,9 +2,9 @@
 PYTHON ?= /usr/bin/python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := cascode_stack cap_unit cap_array guard_ring pa_stack
+CELLS := cascode_stack cap_unit cap_array guard_ring pa_stack pa_unit
 
-.PHONY: all venv gds netlists views pex signoff bench test clean
+.PHONY: all venv pex-venv gds netlists views pex merged signoff bench test clean
 
 all: signoff bench
 
@@ -16,28 +16,37 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
+# klayout-pex lives in a Python 3.12 environment of its own
+pex-venv:
+	scripts/pex-venv.sh
+
 netlists: venv
 	$(PY) -m embgrid.netlist cells
 
 gds: venv
-	$(PY) -m embgrid.blocks build/gds $(CELLS)
+	$(PY) -m embgrid.blocks build/gds
 
 views: gds netlists
 	$(PY) -m embgrid.views $(CELLS)
 
-pex: gds netlists
-	scripts/pex-venv.sh
-	$(PY) -m embgrid.views pa_stack --pex
+pex: gds netlists pex-venv
+	$(PY) -m embgrid.views pa_unit --pex
 
-signoff: gds netlists views
+merged: pex
+	signoff extract signoff/pa_array.toml pa_unit
+	$(PY) -m embgrid.extract pa_unit
+
+signoff: gds netlists views merged
 	mkdir -p build
 	signoff run signoff/pa_array.toml 2>&1 | tee build/signoff.txt
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-bench: netlists
+bench: netlists merged
 	$(MAKE) -C benches/pa_unit -j$$(nproc) PY=$(abspath $(PY))
+	$(MAKE) -C benches/pa_unit -j$$(nproc) PY=$(abspath $(PY)) UNIT=$(abspath build/merged/pa_unit.spice) \
+		RUNS=$(abspath build/pa_unit_merged) KEY=pa_unit:merged RESULTS=benches/pa_unit/results_merged.txt
 
-test: venv
+test: venv pex-venv
 	$(PY) -m pytest -v -s tests
 
 clean:

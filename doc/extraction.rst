@@ -156,7 +156,162 @@ its port order and its ``$N`` net names has not been tested. It does not reduce 
 simulation either, because it has the same 34 devices as Magic's netlist. The
 deck's netlist has the 7 devices that the benches want but no capacitance,
 and its M elements cannot be simulated with the kit's subcircuit models. A
-netlist for the benches therefore still needs a step that combines the
+netlist for the benches therefore needs a step that combines the
 klayout-pex fingers into devices with ng (or maps the deck's devices onto the
-klayout-pex nets) and writes the schematic's port order. That step is not
-written yet, and until it exists, the benches run on Magic's netlist.
+klayout-pex nets) and writes the schematic's port order. That step is
+``embgrid.extract``, described below. Its netlist has not been given to
+``signoff`` through ``extracted =`` yet, so the benches still run on Magic's
+netlist.
+
+Merged netlist for the benches
+------------------------------
+
+``embgrid/extract.py`` turns the klayout-pex netlist of a cell into the
+netlist that the benches simulate. The fingers of every transistor are merged
+into one device with ng, every net and device takes its schematic name, and
+the ports come in the schematic's order. Once the views and Magic's extraction
+have been run, you write the merged netlist of ``pa_stack`` with::
+
+    .venv/bin/python -m embgrid.extract pa_stack
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Contents
+   * - ``--pex``
+     - the netlist under ``build/views/CELL/pex/``
+     - klayout-pex netlist, flat, one device per finger
+   * - ``--schematic``
+     - ``cells/CELL.spice``
+     - schematic, with subcircuits that it does not define read from the
+       same folder
+   * - ``--magic``
+     - ``build/extracted/CELL.spice``
+     - Magic's netlist, from ``signoff extract signoff/pa_array.toml CELL``
+   * - ``--out``
+     - ``build/merged/CELL.spice``
+     - merged netlist
+
+Two MOS fingers are merged when they have the same model, the same l, the
+same gate and bulk nets and the same pair of drain and source nets in either
+order, because klayout-pex writes adjacent fingers with drain and source
+exchanged. The merged device has the sum of the fingers' ng (1 where a finger
+has none) and their total width. The junction area and perimeter of every
+finger are added up on the net where they lie and written as the merged
+device's as, ad, ps and pd, so that each diffusion net keeps its total.
+Fingers that differ in any net, in l or in model stay separate devices. Every
+``cap_cmim`` is kept as it is. The name, orientation and order of the written
+devices follow from the netlist's content alone, so the output does not change
+when klayout-pex lists the fingers in another order or writes a finger the
+other way round.
+
+The schematic is flattened with Magic's names. An inner net is named by its
+instance path in lower case joined with ``_`` (``xstack_midp`` in
+``pa_stack``, ``xstack_xstack_midp`` in ``pa_unit``), and so is a device
+(``xstack_xmp1``). KLayout's netlist comparison (``NetlistComparer``) then
+pairs the merged devices with the schematic's. Ports are paired by name, and
+w and l must agree within 1 %. Each extracted net and device takes the name of
+its schematic partner, and drain and source are written in the schematic's
+order::
+
+    xstack_xmp1 xstack_midp gp VDDPA VDDPA sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+
+A finger count that differs from the schematic's is printed as a note, and the
+extracted count is written. The parasitic capacitors are kept. Capacitors in
+parallel between the same two nets are summed, a capacitor with both ends on
+one net is dropped, and the third line of the file says how many of each there
+were. The total capacitance is compared with Magic's netlist, and the run fails
+when it is less than half of Magic's, which is the bar that ``signoff`` sets
+for ``extracted =``. Note that Magic's netlist carries ``pre_layout=0`` on
+every transistor and the merged netlist does not.
+
+The command exits non-zero and leaves no file at the output path, after
+removing the output of an earlier run, in any of these cases:
+
+* an input is missing or empty, or the klayout-pex netlist holds a line that is
+  not a kit device or a capacitor, a size that is not a number, a parameter
+  or a multiplier that the step does not carry, or an instance of a subcircuit
+* a port, device or net does not match the schematic, or a size differs by
+  more than 1 %
+* a parasitic capacitor ends on a net with neither a device nor a port
+* the capacitance is less than half of Magic's
+
+The message names the line, device or net.
+
+The merge of ``pa_stack`` gives the figures below, from
+``.venv/bin/python -m embgrid.extract pa_stack`` on the views and Magic
+netlist of the Results for pa_stack section. The command takes about 0.5 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Devices
+     - C elements
+     - Total C
+   * - klayout-pex
+     - 34 (16 sg13_lv_nmos, 17 sg13_lv_pmos, 1 cap_cmim)
+     - 49
+     - 52.024 fF
+   * - merged
+     - 7 (3 sg13_lv_nmos, 3 sg13_lv_pmos, 1 cap_cmim)
+     - 45
+     - 52.024 fF
+   * - Magic
+     - 34
+     - 45
+     - 71.350 fF
+
+Eight of the klayout-pex capacitors lie in parallel pairs, which are summed,
+and none has both ends on one net. The merged netlist holds 72.9 % of Magic's
+capacitance.
+
+Check by simulation
+~~~~~~~~~~~~~~~~~~~
+
+The merge was checked with a second simulation. ``pa_stack`` switches at
+2.4 GHz at tt (VDDPA at 2.4 V, VMID at 1.2 V, VPARK at 1.35 V, ideal gate
+drives with 20 ps edges and 15 ps of dead time), and its top plate drives
+50 Ω. The run lasts 5 ns, and the average VDDPA current and the top-plate
+fundamental are taken over the last eight periods. The deck is
+``tests/cases/extract/switching.sp``. The command::
+
+    .venv/bin/python -m pytest -v -s tests/test_extract.py -k pa_stack
+
+draws the layout, runs klayout-pex and the merge in a temporary folder, and
+simulates five netlists one after another. It needs ``build/pex-venv``. The
+figures were the same as those from the netlists under ``build/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - VDDPA current
+     - Fundamental
+   * - klayout-pex, one device per finger
+     - 0.9886 mA
+     - 72.053 mV
+   * - merged
+     - 0.9115 mA (−7.8 %)
+     - 72.741 mV (+0.95 %)
+   * - merged, split again into ng equal fingers
+     - 0.9886 mA
+     - 72.053 mV
+   * - split again, with the MN1 width doubled
+     - 1.0272 mA (+3.9 %)
+     - 76.178 mV (+5.7 %)
+   * - split again, with the MP1 and MN1 gate drives exchanged
+     - 4.6471 mA
+     - 32.233 mV
+
+The merged netlist split again into equal fingers gives the per-finger figures
+to the fourth digit, so nets, widths and junction areas survive the merge. The
+merged netlist itself draws 7.8 % less supply current, because the kit's model
+parameters divide the outer fringe capacitance (cfrw) of an sg13_lv device by
+ng. A device with ng fingers therefore has less gate-to-diffusion capacitance
+than ng single fingers of the same total width. The merged netlist simulates
+like the schematic's multi-finger devices, while the per-finger netlists of
+klayout-pex and Magic carry the larger fringe. A doubled width and exchanged
+drives both show clearly, and the test fails when they do not.

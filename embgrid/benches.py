@@ -1,6 +1,7 @@
 # Unit bench decks
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -92,7 +93,20 @@ def _params(values):
     return "\n".join(f".param {key}={value:.6g}" for key, value in values.items())
 
 
-def deck(corner_name, case_name, path=sizing.SPEC_PATH):
+def without_unit(target):
+    """Writes the unit's schematic file without pa_unit itself, for a deck that takes the unit from an extraction."""
+    text = (ROOT / "cells" / "pa_unit.spice").read_text()
+    found = re.search(r"^\.subckt pa_unit .*?^\.ends\n", text, re.MULTILINE | re.DOTALL)
+    if found is None:
+        raise ValueError("cells/pa_unit.spice holds no pa_unit")
+    target = Path(target)
+    target.write_text("* cells/pa_unit.spice without pa_unit, written by python -m embgrid.benches\n"
+                      + text[:found.start()] + text[found.end():])
+    return target
+
+
+def deck(corner_name, case_name, path=sizing.SPEC_PATH, unit=None, folder=None):
+    """The run deck. With a unit netlist, pa_unit comes from it and the rest of the cells from a copy in folder."""
     entry = sizing.corner(corner_name, path)
     run = case(case_name)
     osdi, models = sizing._kit_paths()
@@ -113,6 +127,10 @@ def deck(corner_name, case_name, path=sizing.SPEC_PATH):
         values["tdddramp"] = DIGITAL_RAMP_S
 
     parts = [f"{ROOT / 'cells' / name}.spice" for name in CELL_FILES] + [BENCH / "unit.cir"]
+    if unit is not None:
+        if not Path(unit).is_file():
+            raise ValueError(f"unit netlist {unit} not found")
+        parts = [without_unit(Path(folder).resolve() / "cells.spice"), Path(unit).resolve(), BENCH / "unit.cir"]
     if run.rails:
         parts.append(BENCH / "rails_dc.cir")
     if run.load:
@@ -140,8 +158,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m embgrid.benches")
     parser.add_argument("corner")
     parser.add_argument("case")
+    parser.add_argument("--unit", help="flat pa_unit netlist to simulate in place of the schematic")
+    parser.add_argument("--folder", default=".", help="run folder, for the cells that the deck includes")
     arguments = parser.parse_args(argv)
-    sys.stdout.write(deck(arguments.corner, arguments.case))
+    sys.stdout.write(deck(arguments.corner, arguments.case, unit=arguments.unit, folder=arguments.folder))
     return 0
 
 

@@ -390,7 +390,7 @@ def run_lvs(gds, top, schematic, run_dir=None, timeout=600, kit=KIT, deck=None):
     say(f"{top}: schematic for the deck in {_shown(copy)}")
     layout = run_dir / f"{top}.gds"
     try:
-        removed = deck_layout(gds, layout)
+        removed = deck_layout(gds, layout, top=top)
     except (OSError, RuntimeError) as error:
         return LvsResult(False, f"layout {gds} not read: {error}")
     if removed:

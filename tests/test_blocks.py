@@ -55,3 +55,37 @@ def test_track_off_the_grid_is_refused(monkeypatch):
     monkeypatch.setitem(stack.TRACKS, "out", 13650)
     with pytest.raises(ValueError, match="off the"):
         stack._track(Canvas("probe"), "out", 0, 1000)
+
+
+@pytest.mark.parametrize("name", list(blocks.primitives()))
+def test_primitive_labels_every_schematic_port(name, tmp_path):
+    print(f"building {name}")
+    blocks.build(tmp_path, [name])
+    top, labels = _labels(tmp_path / f"{name}.gds")
+    ports = re.search(rf"^\.subckt {name} (.*)$", netlist.pa_unit(), re.M).group(1).split()
+    assert top == name
+    assert labels == set(ports)
+
+
+def test_signoff_lists_every_primitive_with_the_unit_schematic():
+    import tomllib
+    from pathlib import Path
+
+    config = tomllib.loads((Path(__file__).parents[1] / "signoff" / "pa_array.toml").read_text())
+    listed = {cell["name"]: cell.get("schematic") for cell in config["cell"]}
+    print(f"primitives: {', '.join(blocks.primitives())}")
+    for name in blocks.primitives():
+        assert listed.get(name) == "cells/pa_unit.spice", name
+    assert "pa_unit" in config["library"]["cells"]
+
+
+def test_unit_outline_is_the_array_pitch(tmp_path):
+    blocks.build(tmp_path, ["pa_unit"])
+    layout = db.Layout()
+    layout.read(str(tmp_path / "pa_unit.gds"))
+    top = layout.top_cell()
+    boundary = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["prBoundary"]))).bbox()
+    print(f"pa_unit outline {boundary}, cell {top.bbox()}")
+    assert boundary.left == 0 and boundary.bottom == 0
+    assert boundary.width() % 500 == 0 and boundary.height() % 500 == 0
+    assert boundary.contains(top.bbox().p1) and boundary.contains(top.bbox().p2)

@@ -3,10 +3,10 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from laygo2.object.physical import Instance
+from laygo2.object.physical import Instance, Rect
 
 from embgrid import export
-from embgrid.primitives import cap, rings, stack
+from embgrid.primitives import cap, rings, stack, unit
 from embgrid.primitives.canvas import Box, Canvas
 
 GATE_LAYER = {"gp": "Metal2", "gn": "Metal2", "sh": "Metal2"}
@@ -52,6 +52,10 @@ def guard_ring():
 
 def pa_stack():
     """The stack with its unit capacitor above the PMOS wells, its bottom plate dropped onto out."""
+    return _pa_stack()[0]
+
+
+def _pa_stack():
     stack_canvas, ports = stack.draw()
     stack.label(stack_canvas, ports, GATE_LAYER)
     out = ports.pop("out")
@@ -64,25 +68,47 @@ def pa_stack():
     # drop the bottom plate onto out
     via_y = out.y1 - 600
     canvas.rect("Metal5", Box(bottom.x1 - 100, via_y - 500, out.x1, via_y + 500))
-    canvas.rect("Metal4", Box(out.x0, via_y - 500, out.x1, via_y + 500))
+    drop = Box(out.x0, via_y - 500, out.x1, via_y + 500)
+    canvas.rect("Metal4", drop)
     canvas.via("Metal3", "Metal5", out.cx, via_y, columns=2, rows=2)
 
     # label the ports
     ports["top"] = top
     stack.label(canvas, ports, {**GATE_LAYER, "top": "TopMetal1"})
-    return [stack_canvas.design, canvas.design]
+    corners = [np.max(item.xy, axis=0) for design in (stack_canvas.design, canvas.design)
+               for _, item in design.items() if isinstance(item, Rect)]
+    size = tuple(int(value) for value in np.max(corners, axis=0))
+    return [stack_canvas.design, canvas.design], {**ports, "metal4": [drop]}, size
 
 
-CELLS = {"cascode_stack": cascode_stack, "cap_unit": cap_unit, "cap_array": cap_array, "guard_ring": guard_ring, "pa_stack": pa_stack}
+def primitives():
+    """The inverter drivers, switch pairs and gates of pa_unit, each as its own cell."""
+    cells = {}
+    for block in unit.blocks().values():
+        for design in block.designs:
+            cells[design.cellname] = [design]
+        cells[block.canvas.design.cellname] = block.designs + [block.canvas.design]
+    return cells
+
+
+def pa_unit():
+    designs, ports, size = _pa_stack()
+    return unit.draw(designs, ports, size)[0]
+
+
+CELLS = {"cascode_stack": cascode_stack, "cap_unit": cap_unit, "cap_array": cap_array, "guard_ring": guard_ring,
+         "pa_stack": pa_stack, "pa_unit": pa_unit}
 
 
 def build(folder, names):
     folder = Path(folder)
+    parts = primitives()
     for name in names:
-        if name not in CELLS:
-            raise SystemExit(f"unknown cell {name}; cells are {', '.join(CELLS)}")
+        if name not in CELLS and name not in parts:
+            raise SystemExit(f"unknown cell {name}; cells are {', '.join([*CELLS, *parts])}")
         print(f"drawing {name}")
-        path = export.write(CELLS[name](), folder / f"{name}.gds")
+        designs = CELLS[name]() if name in CELLS else parts[name]
+        path = export.write(designs, folder / f"{name}.gds")
         print(f"wrote {path}")
 
 

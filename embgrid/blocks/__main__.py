@@ -1,6 +1,6 @@
 # Cell builder
 import sys
 
-from embgrid.blocks import CELLS, build
+from embgrid.blocks import CELLS, build, primitives
 
-build(sys.argv[1], sys.argv[2:] or list(CELLS))
+build(sys.argv[1], sys.argv[2:] or [*CELLS, *primitives()])
