@@ -32,8 +32,11 @@ views: gds netlists
 pex: gds netlists pex-venv
 	$(PY) -m embgrid.views pa_unit --pex
 
+# Magic's netlist of pa_unit, extracted without the project's netlist that extracted = names
 merged: pex
-	signoff extract signoff/pa_array.toml pa_unit
+	signoff extract signoff/pa_array.toml pa_unit -D pa_unit_extracted=
+	mkdir -p build/magic
+	cp build/extracted/pa_unit.spice build/magic/pa_unit.spice
 	$(PY) -m embgrid.extract pa_unit
 
 signoff: gds netlists views merged

@@ -145,23 +145,116 @@ finger. klayout-pex finds 73 % of Magic's total capacitance. Neither total
 includes the MIM plate capacitance, because both netlists keep the MIM as a
 ``cap_cmim`` device.
 
+Results for pa_unit
+-------------------
+
+``make merged`` runs the three extractions of ``build/gds/pa_unit.gds`` and the
+merge. The figures below come from
+``.venv/bin/python -m embgrid.views --summary`` on each netlist. The times are
+wall-clock times of one run on the 8-core machine, as each command prints them
+(Magic's from ``time``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Command
+     - Devices
+     - C elements
+     - Total C
+     - Time
+   * - Magic
+     - ``signoff extract signoff/pa_array.toml pa_unit -D pa_unit_extracted=``
+     - 93 (36 sg13_lv_nmos, 52 sg13_lv_pmos, 5 cap_cmim)
+     - 180
+     - 431.351 fF
+     - 2.0 s
+   * - kit LVS deck
+     - ``.venv/bin/python -m embgrid.views pa_unit``
+     - 35 (14 sg13_lv_nmos, 16 sg13_lv_pmos, 5 cap_cmim)
+     - 0
+     - 0
+     - 6.6 s
+   * - klayout-pex 2.5D
+     - ``.venv/bin/python -m embgrid.views pa_unit --pex``
+     - 93
+     - 200
+     - 323.702 fF
+     - 42.5 s
+   * - merged
+     - ``.venv/bin/python -m embgrid.extract pa_unit``
+     - 35
+     - 186
+     - 323.702 fF
+     - 0.3 s
+
+The merged netlist holds 75.0 % of Magic's capacitance. The deck's run is
+given a flat copy of the layout with the top cell's labels only, because in a
+hierarchical run the deck exports the p-well of the MN2 tub (``midn``) as an
+extra pin of ``cascode_stack`` once ``pa_stack`` sits inside another cell, and
+then reports a pin mismatch. The flat copy matches. With ``extracted =`` set,
+``signoff extract`` writes the project's netlist, so Magic's own is taken with
+the variable ``pa_unit_extracted`` emptied on the command line.
+
+The unit bench was run on the three netlists of ``pa_unit`` in the switching
+case at tt (one unit into the network times 64, 6 ns, reltol 1e-4, one thread).
+The schematic run is ``make -C benches/pa_unit tt-switching``; the two
+extracted runs are the same deck written by
+``python -m embgrid.benches tt switching --unit NETLIST --folder RUN``. The run
+time is ngspice's wall-clock time, the three runs one after another on the
+8-core machine with other simulations going.
+
+.. list-table:: Unit bench, switching at tt
+   :header-rows: 1
+
+   * - Netlist
+     - ``out`` fundamental
+     - VDDPA current
+     - Largest stress
+     - Run time
+   * - schematic
+     - 1.2577 V
+     - 0.9721 mA
+     - 1.2098 V
+     - 3.3 s
+   * - Magic
+     - 1.2307 V
+     - 0.9301 mA
+     - 1.2081 V
+     - 6.9 s
+   * - merged
+     - 1.2667 V (+2.9 % on Magic)
+     - 0.9055 mA (−2.6 %)
+     - 1.2073 V (−0.07 %)
+     - 3.2 s
+
+The merged netlist agrees with Magic's within 3 % on all three figures. Its
+fundamental is higher because its transistors carry the kit's multi-finger
+fringe (cfrw divided by ng) and klayout-pex finds 75 % of Magic's wiring
+capacitance, so ``out`` is loaded less and switches faster (37 ps rise against
+49 ps on Magic's netlist).
+
+The unit bench runs on the merged netlist at every corner in ``make`` (the
+second bench run of the top-level Makefile, into ``build/pa_unit_merged``). Its
+figures are in ``benches/pa_unit/results_merged.txt``, and its misses stand in
+``signoff/pending`` under ``pa_unit:merged``. They are the schematic's misses,
+with a longer sequence delay (259 ps at tt, 398 to 405 ps at slow_hot and
+205 ps at fast_cold, against 226, 333 and 183 ps on the schematic) and a
+larger power-up miss at slow_hot (1.2855 V against 1.2269 V).
+
 Use for the benches
 -------------------
 
 ``signoff`` accepts the project's own netlist through ``extracted =`` when it
-matches the schematic and holds at least half of Magic's capacitance. The
-klayout-pex netlist clears the capacitance bar (52.0 of 71.4 fF). It was not
-given to ``signoff`` through ``extracted =``, so whether ``signoff`` accepts
-its port order and its ``$N`` net names has not been tested. It does not reduce the
-simulation either, because it has the same 34 devices as Magic's netlist. The
-deck's netlist has the 7 devices that the benches want but no capacitance,
-and its M elements cannot be simulated with the kit's subcircuit models. A
-netlist for the benches therefore needs a step that combines the
-klayout-pex fingers into devices with ng (or maps the deck's devices onto the
-klayout-pex nets) and writes the schematic's port order. That step is
-``embgrid.extract``, described below. Its netlist has not been given to
-``signoff`` through ``extracted =`` yet, so the benches still run on Magic's
-netlist.
+matches the schematic and holds at least half of Magic's capacitance. Neither
+KLayout view serves the benches alone. The klayout-pex netlist keeps one
+transistor per finger, as Magic's does, and the deck's netlist has one device
+per transistor but no capacitance. ``embgrid.extract`` (below) therefore
+merges the klayout-pex fingers into one device each and writes the schematic's
+port order and names. ``signoff/pa_array.toml`` gives its netlist of
+``pa_unit`` to ``signoff`` as ``extracted = "build/merged/pa_unit.spice"``,
+which ``make merged`` writes, and ``signoff`` accepts it (``lvs`` matches 35
+devices and 12 ports, and ``pex`` reports its 323.7 fF).
 
 Merged netlist for the benches
 ------------------------------
@@ -188,8 +281,9 @@ have been run, you write the merged netlist of ``pa_stack`` with::
      - schematic, with subcircuits that it does not define read from the
        same folder
    * - ``--magic``
-     - ``build/extracted/CELL.spice``
-     - Magic's netlist, from ``signoff extract signoff/pa_array.toml CELL``
+     - ``build/magic/CELL.spice``
+     - Magic's netlist, a copy of what ``signoff extract signoff/pa_array.toml
+       CELL -D pa_unit_extracted=`` writes
    * - ``--out``
      - ``build/merged/CELL.spice``
      - merged netlist
@@ -224,8 +318,10 @@ parallel between the same two nets are summed, a capacitor with both ends on
 one net is dropped, and the third line of the file says how many of each there
 were. The total capacitance is compared with Magic's netlist, and the run fails
 when it is less than half of Magic's, which is the bar that ``signoff`` sets
-for ``extracted =``. Note that Magic's netlist carries ``pre_layout=0`` on
-every transistor and the merged netlist does not.
+for ``extracted =``. Every merged transistor carries ``pre_layout=0``, as
+Magic's netlist does. The kit's model then leaves out the overlap allowance
+that it adds to a schematic device, because the extraction supplies the
+wiring capacitance.
 
 The command exits non-zero and leaves no file at the output path, after
 removing the output of an earlier run, in any of these cases:
@@ -282,33 +378,34 @@ fundamental are taken over the last eight periods. The deck is
 
 draws the layout, runs klayout-pex and the merge in a temporary folder, and
 simulates five netlists one after another. It needs ``build/pex-venv``. The
-figures were the same as those from the netlists under ``build/``.
+per-finger netlist is given ``pre_layout=0`` on every transistor, as the merged
+one has it, so that both are simulated alike.
 
-.. list-table::
+.. list-table:: ``pa_stack`` switching (pytest run above, ngspice-45)
    :header-rows: 1
 
    * - Netlist
      - VDDPA current
      - Fundamental
    * - klayout-pex, one device per finger
-     - 0.9886 mA
-     - 72.053 mV
+     - 0.8603 mA
+     - 73.091 mV
    * - merged
-     - 0.9115 mA (−7.8 %)
-     - 72.741 mV (+0.95 %)
+     - 0.7815 mA (−9.2 %)
+     - 73.605 mV (+0.7 %)
    * - merged, split again into ng equal fingers
-     - 0.9886 mA
-     - 72.053 mV
+     - 0.8603 mA
+     - 73.091 mV
    * - split again, with the MN1 width doubled
-     - 1.0272 mA (+3.9 %)
-     - 76.178 mV (+5.7 %)
+     - 0.8869 mA (+3.1 %)
+     - 76.388 mV (+4.5 %)
    * - split again, with the MP1 and MN1 gate drives exchanged
-     - 4.6471 mA
-     - 32.233 mV
+     - 4.6342 mA
+     - 33.452 mV
 
 The merged netlist split again into equal fingers gives the per-finger figures
 to the fourth digit, so nets, widths and junction areas survive the merge. The
-merged netlist itself draws 7.8 % less supply current, because the kit's model
+merged netlist itself draws 9.2 % less supply current, because the kit's model
 parameters divide the outer fringe capacitance (cfrw) of an sg13_lv device by
 ng. A device with ng fingers therefore has less gate-to-diffusion capacitance
 than ng single fingers of the same total width. The merged netlist simulates

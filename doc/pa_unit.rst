@@ -178,6 +178,83 @@ VMID, and ``sl`` and ``sh`` are decoupled to VMID by small cap_cmim devices.
 ``python -m embgrid.netlist cells`` prints the count, and
 ``test_unit_device_budget`` holds it to the budget of 36.
 
+Layout
+------
+
+``pa_unit`` is drawn by ``embgrid/primitives/unit.py`` from cells of the
+library, and ``python -m embgrid.blocks build/gds`` writes it with every
+primitive that it uses into ``build/gds``. Each primitive is a cell of its own
+with its subcircuit in ``cells/pa_unit.spice``, and ``signoff`` runs ``drc``,
+``lvs`` and ``pex`` on every one of them and on the unit.
+
+.. list-table:: Primitives (``embgrid/primitives/driver.py``)
+   :header-rows: 1
+
+   * - Primitive
+     - Drawing
+   * - inverter driver (``inv_*``)
+     - NMOS in an isolated tub (nBuLay under a closed NWell ring), PMOS in the
+       widened top of that ring, so the ring is the PMOS well on ``vdd``
+   * - cascode pair (``cascode_*``)
+     - drawn as the inverter, with ``hi`` as its well and ``mid`` inner
+   * - switch pair (``pair_*``)
+     - two devices stacked, each with its body tap on a Metal2 line of its
+       own; a PMOS pair in one NWell on ``body``, an NMOS pair on the substrate
+   * - NAND (``nand_*``)
+     - NMOS series pair in a tub whose ring is the PMOS pair's well
+   * - NOR (``nor_*``)
+     - NMOS parallel pair on the substrate at VSSPA, PMOS series pair above
+
+Every body tap sits left of its device, and every port is a Metal3 column on
+the right of the primitive that runs over its full height. Blocks whose wells
+are on different nets are placed 3.5 µm apart, which clears the nBuLay and
+NWell spacing rules (NBL.c, NBL.d, NW.b1).
+
+.. list-table:: Floorplan, left to right
+   :header-rows: 1
+
+   * - Column
+     - Contents, bottom to top
+   * - first block column
+     - code-driver slice (two inverters in a VSSD tub ringed on VDDD), state
+       shifter, pull-up pair
+   * - second block column
+     - ``park``, ``en_l`` and ``sl`` inverters (VREF tubs ringed on VMID),
+       ``sh`` inverter (VMID tub ringed on VDRV)
+   * - routing channel
+     - seven free columns, then one Metal3 column per net
+   * - gate column
+     - NOR into ``gn``, NAND into ``gp``
+   * - stack
+     - ``pa_stack``, with its unit capacitor over the PMOS wells
+
+The four driver capacitors (Ckick, Csl, Csh and Chold) are stacked over the
+two block columns. Each bottom plate is strapped on Metal5 and each top plate
+on TopMetal1 straight to its net's column in the channel. Each block port
+reaches its net's column through a Metal4 hook at a height that no other hook
+or strap uses. The stack's gate lines ``gn``, ``gp`` and ``sh`` leave the stack
+on Metal2 at its left edge and rise on Metal3 to their hooks.
+
+The unit is stepped in the array at a pitch of 89.0 µm by 65.5 µm, which its
+prBoundary marks, so the 8 × 8 array is 712 µm by 524 µm. The pitch leaves
+room for the array's wiring:
+
+* Eight channel columns (VDDD, VSSD, VREF, VMID, VDRV, VSSPA, ``lo_l`` and
+  ``lo_h``) run the full height of the unit, so the eight units of an array
+  column abut into one strap each. An array column is one ``pa_row``.
+* Seven free channel columns carry the EN lines of the other seven units of
+  the array column past the unit.
+* A 6 µm band at the top of the unit holds no block and no Metal4, for the
+  horizontal VDDPA, VSSPA, VMID and VPARK straps.
+* TopMetal2 is not used in the unit. It is kept for the top-plate joins to the
+  RF pin and the VDDPA and VSSPA mesh.
+* VDDPA and VPARK are reached on the stack's Metal3 supply track at the
+  unit's right edge.
+
+Note that the code-driver slice sits in each unit, in a VSSD tub of its own,
+and not in one row outside the guard ring as the plan of the array draws it.
+VSSD and VSSPA still meet nowhere in the substrate.
+
 Unit bench
 ----------
 

@@ -606,7 +606,7 @@ def extract(cell, pex=None, schematic=None, magic=None, out=None):
     # read the inputs
     pex = Path(pex) if pex else default_pex(cell)
     schematic = Path(schematic or ROOT / "cells" / f"{cell}.spice")
-    magic = Path(magic or ROOT / "build" / "extracted" / f"{cell}.spice")
+    magic = Path(magic or ROOT / "build" / "magic" / f"{cell}.spice")
     if not magic.is_file():
         raise ExtractError(f"Magic netlist {shown(magic)} not found "
                            f"(signoff extract signoff/pa_array.toml {cell} writes it)")
@@ -668,7 +668,7 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("--pex", help="klayout-pex netlist (default: the one under build/views/CELL/pex)")
     parser.add_argument("--schematic", help="schematic (default: cells/CELL.spice)")
-    parser.add_argument("--magic", help="Magic's netlist (default: build/extracted/CELL.spice)")
+    parser.add_argument("--magic", help="Magic's netlist (default: build/magic/CELL.spice)")
     parser.add_argument("--out", help="merged netlist (default: build/merged/CELL.spice)")
     args = parser.parse_args(argv)
     try:

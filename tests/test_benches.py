@@ -49,3 +49,28 @@ def test_unknown_case_and_corner_are_refused():
         benches.case("parked64")
     with pytest.raises(sizing.SpecError, match="no corner"):
         benches.deck("nokit_corner", "switching")
+
+
+def test_deck_takes_an_extracted_unit(tmp_path):
+    print("a deck with --unit includes that netlist and the schematic cells without pa_unit")
+    extracted = tmp_path / "pa_unit.spice"
+    extracted.write_text(".subckt pa_unit VDDPA VDRV VMID VPARK VSSPA VDDD VSSD VREF lo_l lo_h EN top\n.ends\n")
+    text = benches.deck("tt", "switching", unit=extracted, folder=tmp_path)
+    includes = [line.split(None, 1)[1] for line in text.splitlines() if line.startswith(".include")]
+    assert includes[:2] == [str(tmp_path.resolve() / "cells.spice"), str(extracted.resolve())]
+    cells = (tmp_path / "cells.spice").read_text()
+    assert ".subckt pa_unit " not in cells
+    assert ".subckt pa_row " in cells and ".subckt sl_reference " in cells
+    assert not any("pa_stack.spice" in line for line in includes)
+
+
+def test_deck_refuses_a_missing_unit(tmp_path):
+    with pytest.raises(ValueError, match="not found"):
+        benches.deck("tt", "switching", unit=tmp_path / "none.spice", folder=tmp_path)
+
+
+def test_flat_names_of_inner_nets():
+    from embgrid.measure import unit
+    assert unit.flat("v(xdut.xstack.out)") == "v(xdut.xstack_out)"
+    assert unit.flat("v(xdut.sl)") == "v(xdut.sl)"
+    assert unit.flat("xdut.xstack.xstack.xmp2") == "xdut.xstack_xstack_xmp2"

@@ -296,3 +296,17 @@ def test_figure_given_twice(runs):
     path.write_text(path.read_text() + "stress_vrms = 1.1000\n")
     with pytest.raises(ValueError, match="twice"):
         pending_check(runs)
+
+
+def test_other_prefix_needs_its_own_rows(runs):
+    print("the runs of the extracted unit are held to rows of their own prefix")
+    set_figure(runs, "tt-switching", "stress_vrms", 1.2073)
+    path = write_pending(runs.parent, "pa_unit:bench:tt:stress_vrms switching=1.2073; schematic row")
+    problems, missed = unit.check(runs, path, runs.parent / "results.txt", write=True, prefix="pa_unit:merged")
+    assert missed == {"pa_unit:merged:tt:stress_vrms": ["switching=1.2073"]}
+    assert len(problems) == 1 and "no pending row" in problems[0]
+
+    path = write_pending(runs.parent, "pa_unit:merged:tt:stress_vrms switching=1.2073; extraction row")
+    problems, _ = unit.check(runs, path, runs.parent / "results.txt", write=True, prefix="pa_unit:merged")
+    assert problems == []
+    assert "--key pa_unit:merged" in (runs.parent / "results.txt").read_text().splitlines()[0]
