@@ -128,8 +128,10 @@ summarized here. Their fixes are part of the plan.
        the closed ring, with an M-prefixed copy of the schematic.
      - The layout check and its cases with an open ring and with no ring are
        not written yet. The kit's KLayout LVS runs on every cell in ``make``
-       (``embgrid/views.py``) and matches on all five, but no cell has a tub
-       ring fault planted yet.
+       (``embgrid/views.py``) and matches. ``tests/test_open_tub_ring.py``
+       opens the NWell ring of the MN2 tub in a copy of ``pa_stack``
+       (``tests/cases/open_tub_ring/plant.py``), and the kit's LVS fails on the
+       copy with ``midn`` joined to VSSPA while it matches the clean cell.
 
 Second review
 -------------

@@ -635,9 +635,12 @@ two-core figure is over its limit and stands in ``signoff/pending`` as
 Status
 ------
 
-``pa_unit`` exists as a schematic with its row and reference, within its device
-budget, and the unit bench runs it at every corner. It does not meet the
-stress limit at tt and ``fast_cold`` and in the power-up ramps, and its
-sequence delay leaves no EN window. Each miss is listed in ``signoff/pending``.
-The layouts of the unit, the row and the reference, the ``pa`` and ``amam``
-benches and the VPARK decoupling in the array do not exist yet.
+``pa_unit`` is laid out from its primitives at the array pitch, passes
+``drc``, ``lvs`` and ``pex`` in ``signoff`` and the kit's KLayout LVS, and the
+benches simulate its finger-merged KLayout extraction (Extraction views page).
+The unit bench runs the schematic and the extraction at every corner. Neither
+meets the stress limit at tt and ``fast_cold`` and in the power-up ramps, and
+the sequence delay leaves no EN window. Each miss is listed in
+``signoff/pending``. ``pa_row`` and ``sl_reference`` have no layout yet, and
+the ``pa`` and ``amam`` benches and the VPARK decoupling in the array do not
+exist yet.

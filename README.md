@@ -31,11 +31,12 @@ The pages under `doc/` are written as a user guide. Read them in this order:
 | `embgrid/tech` | SG13G2 layer map, the rules that the templates use, the loader of the kit's SG13_dev PCells |
 | `embgrid/grids.py` | the laygo2 placement grid and the Metal3-over-Metal2 track grid |
 | `embgrid/templates` | laygo2 templates over the kit's nmos, pmos, ptap1, ntap1, cmim and via_stack PCells |
-| `embgrid/primitives` | the stacked cascode switch with its clamps, the cap_cmim unit, taps, tap rings and the isolated tub |
-| `embgrid/blocks` | the cells that are signed off, and the GDS writer (`python -m embgrid.blocks build/gds CELL ...`) |
+| `embgrid/primitives` | the stacked cascode switch with its clamps, the cap_cmim unit, taps, tap rings and the isolated tub, the inverter drivers, switch pairs and gates (`driver.py`) and the power unit's floorplan and routing (`unit.py`) |
+| `embgrid/blocks` | the cells that are signed off, and the GDS writer (`python -m embgrid.blocks build/gds [CELL ...]`, every cell and primitive without names) |
 | `embgrid/sizing.py` | device widths, the unit capacitor, Ropt, the matching network and the VPARK decoupling, as code |
 | `embgrid/netlist.py` | the schematic netlists under `cells/` (`python -m embgrid.netlist cells`) |
 | `embgrid/views.py` | the project's own KLayout LVS and extraction |
+| `embgrid/extract.py` | the finger-merged KLayout netlist that the benches simulate (`python -m embgrid.extract CELL`) |
 | `embgrid/measure` | the stress measure (`python -m embgrid.measure stress`), the ngspice raw reader and the unit bench figures and check |
 | `embgrid/benches.py` | the unit bench decks (`python -m embgrid.benches CORNER CASE`) |
 | `embgrid/study.py` | the cost study of 64 schematic units (`python -m embgrid.study deck` or `run`) |
@@ -49,13 +50,14 @@ The kit's PCells load in a plain Python once `embgrid.tech.load_pcells()` has pu
 | `cascode_stack` | MP1, MP2, MN2, MN1 and the clamps CP and CN | VDDPA VPARK VMID VSSPA gp sl sh gn out |
 | `cap_unit` | one cap_cmim | top bottom |
 | `pa_stack` | `cascode_stack` with its `cap_unit` above the PMOS wells | VDDPA VPARK VMID VSSPA gp sl sh gn top |
-| `pa_unit` | `pa_stack` with its drivers, state shifter and code-driver slice, schematic only (`cells/pa_unit.spice`, which also holds `pa_row`, `sl_reference` and the primitives) | VDDPA VDRV VMID VPARK VSSPA VDDD VSSD VREF lo_l lo_h EN top |
+| `pa_unit` | `pa_stack` with its drivers, state shifter, code-driver slice and four cap_cmim devices, laid out from the primitives at the array pitch of 89.0 µm by 65.5 µm (`cells/pa_unit.spice` also holds `pa_row` and `sl_reference`, which have no layout yet, and the primitives) | VDDPA VDRV VMID VPARK VSSPA VDDD VSSD VREF lo_l lo_h EN top |
+| `inv_*`, `cascode_*`, `pair_*`, `nand_*`, `nor_*` | the unit's primitives, each a cell with its subcircuit in `cells/pa_unit.spice` | as their subcircuits |
 
 MP2 sits in its own NWell on `midp`. MN2 sits in an isolated p-well on `midn` (nBuLay under a closed NWell ring on VMID, whose wide upper side also holds CN). CP sits in an isolated p-well on VPARK whose ring is the VDDPA NWell of MP1. The gate nets leave on the left edge, the supplies on the right.
 
 ## KLayout views
 
-`make` also runs the kit's KLayout LVS deck on every cell (`python -m embgrid.views CELL ...`). By *Design review of the power-unit array plan* (finding 9), that deck reports a tub whose NWell ring is open, which Magic's extraction does not. No open ring has been planted here yet to show it. The klayout-pex extraction of `pa_stack`, which runs outside `make` in a Python 3.12 environment of its own, and its figures are described on the extraction page (`doc/extraction.rst`).
+`make` also runs the kit's KLayout LVS deck on every cell (`python -m embgrid.views CELL ...`). By *Design review of the power-unit array plan* (finding 9), that deck reports a tub whose NWell ring is open, which Magic's extraction does not, and `tests/test_open_tub_ring.py` shows it on a copy of `pa_stack` with the MN2 tub's ring opened. `make merged` runs klayout-pex on `pa_unit` in a Python 3.12 environment of its own (`scripts/pex-venv.sh`, which `make` and `make test` call), merges its fingers with `embgrid.extract` into `build/merged/pa_unit.spice`, and `signoff` takes that netlist through `extracted =`. The figures are on the extraction page (`doc/extraction.rst`).
 
 ## Sign-off
 
@@ -63,4 +65,4 @@ MP2 sits in its own NWell on `midp`. MN2 sits in an isolated p-well on `midn` (n
 
 ## Unit bench
 
-`make` ends with the unit bench (`make bench`, or `make -C benches/pa_unit` on its own), which simulates `pa_unit` at the three corners of the specification in 24 runs and checks each figure against its limit. A miss must stand in `signoff/pending` under `pa_unit:bench:CORNER:FIGURE` with its figures, and the figures must match the committed table `benches/pa_unit/results.txt` (`make -C benches/pa_unit results` rewrites it). The cases and the results are on the Power unit page.
+`make` ends with the unit bench (`make bench`, or `make -C benches/pa_unit` on its own), which simulates `pa_unit` at the three corners of the specification in 24 runs and checks each figure against its limit, first on the schematic and then on the merged extraction (`UNIT=build/merged/pa_unit.spice`). A miss must stand in `signoff/pending` under `pa_unit:bench:CORNER:FIGURE` (schematic) or `pa_unit:merged:CORNER:FIGURE` (extraction) with its figures, and the figures must match the committed tables `benches/pa_unit/results.txt` and `results_merged.txt` (the `results` target rewrites them). The cases and the results are on the Power unit page and the extraction page.
