@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from embgrid import views
+from embgrid.views import shown
 
 ROOT = views.ROOT
 MERGED = ROOT / "build" / "merged"
@@ -29,14 +30,6 @@ class ExtractError(RuntimeError):
 
 def say(message):
     print(f"extract: {message}", flush=True)
-
-
-def shown(path):
-    path = Path(path).resolve()
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 def natural(name):
@@ -249,32 +242,6 @@ def read_extraction(path, cell):
 
 # Schematic
 
-def _subcircuits(path, library):
-    circuits = views.read_subcircuits(path)
-    pending = list(circuits)
-    while pending:
-        _, body = circuits[pending.pop()]
-        for where, fields in body:
-            positional, _ = views.split_element(fields, where)
-            if fields[0][0].upper() != "X" or len(positional) < 3:
-                continue
-            model = positional[-1].lower()
-            if model in views.MOS_MODELS | views.CAP_MODELS or model in circuits:
-                continue
-            other = library / f"{model}.spice"
-            if not other.is_file():
-                raise ValueError(f"{where}: {positional[-1]} is neither a kit device nor a subcircuit "
-                                 f"of the file or of {shown(library)}")
-            added = views.read_subcircuits(other)
-            if model not in added:
-                raise ValueError(f"{where}: {shown(other)} does not define {positional[-1]}")
-            for name, circuit in added.items():
-                if name not in circuits:
-                    circuits[name] = circuit
-                    pending.append(name)
-    return circuits
-
-
 def flatten_schematic(path, cell, library=None):
     """The schematic's kit devices with Magic's flat names (instance path in lower case, joined with '_')."""
     path = Path(path)
@@ -282,7 +249,7 @@ def flatten_schematic(path, cell, library=None):
         raise ExtractError(f"schematic {shown(path)} not found")
     library = Path(library) if library else path.parent
     try:
-        circuits = _subcircuits(path, library)
+        circuits = views.gather_subcircuits(path, library)
         if cell.lower() not in circuits:
             raise ValueError(f"{path.name} defines no subcircuit {cell}")
 

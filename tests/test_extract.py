@@ -238,19 +238,12 @@ def test_garbled_schematic_fails(tmp_path, capsys, case, words):
     assert not out.exists()
 
 
-def test_missing_schematic_fails(tmp_path, capsys):
-    code, text, out = run(tmp_path, "fingers", CASES / "fingers_pex.spice", schematic=tmp_path / "none.spice",
-                          capsys=capsys)
+@pytest.mark.parametrize("which, words", [("schematic", "schematic"), ("magic", "Magic netlist")])
+def test_missing_input_fails(tmp_path, capsys, which, words):
+    code, text, out = run(tmp_path, "fingers", CASES / "fingers_pex.spice", capsys=capsys,
+                          **{which: tmp_path / "none.spice"})
     assert code == 1
-    assert "schematic" in text and "none.spice not found" in text
-    assert not out.exists()
-
-
-def test_missing_magic_fails(tmp_path, capsys):
-    code, text, out = run(tmp_path, "fingers", CASES / "fingers_pex.spice", magic=tmp_path / "none.spice",
-                          capsys=capsys)
-    assert code == 1
-    assert "Magic netlist" in text and "not found" in text
+    assert words in text and "none.spice" in text and "not found" in text
     assert not out.exists()
 
 

@@ -6,7 +6,8 @@ from laygo2.object.physical import Instance
 
 from embgrid import netlist, templates
 from embgrid.primitives.canvas import Box, Canvas
-from embgrid.primitives.mos import Mos, mos
+from embgrid.primitives.mos import STRIP, Mos, join_gates, mos
+from embgrid.primitives.mos import place as mos_place
 from embgrid.primitives.rings import NTAP_WIDTH, PTAP_WIDTH, TUB_NBL_INSET, TUB_RING, tap, tub
 
 TAP_GAP = 600         # tap Activ to device Activ
@@ -70,14 +71,8 @@ def place(canvas, name, device, y, source, drain, gate, body):
     tied = body == source
     narrow = round(device.w_um / device.ng * 1000) < NARROW
     if narrow:
-        params = {"w": device.w_um, "l": device.l_um, "ng": device.ng}
-        template = templates.template("pmos" if device.model.endswith("pmos") else "nmos")
-        template_shapes = template.shapes(params)
-        canvas.pcell(template, params, DEVICE_X, y, name=name)
-        ax0, ay0, ax1, ay1 = template_shapes.activ
-        activ = Box(ax0 + DEVICE_X, ay0 + y, ax1 + DEVICE_X, ay1 + y)
-        centres = [DEVICE_X + (strip[0] + strip[2]) // 2 for strip in template_shapes.strips]
-        placed = _narrow(canvas, name, template_shapes, activ, centres, tap_x if tied else None)
+        shapes, activ, centres = mos_place(canvas, name, device, DEVICE_X, y)
+        placed = _narrow(canvas, name, shapes, activ, centres, tap_x if tied else None)
     else:
         placed = mos(canvas, name, device, DEVICE_X, y, tap_width=(TAP_GAP + tap_width) if tied else 0)
     activ = placed.activ
@@ -102,7 +97,6 @@ def place(canvas, name, device, y, source, drain, gate, body):
 
 def _narrow(canvas, name, shapes, activ, centres, tap_x):
     """Straps of a device too narrow for bars inside its Activ: source then drain bar above it."""
-    from embgrid.primitives.mos import GATE_LINE, GATE_METAL, GATE_POLY, STRIP
     source_bar = Box(activ.x0 - (DEVICE_X - tap_x if tap_x is not None else 0), activ.y1 + LINE_GAP,
                      activ.x1, activ.y1 + LINE_GAP + LINE)
     drain_bar = Box(activ.x0, source_bar.y1 + LINE_GAP, activ.x1, source_bar.y1 + LINE_GAP + LINE)
@@ -113,22 +107,7 @@ def _narrow(canvas, name, shapes, activ, centres, tap_x):
         canvas.rect("Metal1", Box(centre - STRIP // 2, activ.y0, centre + STRIP // 2, bar.y1))
         canvas.via("Metal1", "Metal2", centre, bar.cy)
 
-    # join the gates below the Activ
-    x = activ.x0 - shapes.activ[0]
-    gates = [(x + gate[0], x + gate[2]) for gate in shapes.gates]
-    poly = Box(gates[0][0] - 100, activ.y0 - GATE_POLY[0], gates[-1][1] + 100, activ.y0 - GATE_POLY[1])
-    canvas.rect("GatPoly", poly)
-    for left, right in gates:
-        centre = (left + right) // 2
-        canvas.rect("Cont", Box(centre - 80, poly.cy - 80, centre + 80, poly.cy + 80))
-    first, last = (gates[0][0] + gates[0][1]) // 2, (gates[-1][0] + gates[-1][1]) // 2
-    reach = max(130, (400 - (last - first)) // 2)
-    metal = Box(first - reach, activ.y0 - GATE_METAL[0], last + reach, activ.y0 - GATE_METAL[1])
-    canvas.rect("Metal1", metal)
-    gate_line = Box(activ.x0, metal.cy - GATE_LINE // 2, activ.x1, metal.cy + GATE_LINE // 2)
-    canvas.rect("Metal2", gate_line)
-    for left, right in gates:
-        canvas.via("Metal1", "Metal2", (left + right) // 2, metal.cy)
+    gate_line = join_gates(canvas, shapes, activ.x0 - shapes.activ[0], activ)
     return Mos(name, activ, centres, source_bar, drain_bar, gate_line)
 
 

@@ -34,13 +34,7 @@ def mos(canvas, name, device, x, y, tap_width=0):
     The source bar runs from tap_width left of the Activ, so that a body tap of the source net placed there
     shares it. The caller extends bars and the gate line to its tracks.
     """
-    params = {"w": device.w_um, "l": device.l_um, "ng": device.ng}
-    template = templates.template("pmos" if device.model.endswith("pmos") else "nmos")
-    shapes = template.shapes(params)
-    canvas.pcell(template, params, x, y, name=name)
-    ax0, ay0, ax1, ay1 = shapes.activ
-    activ = Box(ax0 + x, ay0 + y, ax1 + x, ay1 + y)
-    centres = [x + (strip[0] + strip[2]) // 2 for strip in shapes.strips]
+    shapes, activ, centres = place(canvas, name, device, x, y)
     height = activ.y1 - activ.y0
 
     # widen the source and drain strips
@@ -56,7 +50,23 @@ def mos(canvas, name, device, x, y, tap_width=0):
     for index, centre in enumerate(centres):
         _via_column(canvas, centre, source_bar if index % 2 == 0 else drain_bar)
 
-    # join the gates below the Activ
+    return Mos(name, activ, centres, source_bar, drain_bar, join_gates(canvas, shapes, x, activ))
+
+
+def place(canvas, name, device, x, y):
+    """Places the PCell of device with its Activ lower left at (x, y); returns its shapes, Activ and strip centres."""
+    params = {"w": device.w_um, "l": device.l_um, "ng": device.ng}
+    template = templates.template("pmos" if device.model.endswith("pmos") else "nmos")
+    shapes = template.shapes(params)
+    canvas.pcell(template, params, x, y, name=name)
+    ax0, ay0, ax1, ay1 = shapes.activ
+    activ = Box(ax0 + x, ay0 + y, ax1 + x, ay1 + y)
+    centres = [x + (strip[0] + strip[2]) // 2 for strip in shapes.strips]
+    return shapes, activ, centres
+
+
+def join_gates(canvas, shapes, x, activ):
+    """Joins the gate fingers below the Activ and returns the Metal2 gate line."""
     gates = [(x + gate[0], x + gate[2]) for gate in shapes.gates]
     poly = Box(gates[0][0] - 100, activ.y0 - GATE_POLY[0], gates[-1][1] + 100, activ.y0 - GATE_POLY[1])
     canvas.rect("GatPoly", poly)
@@ -71,4 +81,4 @@ def mos(canvas, name, device, x, y, tap_width=0):
     canvas.rect("Metal2", gate_line)
     for left, right in gates:
         canvas.via("Metal1", "Metal2", (left + right) // 2, metal.cy)
-    return Mos(name, activ, centres, source_bar, drain_bar, gate_line)
+    return gate_line
