@@ -242,6 +242,83 @@ with a longer sequence delay (259 ps at tt, 398 to 405 ps at slow_hot and
 205 ps at fast_cold, against 226, 333 and 183 ps on the schematic) and a
 larger power-up miss at slow_hot (1.2855 V against 1.2269 V).
 
+Speed
+-----
+
+Simulation cost grows with the transistor count, so the benches of the array
+rest on the merge. ``python -m embgrid.study speed --unit NETLIST --copies 1
+64`` writes a flat deck of one unit or of 64 units (each unit with the
+schematic ``pa_row`` of its row and one schematic ``sl_reference``, the
+network and the 1 nH VPARK feed with its decoupling), runs 10 ns of switching
+at tt on one thread with a 5 ps maximum step, and schedules the runs of one CI
+from that speed (nine ``amam`` runs of 36 ns and six ``pa`` runs of 10 ns, as
+the plan counts them). The figures below come from one run of each on the
+8-core machine with other simulations going.
+
+.. list-table:: Speed of the unit netlists (``python -m embgrid.study speed``)
+   :header-rows: 1
+
+   * - Unit netlist
+     - Copies
+     - sg13_lv devices in the deck
+     - Wiring C of one unit
+     - CPU s per simulated ns
+   * - Magic (``--unit build/extracted/pa_unit.spice``)
+     - 1
+     - 102
+     - 431.351 fF
+     - 0.677
+   * - merged (``--unit build/merged/pa_unit.spice``)
+     - 1
+     - 44
+     - 323.702 fF
+     - 0.332
+   * - Magic
+     - 64
+     - 5,716
+     - 431.351 fF
+     - 65.74
+   * - merged
+     - 64
+     - 2,004
+     - 323.702 fF
+     - 28.98
+
+The merged netlist runs 2.0 times as fast as Magic's for one unit and 2.27
+times as fast for 64 units. Its 64 units cost 14.5 ms per device and
+simulated ns, against 11.5 ms for Magic's per-finger devices, because each
+merged device carries more fingers.
+
+.. list-table:: Simulation time of one CI from the 64-unit runs
+   :header-rows: 1
+
+   * - Cores
+     - Magic
+     - merged
+     - CI limit
+   * - 8
+     - 78.9 min
+     - 34.8 min
+     - 45 min
+   * - 4
+     - 118.3 min
+     - 52.2 min
+     - 60 min
+   * - 2
+     - 212.6 min
+     - 93.7 min
+     - 60 min
+
+DRC, LVS and the extractions come on top. On the merged netlist the CI fits on
+8 and 4 cores and not on 2, which ``ci:two_cores`` in ``signoff/pending``
+states. The 64 merged units run at 29.0 s per ns, over the plan's 21 to 25 s
+for the extracted array, although they hold fewer devices than the plan's
+2,300. Each device costs 14.5 ms per ns here, against the 9.3 ms that the
+review measured on extracted stacks alone, from which the plan's budget was
+scaled. What in the unit makes its devices dearer (the drivers' small fast
+nodes, the parasitic capacitors or the reference and row circuits) has not
+been separated.
+
 Use for the benches
 -------------------
 

@@ -1,0 +1,7 @@
+* pa_unit defined twice
+.subckt pa_unit VDDPA VDRV VMID VPARK VSSPA VDDD VSSD VREF lo_l lo_h EN top
+X0 out lo_l VSSPA VSSPA sg13_lv_nmos w=4u l=0.13u
+.ends
+.subckt pa_unit VDDPA VDRV VMID VPARK VSSPA VDDD VSSD VREF lo_l lo_h EN top
+X0 out lo_l VSSPA VSSPA sg13_lv_nmos w=4u l=0.13u
+.ends
