@@ -138,10 +138,17 @@ from ``en_l`` moves ``en_h`` ahead of the weak pull-up, and one to VDRV
 carries it up with the rails at power-up. ``en_h`` enables the NAND that
 drives MP1, and its inverse is ``sh``, the CP gate.
 
-The carrier is buffered once per row. Two inverters make ``lo_l`` for the
-NORs. The high-side carrier ``lo_h`` comes from a latch between VMID and VDRV
-that both carrier phases flip through two cap_cmim devices, followed by an
-inverter. The latch finds its phase within a few periods from any state.
+The carrier is buffered once per row and drives the final gates of the row's
+eight units. ``lo_l`` for the NORs comes three tapered inverters after
+``lo_b``, the inverted carrier. The high-side carrier ``lo_h`` comes from a
+latch between VMID and VDRV that ``lo_b`` and the first inverter of the low
+chain flip through two cap_cmim devices, followed by three tapered inverters,
+so that ``lo_h`` and ``lo_l`` stay within about 20 ps of each other. The latch
+drives only the first of them: a latch that drives the last stage directly
+is held short of the rail by that stage's Miller charge once eight units load
+it, and then ``lo_h`` never falls below about 1.9 V at ``slow_hot`` and every
+MP1 of the row stays on (found by the staircase study with 64 units). The
+latch finds its phase within a few periods from any state.
 
 The parked ``sl`` level is held by ``sl_reference``: a diode-connected PMOS
 pair from VPARK with an NMOS pair to VSSPA as its bias current (0.23 mA at
@@ -168,12 +175,12 @@ VMID, and ``sl`` and ``sh`` are decoupled to VMID by small cap_cmim devices.
      - 8
    * - ``pa_unit``
      - 30
-   * - share of ``pa_row`` (10 devices for 8 units)
-     - 1.25
+   * - share of ``pa_row`` (18 devices for 8 units)
+     - 2.25
    * - share of ``sl_reference`` (4 devices for 64 units)
      - 0.06
    * - a unit with its shares
-     - 31.31
+     - 32.31
 
 ``python -m embgrid.netlist cells`` prints the count, and
 ``test_unit_device_budget`` holds it to the budget of 36.
@@ -259,7 +266,9 @@ Unit bench
 ----------
 
 ``benches/pa_unit`` simulates one ``pa_unit`` with one ``pa_row`` and one
-``sl_reference`` at each corner of the specification. Rails are ideal sources.
+``sl_reference`` at each corner of the specification. The row also drives the
+NAND and NOR final gates of the seven other units of a row, in the switching
+state, so that ``lo_h`` and ``lo_l`` carry a full row's load. Rails are ideal sources.
 The load is one sixty-fourth of the array's network: every impedance of the
 matching network of ``embgrid.sizing.design_network()`` times 64, with the
 inductor losses of Q = 10. You run every case with::
@@ -329,38 +338,37 @@ rms over one period.
      - stress with AC
      - Other figures
    * - switching
-     - 1.2098
-     - 1.2098
-     - ``out`` 42.0 ps rise, 43.5 ps fall, VDDPA 0.97 mA, VDRV 0.53 mA,
-       VMID 0.18 mA, VPARK 0.23 mA, mean ``sl`` 1.182 V
+     - 1.2107
+     - 1.2106
+     - ``out`` 50.6 ps rise, 42.0 ps fall, VDDPA 0.95 mA, VDRV 1.90 mA, VMID -0.01 mA, VPARK 0.23 mA, mean ``sl`` 1.183 V
    * - parked8
-     - 1.2068
-     - 1.2068
-     - 83.0 Ω, ratio 0.897, ``sl`` 0.331 V
+     - 1.2024
+     - 1.2024
+     - 82.9 Ω, ratio 0.896, ``sl`` 0.331 V
    * - parked32
-     - 1.2067
-     - 1.2067
-     - 84.3 Ω, ratio 0.911
+     - 1.2023
+     - 1.2023
+     - 84.3 Ω, ratio 0.910
    * - parked63
-     - 1.2067
-     - 1.2067
-     - 89.1 Ω, ratio 0.963, ``out`` 1.09 to 1.54 V, ``midn`` down to 1.164 V
+     - 1.2022
+     - 1.2022
+     - 89.0 Ω, ratio 0.961, ``out`` 1.09 to 1.54 V, ``midn`` down to 1.179 V
    * - window, EN at the LO fall
-     - 1.2137
-     - 1.2137
-     - disable 226 ps, enable 351 ps
+     - 1.2353
+     - 1.2353
+     - disable 221 ps, enable 354 ps
    * - window, EN 34 ps later
-     - 1.2144
-     - 1.2144
-     - disable 222 ps, enable 353 ps
+     - 1.2103
+     - 1.2103
+     - disable 223 ps, enable 353 ps
    * - power-up, VDDD late
-     - 1.2069
-     - 1.2069
-     - ends parked (``sh`` 2.400 V, ``out`` 1.350 V)
+     - 1.2096
+     - 1.2096
+     - ends with ``sh`` 2.400 V, ``out`` 1.350 V
    * - power-up, no VDDD
      - 1.2002
-     - 1.2000
-     - ends parked
+     - 1.2002
+     - ends with ``sh`` 2.400 V, ``out`` 1.350 V
 
 .. list-table:: slow_hot (2.28 V, 85 °C)
    :header-rows: 1
@@ -370,37 +378,37 @@ rms over one period.
      - stress with AC
      - Other figures
    * - switching
-     - 1.1481
-     - 1.1480
-     - ``out`` 51.6 ps rise, 62.7 ps fall, VDDPA 0.74 mA, mean ``sl`` 1.119 V
+     - 1.1491
+     - 1.1490
+     - ``out`` 104.1 ps rise, 60.4 ps fall, VDDPA 0.71 mA, VDRV 1.70 mA, VMID -0.10 mA, VPARK 0.16 mA, mean ``sl`` 1.121 V
    * - parked8
      - 1.1606
-     - 1.1477
-     - 108.8 Ω, ratio 0.903, ``sl`` 0.302 V
+     - 1.1426
+     - 109.3 Ω, ratio 0.907, ``sl`` 0.302 V
    * - parked32
      - 1.1606
-     - 1.1477
-     - 112.6 Ω, ratio 0.935
+     - 1.1424
+     - 112.7 Ω, ratio 0.935
    * - parked63
      - 1.1606
-     - 1.1476
-     - 130.1 Ω, ratio 1.080, ``out`` 0.88 to 1.53 V, ``midn`` down to 1.099 V
+     - 1.1421
+     - 130.0 Ω, ratio 1.079, ``out`` 0.88 to 1.53 V, ``midn`` down to 1.103 V
    * - window, EN at the LO fall
-     - 1.1884
-     - 1.1884
-     - disable 333 ps, enable 472 ps
+     - 1.2210
+     - 1.2210
+     - disable 334 ps, enable 474 ps
    * - window, EN 34 ps later
-     - 1.1610
-     - 1.1610
-     - disable 333 ps, enable 475 ps
+     - 1.2417
+     - 1.2417
+     - disable 333 ps, enable 474 ps
    * - power-up, VDDD late
-     - 1.2269
-     - 1.2269
-     - ends parked
+     - 1.2264
+     - 1.1634
+     - ends with ``sh`` 2.280 V, ``out`` 1.290 V
    * - power-up, no VDDD
-     - 1.2269
-     - 1.1400
-     - ends parked
+     - 1.2264
+     - 1.1404
+     - ends with ``sh`` 2.280 V, ``out`` 1.290 V
 
 .. list-table:: fast_cold (2.4 V, −40 °C)
    :header-rows: 1
@@ -411,52 +419,54 @@ rms over one period.
      - Other figures
    * - switching
      - 1.2000
-     - 1.1866
-     - ``out`` 35.8 ps rise, 36.2 ps fall, VDDPA 1.07 mA, mean ``sl`` 1.181 V
+     - 1.1954
+     - ``out`` 31.1 ps rise, 36.1 ps fall, VDDPA 1.07 mA, VDRV 1.99 mA, VMID -0.02 mA, VPARK 0.28 mA, mean ``sl`` 1.181 V
    * - parked8
-     - 1.2066
-     - 1.2066
-     - 66.8 Ω, ratio 0.894, ``sl`` 0.362 V
+     - 1.2024
+     - 1.2024
+     - 66.7 Ω, ratio 0.892, ``sl`` 0.362 V
    * - parked32
-     - 1.2065
-     - 1.2065
-     - 67.5 Ω, ratio 0.903
+     - 1.2024
+     - 1.2024
+     - 67.4 Ω, ratio 0.902
    * - parked63
-     - 1.2065
-     - 1.2065
-     - 69.5 Ω, ratio 0.930
+     - 1.2023
+     - 1.2023
+     - 69.4 Ω, ratio 0.929, ``out`` 1.17 to 1.49 V, ``midn`` down to 1.186 V
    * - window, EN at the LO fall
-     - 1.3502
-     - 1.3502
-     - disable 183 ps, enable 313 ps
+     - 1.5098
+     - 1.5098
+     - disable 174 ps, enable 316 ps
    * - window, EN 34 ps later
-     - 1.3364
-     - 1.3364
-     - disable 178 ps, enable 315 ps
+     - 1.4413
+     - 1.4413
+     - disable 176 ps, enable 315 ps
    * - power-up, VDDD late
-     - 1.2066
-     - 1.2066
-     - ends parked
+     - 1.2079
+     - 1.2079
+     - ends with ``sh`` 2.399 V, ``out`` 1.350 V
    * - power-up, no VDDD
      - 1.2002
-     - 1.2000
-     - ends parked
+     - 1.2002
+     - ends with ``sh`` 2.400 V, ``out`` 1.350 V
 
-The parked ratio stays inside 0.859 to 1.148 at every corner and swing, and
-every MP2 and CN pair at the code 0 operating point stays at or below 1.02 V.
-At ``slow_hot`` with the code 63 swing a parked ``out`` swings from 0.88 to
-1.53 V and MN2 pulls ``midn`` down to 1.10 V, 40 mV below VMID, with 24 mV
-rms of ripple. The rail currents of the parked cases are those of the row's
-carrier buffers and of the reference, which the bench gives to one unit.
+The parked ratio stays inside 0.859 to 1.148 at every corner and swing (0.892
+to 1.079), and every MP2 and CN pair at the code 0 operating point stays at or
+below 1.02 V. At ``slow_hot`` with the code 63 swing a parked ``out`` swings
+from 0.88 to 1.53 V and MN2 pulls ``midn`` down to 1.10 V, 40 mV below VMID,
+with 28 mV rms of ripple. The row in the bench drives the final gates of seven
+more units beside the unit under test, so its VDRV current is that of a full
+row, and the rail currents of the parked cases are those of the row's carrier
+buffers and of the reference.
 
-The stress limit is met at ``slow_hot`` in the steady cases and the window
-runs, and missed elsewhere. Most misses are static pairs across a full domain
-at exactly 1.2 V that carry 10 to 40 mV of coupled ripple, which puts them
-above 1.2 V rms: ``en_h`` against VMID while switching, ``gn`` against VMID in
-the parked state. In the window runs at tt and ``fast_cold``, MN1 is released
-before ``sh`` has fallen, and MP2 holds VPARK against a low ``out`` for a few
-periods. At power-up ``en_h`` lags the 200 ns VDRV ramp behind its weak
-pull-up. Each miss is listed in ``signoff/pending`` with its figures.
+The stress limit is met at ``slow_hot`` in the steady cases and missed
+elsewhere. Most misses are static pairs across a full domain at exactly 1.2 V
+that carry 10 to 40 mV of coupled ripple, which puts them above 1.2 V rms:
+``en_h`` against VMID while switching, ``gn`` against VMID in the parked state.
+In the window runs MN1 is released before ``sh`` has fallen, and MP2 holds
+VPARK against a low ``out`` for a few periods (1.51 V at ``fast_cold``). At
+power-up ``en_h`` lags the 200 ns VDRV ramp behind its weak pull-up. Each miss
+is listed in ``signoff/pending`` with its figures.
 
 Ports
 -----

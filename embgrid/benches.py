@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from embgrid import sizing
+from embgrid import netlist, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "pa_unit"
@@ -93,6 +93,17 @@ def _params(values):
     return "\n".join(f".param {key}={value:.6g}" for key, value in values.items())
 
 
+def row_load():
+    """The final gates of the other units of the row, in the switching state, as loads on lo_h and lo_l."""
+    parts = sizing.drivers()
+    nand, nor = netlist.nand(*parts["gp"])[0], netlist.nor(*parts["gn"])[0]
+    lines = ["* the final gates of the row's other units, switching, load lo_h and lo_l"]
+    for index in range(1, sizing.ROW_UNITS):
+        lines.append(f"Xload_gp{index} lo_h VDRV load_gp{index} VDRV VMID {nand}")
+        lines.append(f"Xload_gn{index} lo_l VREF load_gn{index} VMID VSSPA {nor}")
+    return lines
+
+
 def without_unit(target):
     """Writes the unit's schematic file without pa_unit itself, for a deck that takes the unit from an extraction."""
     text = (ROOT / "cells" / "pa_unit.spice").read_text()
@@ -148,6 +159,7 @@ def deck(corner_name, case_name, path=sizing.SPEC_PATH, unit=None, folder=None):
         ".options reltol=1e-4",
         _params(values),
         *(f".include {part}" for part in parts),
+        *row_load(),
         control.rstrip(),
         ".end",
     ]

@@ -278,15 +278,21 @@ def _pa_row(library, parts=None):
         return library.add(inverter(*parts[role]))
 
     # The high-side carrier is a latch flipped by both carrier phases through
-    # cap_cmim devices, so that it finds its phase from any starting state.
+    # cap_cmim devices, so that it finds its phase from any starting state. The
+    # latch drives one small inverter, because the Miller charge of a large
+    # buffer loaded by eight units holds it short of the rail.
     return subckt("pa_row", ROW_PORTS, [
         instance("carrier_in", ["LO", "lo_b", "VMID", "VSSPA"], inv("carrier_in")),
-        instance("carrier_low", ["lo_b", "lo_l", "VMID", "VSSPA"], inv("carrier_low")),
+        instance("low_first", ["lo_b", "lo_c", "VMID", "VSSPA"], inv("low_first")),
+        instance("low_second", ["lo_c", "lo_d", "VMID", "VSSPA"], inv("low_second")),
+        instance("carrier_low", ["lo_d", "lo_l", "VMID", "VSSPA"], inv("carrier_low")),
         device("Cphase_a", ("high_a", "lo_b"), "cap_cmim", w=side, l=side),
-        device("Cphase_b", ("high_b", "lo_l"), "cap_cmim", w=side, l=side),
+        device("Cphase_b", ("high_b", "lo_c"), "cap_cmim", w=side, l=side),
         instance("latch_a", ["high_a", "high_b", "VDRV", "VMID"], inv("carrier_latch")),
         instance("latch_b", ["high_b", "high_a", "VDRV", "VMID"], inv("carrier_latch")),
-        instance("carrier_high", ["high_a", "lo_h", "VDRV", "VMID"], inv("carrier_high")),
+        instance("high_first", ["high_a", "high_c", "VDRV", "VMID"], inv("high_first")),
+        instance("high_second", ["high_c", "high_d", "VDRV", "VMID"], inv("high_second")),
+        instance("carrier_high", ["high_d", "lo_h", "VDRV", "VMID"], inv("carrier_high")),
     ])
 
 

@@ -177,12 +177,21 @@ def drivers():
 
 
 def row_drivers():
-    """Devices of one row's carrier buffers, as (NMOS, PMOS) of each inverter."""
+    """Devices of one row's carrier buffers, as (NMOS, PMOS) of each inverter.
+
+    Both carriers are three stages from lo_b, tapered to the gates of the row's
+    eight units, so that lo_l and lo_h stay in step and the latch drives one
+    small inverter.
+    """
     return {
         "carrier_in": (nmos(8.0, 2), pmos(16.0, 4)),
+        "low_first": (nmos(8.0, 2), pmos(16.0, 4)),
+        "low_second": (nmos(2.0), pmos(4.0)),
         "carrier_low": (nmos(12.0, 4), pmos(24.0, 8)),
-        "carrier_high": (nmos(12.0, 4), pmos(24.0, 8)),
         "carrier_latch": (nmos(1.0), pmos(2.0)),
+        "high_first": (nmos(2.0), pmos(4.0)),
+        "high_second": (nmos(8.0, 2), pmos(16.0, 4)),
+        "carrier_high": (nmos(12.0, 4), pmos(24.0, 8)),
     }
 
 

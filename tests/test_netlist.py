@@ -153,7 +153,7 @@ def test_unit_device_budget():
     print(f"  pa_unit {unit}, pa_row {netlist.device_count('pa_row')}, "
           f"sl_reference {netlist.device_count('sl_reference')}, {share:.2f} a unit")
     assert unit == 30
-    assert share == pytest.approx(30 + 10 / 8 + 4 / 64)
+    assert share == pytest.approx(30 + 18 / 8 + 4 / 64)
     assert share <= 36
 
 
