@@ -74,3 +74,11 @@ def test_flat_names_of_inner_nets():
     assert unit.flat("v(xdut.xstack.out)") == "v(xdut.xstack_out)"
     assert unit.flat("v(xdut.sl)") == "v(xdut.sl)"
     assert unit.flat("xdut.xstack.xstack.xmp2") == "xdut.xstack_xstack_xmp2"
+
+
+def test_row_carries_seven_more_units():
+    print("the bench row drives the final gates of the seven other units of its row")
+    lines = [line for line in benches.deck("tt", "switching").splitlines() if line.startswith("Xload")]
+    assert len(lines) == 2 * (sizing.ROW_UNITS - 1)
+    assert sum(line.split()[1] == "lo_h" and line.split()[-1].startswith("nand_") for line in lines) == 7
+    assert sum(line.split()[1] == "lo_l" and line.split()[-1].startswith("nor_") for line in lines) == 7
