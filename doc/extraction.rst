@@ -247,13 +247,15 @@ Speed
 
 Simulation cost grows with the transistor count, so the benches of the array
 rest on the merge. ``python -m embgrid.study speed --unit NETLIST --copies 1
-64`` writes a flat deck of one unit or of 64 units (each unit with the
-schematic ``pa_row`` of its row and one schematic ``sl_reference``, the
-network and the 1 nH VPARK feed with its decoupling), runs 10 ns of switching
-at tt on one thread with a 5 ps maximum step, and schedules the runs of one CI
-from that speed (nine ``amam`` runs of 36 ns and six ``pa`` runs of 10 ns, as
-the plan counts them). The figures below come from one run of each on the
-8-core machine with other simulations going.
+64`` writes a flat deck of one unit or of 64 units (with the schematic
+``pa_row`` of each row of eight and one schematic ``sl_reference``, the network
+and the 1 nH VPARK feed with its decoupling), runs 10 ns of switching at tt on
+one thread with a 5 ps maximum step, and schedules the runs of one CI from
+that speed (nine ``amam`` runs of 36 ns and six ``pa`` runs of 10 ns, as the
+plan counts them). The figures below come from one run of each on the 8-core
+machine with other simulations going, after the row's carriers were made
+three stages long. A first set of runs before that change timed an array in
+which every MP1 stayed partly on and drew twice the VDDPA current.
 
 .. list-table:: Speed of the unit netlists (``python -m embgrid.study speed``)
    :header-rows: 1
@@ -263,31 +265,36 @@ the plan counts them). The figures below come from one run of each on the
      - sg13_lv devices in the deck
      - Wiring C of one unit
      - CPU s per simulated ns
+     - VDDPA current
    * - Magic (``--unit build/extracted/pa_unit.spice``)
      - 1
-     - 102
+     - 110
      - 431.351 fF
-     - 0.677
+     - 0.727
+     - 0.859 mA
    * - merged (``--unit build/merged/pa_unit.spice``)
      - 1
-     - 44
+     - 52
      - 323.702 fF
-     - 0.332
+     - 0.576
+     - 0.843 mA
    * - Magic
      - 64
-     - 5,716
+     - 5,780
      - 431.351 fF
-     - 65.74
+     - 62.89
+     - 55.3 mA
    * - merged
      - 64
-     - 2,004
+     - 2,068
      - 323.702 fF
-     - 28.98
+     - 30.55
+     - 53.8 mA
 
-The merged netlist runs 2.0 times as fast as Magic's for one unit and 2.27
-times as fast for 64 units. Its 64 units cost 14.5 ms per device and
-simulated ns, against 11.5 ms for Magic's per-finger devices, because each
-merged device carries more fingers.
+The merged netlist runs 1.26 times as fast as Magic's for one unit, whose deck
+is dominated by the row, and 2.06 times as fast for 64 units. Its 64 units cost
+14.8 ms per device and simulated ns, against 10.9 ms for Magic's per-finger
+devices, because each merged device carries more fingers.
 
 .. list-table:: Simulation time of one CI from the 64-unit runs
    :header-rows: 1
@@ -297,23 +304,23 @@ merged device carries more fingers.
      - merged
      - CI limit
    * - 8
-     - 78.9 min
-     - 34.8 min
+     - 75.5 min
+     - 36.7 min
      - 45 min
    * - 4
-     - 118.3 min
-     - 52.2 min
+     - 113.2 min
+     - 55.0 min
      - 60 min
    * - 2
-     - 212.6 min
-     - 93.7 min
+     - 203.3 min
+     - 98.8 min
      - 60 min
 
 DRC, LVS and the extractions come on top. On the merged netlist the CI fits on
 8 and 4 cores and not on 2, which ``ci:two_cores`` in ``signoff/pending``
-states. The 64 merged units run at 29.0 s per ns, over the plan's 21 to 25 s
+states. The 64 merged units run at 30.6 s per ns, over the plan's 21 to 25 s
 for the extracted array, although they hold fewer devices than the plan's
-2,300. Each device costs 14.5 ms per ns here, against the 9.3 ms that the
+2,300. Each device costs 14.8 ms per ns here, against the 9.3 ms that the
 review measured on extracted stacks alone, from which the plan's budget was
 scaled. What in the unit makes its devices dearer (the drivers' small fast
 nodes, the parasitic capacitors or the reference and row circuits) has not

@@ -316,7 +316,8 @@ limits: ``stress_vrms`` at most 1.2 V, ``stress_dynamic_vrms`` at most
 1.15 V, the parked ratio inside the window of the *Sizing* page, VPARK minus
 ``sl`` at the operating point at most 1.05 V, every MP2 and CN pair at the
 operating point at most 1.1 V, the disable sequence within
-``sizing.SEQUENCE_DELAY_S`` (200 ps), and a power-up that ends parked. Each
+``sizing.SEQUENCE_DELAY_S`` (200 ps), ``en_h`` within 0.05 V of VDRV over the
+last period before the disable, and a power-up that ends parked. Each
 miss must be listed in ``signoff/pending`` under
 ``pa_unit:bench:CORNER:FIGURE`` with every missing case and its figure, and a
 row whose figure is met fails the check. The check also compares the run with
@@ -642,6 +643,57 @@ schematic unit costs more per device than the extracted stacks of the review
 two-core figure is over its limit and stands in ``signoff/pending`` as
 ``ci:two_cores``.
 
+AM-AM before the array
+----------------------
+
+``python -m embgrid.study staircase --unit build/merged/pa_unit.spice --corner
+tt slow_hot`` runs 64 copies of the finger-merged unit with their eight rows,
+one reference, the network and the 1 nH VPARK feed with its decoupling (and
+once more with VPARK from an ideal source) through the codes 8, 16, 24, 32,
+40, 48, 56 and 63, eight periods for the first code and six for each later
+one, every EN edge at a LO fall. It takes the fundamental at the load in every
+period, fits the gain through the origin over the last period of each code,
+and splits the deviation into the feed's share and the rest. Its figures are
+in ``benches/study/staircase_results_merged.txt``.
+
+The array does not settle in these runs, so neither the fitted deviation nor
+its split is measured yet. At tt the level follows the code up to code 48 and
+then falls, and the last two periods of a code differ by up to 7.5 LSB. At
+``slow_hot`` the levels fall from code 32 on. The fits (15.9 LSB at tt and
+66.0 LSB at ``slow_hot`` with the feed) describe this fault and not the
+AM-AM curve, and the feed's share (0.61 and 0.48 LSB) comes from the same
+unsettled runs. The sizing module predicts 0.41 LSB for the feed on these
+codes.
+
+The study found two faults, which the unit bench with one unit did not show:
+
+* The row's high-side latch drove the last carrier stage directly. Loaded by
+  eight units, that stage's Miller charge held the latch short of the rail,
+  ``lo_h`` never fell below 1.9 V at ``slow_hot`` and every MP1 of the row
+  stayed on. The carriers are now three tapered stages from ``lo_b`` (Drivers),
+  and the unit bench row drives the final gates of seven more units. In a deck
+  of one row of eight units, ``lo_h`` then swings over its full domain at tt
+  and ``slow_hot``, and MP1 and MN1 overlap for about 75 ps a period, as they
+  do in the unit bench.
+* A unit that is enabled while the array runs holds ``en_h`` about 0.5 V below
+  VDRV for many nanoseconds. The kick from ``en_l`` lifts ``en_h`` only part of
+  the way, and only the weak pull-up finishes the release, so ``gp`` does not
+  reach VMID and each later code falls short (1.80 V at full code in one row
+  of eight at tt, against the 2.27 V at the load of the unit bench's switching
+  run). The unit
+  bench now takes ``en_h`` over the last period before the disable in the
+  window runs (``en_h_on_v``, at least VDRV − 0.05 V), which every corner
+  misses at 1.86 to 1.91 V. A pull-up from VDRV gated by ``sh`` was tried in
+  the one-row deck at two sizes. A series pair of 0.3 µm by 0.5 µm did not
+  lift ``en_h`` within six periods, and a pair of 1 µm by 0.13 µm held parked
+  units out of their parked state and pulled VREF up to 0.66 V. These runs
+  used scratch decks that are not kept in the project.
+
+VREF also rose with the code in the first 64-unit runs (0.40 V at code 8 to
+0.67 V at code 63 at tt), which the reference, simulated with one unit, has
+not shown. Whether that rise outlives the ``en_h`` fault is not known yet. The
+speed of the study runs is on the Extraction views page.
+
 Status
 ------
 
@@ -651,6 +703,7 @@ benches simulate its finger-merged KLayout extraction (Extraction views page).
 The unit bench runs the schematic and the extraction at every corner. Neither
 meets the stress limit at tt and ``fast_cold`` and in the power-up ramps, and
 the sequence delay leaves no EN window. Each miss is listed in
-``signoff/pending``. ``pa_row`` and ``sl_reference`` have no layout yet, and
-the ``pa`` and ``amam`` benches and the VPARK decoupling in the array do not
-exist yet.
+``signoff/pending``. A unit enabled while the array runs does not release its
+shifter fully (``en_h_on_v``), so the AM-AM study of 64 extracted units does
+not settle. ``pa_row`` and ``sl_reference`` have no layout yet, and the ``pa``
+and ``amam`` benches and the VPARK decoupling in the array do not exist yet.

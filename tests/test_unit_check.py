@@ -85,6 +85,10 @@ LIMITS = [
     pytest.param("window_late", "sequence_disable_ps", lambda entry: DELAY_PS + 0.01, True, id="disable-slow"),
     pytest.param("window_late", "sequence_disable_ps", lambda entry: DELAY_PS - 0.01, False, id="disable-fast"),
     pytest.param("window_late", "sequence_disable_ps", lambda entry: DELAY_PS, False, id="disable-on-limit"),
+    pytest.param("window_early", "en_h_on_v", lambda entry: entry.vdd - TOLERANCE - 1e-4, True, id="en-h-low"),
+    pytest.param("window_early", "en_h_on_v", lambda entry: entry.vdd - TOLERANCE + 1e-4, False, id="en-h-inside"),
+    pytest.param("window_late", "en_h_on_v", lambda entry: round(entry.vdd - TOLERANCE, 4), False,
+                 id="en-h-on-limit"),
     pytest.param("powerup_vddd_late", "sh_end_v", lambda entry: entry.vdd - TOLERANCE - 1e-4, True,
                  id="sh-end-low"),
     pytest.param("powerup_vddd_late", "sh_end_v", lambda entry: entry.vdd - TOLERANCE + 1e-4, False,
@@ -204,7 +208,7 @@ def test_write_results(runs, tmp_path):
     lines = results.read_text().splitlines()
     assert lines[1] == "run " + " ".join(unit.RESULT_FIGURES)
     assert len(lines) == 2 + RUN_COUNT
-    assert "tt-switching 1.1500 1.1200 none none none none none 41.9977 43.4690" in lines
+    assert "tt-switching 1.1500 1.1200 none none none none none none 41.9977 43.4690" in lines
     assert unit.check(runs, pending, results)[0] == []
 
 

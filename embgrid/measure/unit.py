@@ -17,6 +17,7 @@ OUT = "v(xdut.xstack.out)"
 SL = "v(xdut.sl)"
 SH = "v(xdut.sh)"
 MIDN = "v(xdut.xstack.xstack.midn)"
+EN_H = "v(xdut.en_h)"
 
 PARK_GATE_DEVICES = {"xdut.xstack.xstack.xmp2", "xdut.xstack.xstack.xcn"}
 
@@ -208,7 +209,8 @@ def figures(run_dir, corner_name, case_name, path=sizing.SPEC_PATH):
                      settle_time(time[time < off], sh[time < off], on, entry.vmid, entry.vdd))
         disable = max(settle_time(time, sl, off, vref, entry.vmid),
                       settle_time(time, sh, off, entry.vdd, entry.vmid))
-        result += [("sequence_enable_ps", (enable - on) * 1e12), ("sequence_disable_ps", (disable - off) * 1e12)]
+        result += [("sequence_enable_ps", (enable - on) * 1e12), ("sequence_disable_ps", (disable - off) * 1e12),
+                   ("en_h_on_v", average(time, _vector(transient, EN_H), off - period, off))]
 
     if run.source == "powerup":
         end = time[-1]
@@ -262,7 +264,8 @@ def misses(corner_name, case_name, values, path=sizing.SPEC_PATH):
                    ("sl_op_v", lambda value: entry.vpark - value <= MP2_PARKED_GATE_DRAIN_V),
                    ("mp2_cn_op_v", lambda value: value <= PARK_GATE_LIMIT_V)]
     if run.source == "window":
-        checks += [("sequence_disable_ps", lambda value: value <= sizing.SEQUENCE_DELAY_S * 1e12)]
+        checks += [("sequence_disable_ps", lambda value: value <= sizing.SEQUENCE_DELAY_S * 1e12),
+                   ("en_h_on_v", lambda value: value >= entry.vdd - POWERUP_TOLERANCE_V - EDGE_V)]
     if run.source == "powerup":
         checks += [("sh_end_v", lambda value: value >= entry.vdd - POWERUP_TOLERANCE_V - EDGE_V),
                    ("out_end_v", lambda value: abs(value - entry.vpark) <= POWERUP_TOLERANCE_V + EDGE_V)]
@@ -287,7 +290,7 @@ def read_pending(path, key=BENCH_KEY):
 
 
 RESULT_FIGURES = ["stress_vrms", "stress_dynamic_vrms", "park_ratio", "sl_op_v", "midn_min_v",
-                  "sequence_disable_ps", "sequence_enable_ps", "out_rise_ps", "out_fall_ps"]
+                  "sequence_disable_ps", "sequence_enable_ps", "en_h_on_v", "out_rise_ps", "out_fall_ps"]
 
 
 def results_text(table, command="python -m embgrid.measure.unit check build/pa_unit --write"):
