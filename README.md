@@ -39,7 +39,7 @@ The pages under `doc/` are written as a user guide. Read them in this order:
 | `embgrid/extract.py` | the finger-merged KLayout netlist that the benches simulate (`python -m embgrid.extract CELL`) |
 | `embgrid/measure` | the stress measure (`python -m embgrid.measure stress`), the ngspice raw reader and the unit bench figures and check |
 | `embgrid/benches.py` | the unit bench decks (`python -m embgrid.benches CORNER CASE`) |
-| `embgrid/study.py` | the cost study of 64 schematic units (`python -m embgrid.study deck` or `run`) |
+| `embgrid/study.py` | the cost study of 64 units (`python -m embgrid.study deck`, `run`, or `speed --unit NETLIST --copies 1 64`) and the AM-AM staircase of 64 units with and without the VPARK feed (`python -m embgrid.study staircase --unit NETLIST`) |
 
 The kit's PCells load in a plain Python once `embgrid.tech.load_pcells()` has put the kit's pycell library on the path. A template builds each PCell variant once in a scratch layout to learn its box and its source, drain and gate shapes, so that placement and routing can use them.
 
