@@ -197,12 +197,13 @@ then reports a pin mismatch. The flat copy matches. With ``extracted =`` set,
 the variable ``pa_unit_extracted`` emptied on the command line.
 
 The unit bench was run on the three netlists of ``pa_unit`` in the switching
-case at tt (one unit into the network times 64, 6 ns, reltol 1e-4, one thread).
-The schematic run is ``make -C benches/pa_unit tt-switching``; the two
-extracted runs are the same deck written by
+case at tt (one unit with its row, whose carriers also drive seven more units'
+final gates, into the network times 64, 6 ns, reltol 1e-4, one thread). The
+schematic run is ``make -C benches/pa_unit tt-switching``; the two extracted
+runs are the same deck written by
 ``python -m embgrid.benches tt switching --unit NETLIST --folder RUN``. The run
-time is ngspice's wall-clock time, the three runs one after another on the
-8-core machine with other simulations going.
+time is ngspice's wall-clock time, the three runs one after another on one
+core of the 8-core machine while a CI run used two of the others.
 
 .. list-table:: Unit bench, switching at tt
    :header-rows: 1
@@ -213,34 +214,38 @@ time is ngspice's wall-clock time, the three runs one after another on the
      - Largest stress
      - Run time
    * - schematic
-     - 1.2577 V
-     - 0.9721 mA
-     - 1.2098 V
-     - 3.3 s
+     - 1.2723 V
+     - 0.9476 mA
+     - 1.2107 V
+     - 8.2 s
    * - Magic
-     - 1.2307 V
-     - 0.9301 mA
-     - 1.2081 V
-     - 6.9 s
+     - 1.2545 V
+     - 0.9132 mA
+     - 1.2091 V
+     - 11.4 s
    * - merged
-     - 1.2667 V (+2.9 % on Magic)
-     - 0.9055 mA (−2.6 %)
-     - 1.2073 V (−0.07 %)
-     - 3.2 s
+     - 1.2822 V (+2.2 % on Magic)
+     - 0.8836 mA (−3.2 %)
+     - 1.2080 V (−0.09 %)
+     - 7.5 s
 
-The merged netlist agrees with Magic's within 3 % on all three figures. Its
-fundamental is higher because its transistors carry the kit's multi-finger
-fringe (cfrw divided by ng) and klayout-pex finds 75 % of Magic's wiring
-capacitance, so ``out`` is loaded less and switches faster (37 ps rise against
-49 ps on Magic's netlist).
+The fundamental and the largest stress agree within 3 %. The VDDPA current of
+the merged netlist is 3.2 % below Magic's, because its transistors carry the
+kit's multi-finger fringe (cfrw divided by ng) where Magic's per-finger devices
+carry it once per finger, and because klayout-pex finds 75 % of Magic's wiring
+capacitance. The switching charge of ``out`` and ``midp`` is smaller, so
+``out`` also switches faster (43 ps rise against 57 ps on Magic's netlist).
+The same fringe effect gives the 9.2 % on ``pa_stack`` alone (Check by
+simulation, above), where the stack's own devices are all of the charge.
 
 The unit bench runs on the merged netlist at every corner in ``make`` (the
 second bench run of the top-level Makefile, into ``build/pa_unit_merged``). Its
 figures are in ``benches/pa_unit/results_merged.txt``, and its misses stand in
 ``signoff/pending`` under ``pa_unit:merged``. They are the schematic's misses,
-with a longer sequence delay (259 ps at tt, 398 to 405 ps at slow_hot and
-205 ps at fast_cold, against 226, 333 and 183 ps on the schematic) and a
-larger power-up miss at slow_hot (1.2855 V against 1.2269 V).
+with a longer sequence delay (262 to 264 ps at tt, 396 ps at slow_hot and 204
+to 208 ps at fast_cold, against 221 to 223, 333 to 334 and 174 to 176 ps on
+the schematic) and a larger power-up miss at slow_hot (1.2850 V against
+1.2264 V).
 
 Speed
 -----
