@@ -684,10 +684,16 @@ The study found two faults, which the unit bench with one unit did not show:
   bench now takes ``en_h`` over the last period before the disable in the
   window runs (``en_h_on_v``, at least VDRV − 0.05 V), which every corner
   misses at 1.86 to 1.91 V. A pull-up from VDRV gated by ``sh`` was tried in
-  the one-row deck at two sizes. A series pair of 0.3 µm by 0.5 µm did not
-  lift ``en_h`` within six periods, and a pair of 1 µm by 0.13 µm held parked
-  units out of their parked state and pulled VREF up to 0.66 V. These runs
-  used scratch decks that are not kept in the project.
+  the one-row deck at four sizes. Series pairs of 0.3 µm by 0.5 µm and
+  0.3 µm by 0.13 µm left ``en_h`` at 1.95 to 2.05 V six periods after the
+  enable, and pairs of 0.5 µm and 1 µm by 0.13 µm held parked units out of
+  their parked state at ``slow_hot`` and pulled VREF up to 0.66 V. The
+  0.3 µm by 0.13 µm keeper, put into the schematic and run through the whole
+  unit bench, raised the window runs' stress to 1.69 to 2.01 V and the disable
+  delay to 346 to 442 ps, because the keeper fights the cascode pair when the
+  unit parks, and ``en_h`` still reached only 2.00 to 2.18 V, so it was taken
+  out again. These runs used scratch decks and a schematic change that are not
+  kept in the project.
 
 VREF also rose with the code in the first 64-unit runs (0.40 V at code 8 to
 0.67 V at code 63 at tt), which the reference, simulated with one unit, has
