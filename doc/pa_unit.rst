@@ -685,9 +685,10 @@ The study found two faults, which the unit bench with one unit did not show:
   window runs (``en_h_on_v``, at least VDRV − 0.05 V), which every corner
   misses at 1.86 to 1.91 V. A pull-up from VDRV gated by ``sh`` was tried in
   the one-row deck at four sizes. Series pairs of 0.3 µm by 0.5 µm and
-  0.3 µm by 0.13 µm left ``en_h`` at 1.95 to 2.05 V six periods after the
+  0.3 µm by 0.13 µm left ``en_h`` at 1.89 to 2.05 V six periods after the
   enable, and pairs of 0.5 µm and 1 µm by 0.13 µm held parked units out of
-  their parked state at ``slow_hot`` and pulled VREF up to 0.66 V. The
+  their parked state (the 1 µm pair at tt and ``slow_hot``, the 0.5 µm pair at
+  ``slow_hot``) and pulled VREF up to 0.66 V. The
   0.3 µm by 0.13 µm keeper, put into the schematic and run through the whole
   unit bench, raised the window runs' stress to 1.69 to 2.01 V and the disable
   delay to 346 to 442 ps, because the keeper fights the cascode pair when the
