@@ -23,7 +23,8 @@ none. To compare the layout ``build/gds/pa_stack.gds`` with
 
     .venv/bin/python -m embgrid.views pa_stack --pex
 
-``make pex`` runs both steps. Without ``--pex`` only the LVS runs, which
+``make pex`` runs both steps on ``pa_unit``, and ``make`` and ``make test``
+create the environment first. Without ``--pex`` only the LVS runs, which
 ``make`` does for every cell. The command exits non-zero when the
 netlists do not match or when a tool cannot run. Everything is written under
 ``build/views/pa_stack/``.
