@@ -60,9 +60,10 @@ def write_pending(folder, *rows):
     return path
 
 
-def pending_check(runs, *rows):
+def pending_check(runs, *rows, prefix=unit.BENCH_KEY):
     """Problems and misses against a pending file that holds the given bench rows."""
-    return unit.check(runs, write_pending(runs.parent, *rows), runs.parent / "results.txt", write=True)
+    return unit.check(runs, write_pending(runs.parent, *rows), runs.parent / "results.txt", write=True,
+                      prefix=prefix)
 
 
 # Limits
@@ -305,12 +306,12 @@ def test_figure_given_twice(runs):
 def test_other_prefix_needs_its_own_rows(runs):
     print("the runs of the extracted unit are held to rows of their own prefix")
     set_figure(runs, "tt-switching", "stress_vrms", 1.2073)
-    path = write_pending(runs.parent, "pa_unit:bench:tt:stress_vrms switching=1.2073; schematic row")
-    problems, missed = unit.check(runs, path, runs.parent / "results.txt", write=True, prefix="pa_unit:merged")
+    problems, missed = pending_check(runs, "pa_unit:bench:tt:stress_vrms switching=1.2073; schematic row",
+                                     prefix="pa_unit:merged")
     assert missed == {"pa_unit:merged:tt:stress_vrms": ["switching=1.2073"]}
     assert len(problems) == 1 and "no pending row" in problems[0]
 
-    path = write_pending(runs.parent, "pa_unit:merged:tt:stress_vrms switching=1.2073; extraction row")
-    problems, _ = unit.check(runs, path, runs.parent / "results.txt", write=True, prefix="pa_unit:merged")
+    problems, _ = pending_check(runs, "pa_unit:merged:tt:stress_vrms switching=1.2073; extraction row",
+                                prefix="pa_unit:merged")
     assert problems == []
     assert "--key pa_unit:merged" in (runs.parent / "results.txt").read_text().splitlines()[0]

@@ -117,7 +117,7 @@ class Router:
 def _capacitor(canvas, x1, y, side, columns, top_net, bottom_net):
     """A cap_cmim whose bottom plate ends at x1, with straps to its nets' channel columns.
 
-    Returns the outline, the drops as (net, y) and the Metal4 pads that the drops leave in the channel.
+    Returns the bottom plate's box, the drops as (net, y) and the Metal4 pads that the drops leave in the channel.
     """
     plate = round(side * 1000)
     x = x1 - cap.PLATE_MARGIN - plate
@@ -136,7 +136,7 @@ def _capacitor(canvas, x1, y, side, columns, top_net, bottom_net):
 
 
 def draw(stack_designs, stack_ports, stack_size):
-    """Places the blocks, capacitors and stack of pa_unit and routes them. Returns the designs and ports."""
+    """Places the blocks, capacitors and stack of pa_unit and routes them. Returns the designs and the outline."""
     made = blocks()
     canvas = Canvas("pa_unit")
     designs, seen = [], set()
@@ -160,12 +160,11 @@ def draw(stack_designs, stack_ports, stack_size):
 
     # size the channel
     channel_x0 = x - GAP + CHANNEL_GAP
-    count = len(CHANNEL) + EN_ROOM
-    channel = Box(channel_x0, 0, channel_x0 + count * PITCH, 0)
+    channel_x1 = channel_x0 + (len(CHANNEL) + EN_ROOM) * PITCH
     centres = {net: channel_x0 + (EN_ROOM + index) * PITCH + COLUMN // 2 for index, net in enumerate(CHANNEL)}
 
     # place the right block column and the stack
-    x = channel.x1 + CHANNEL_GAP
+    x = channel_x1 + CHANNEL_GAP
     y = 0
     for name in RIGHT:
         placed[name] = (x, y)
@@ -173,7 +172,6 @@ def draw(stack_designs, stack_ports, stack_size):
     stack_x = x + max(made[name].width for name in RIGHT) + STACK_GAP + STUB
     stack_width, stack_height = stack_size
     height = max(left_top, y - GAP, stack_height) + STRAP_BAND
-    channel = Box(channel.x0, 0, channel.x1, height)
     for name, (bx, by) in placed.items():
         canvas.design.append(Instance(xy=np.array([bx, by]), libname="embgrid",
                                       cellname=made[name].canvas.design.cellname, name=f"X{name}"))
@@ -212,7 +210,7 @@ def draw(stack_designs, stack_ports, stack_size):
     drops = []
     y = 2000
     for name, top_net, bottom_net, side in CAPACITORS:
-        outline, levels, pads = _capacitor(canvas, channel.x0 - CHANNEL_GAP, y, side, centres, top_net, bottom_net)
+        outline, levels, pads = _capacitor(canvas, channel_x0 - CHANNEL_GAP, y, side, centres, top_net, bottom_net)
         drops += levels
         router.obstacles += pads
         y = outline.y1 + CAP_GAP
