@@ -25,6 +25,11 @@ RAMP_STEP_S = 10e-12
 SETTLE_PERIODS = 6
 HOLD_PERIODS = 8
 
+# The code register changes EN at this time after an LO fall, and each EN edge arrives
+# within EN_SPREAD_S after it
+EN_PHASE_S = 0.5 / sizing.CARRIER_HZ
+EN_SPREAD_S = 34e-12
+
 
 @dataclass(frozen=True)
 class Case:
@@ -34,6 +39,7 @@ class Case:
     start: float
     rails: bool = True
     load: bool = True
+    array: bool = False
     operating_point: bool = False
     code: int = 0
     late: bool = False
@@ -47,8 +53,8 @@ def cases():
     result = [Case("switching", "switching", 6e-9, 3e-9)]
     result += [Case(f"parked{code}", "parked", 4e-9, 1.5e-9, load=False, operating_point=True, code=code)
                for code in (8, 32, 63)]
-    result += [Case("window_early", "window", window_stop, 2e-9),
-               Case("window_late", "window", window_stop, 2e-9, late=True)]
+    result += [Case("window_early", "window", window_stop, 2e-9, load=False, array=True),
+               Case("window_late", "window", window_stop, 2e-9, load=False, array=True, late=True)]
     result += [Case("powerup_vddd_late", "powerup", RAMP_S + 20e-9, 0.0, rails=False, load=False,
                     vddd_at=RAMP_S + 5e-9, step=RAMP_STEP_S),
                Case("powerup_no_vddd", "powerup", RAMP_S + 10e-9, 0.0, rails=False, load=False, vddd_at=1.0,
@@ -63,10 +69,9 @@ def case(name):
     raise ValueError(f"the unit bench has no case {name!r}")
 
 
-def late_enable_delay():
-    """Latest EN change after an LO fall that the EN window allows, in s."""
-    period = 1.0 / sizing.CARRIER_HZ
-    return period / 2.0 - (sizing.SEQUENCE_DELAY_S - sizing.EN_WINDOW_SLACK_S)
+def en_delay(late):
+    """Time of a window run's EN edges after an LO fall, in s: the earliest or the latest that the code register gives."""
+    return EN_PHASE_S + (EN_SPREAD_S if late else 0.0)
 
 
 def top_swing(code, corner_name, path=sizing.SPEC_PATH):
@@ -89,6 +94,24 @@ def load_values(path=sizing.SPEC_PATH):
     }
 
 
+def array_values(corner_name, path=sizing.SPEC_PATH):
+    """The matching network at full scale and the other 63 units at the corner, for the window runs."""
+    network = sizing.design_network(path)
+    omega = 2.0 * math.pi * network.frequency
+    entry = sizing.corner(corner_name, path)
+    others = sizing.UNITS - 1
+    return {
+        "l1": network.l1,
+        "r1": omega * network.l1 / network.q,
+        "c2": network.c2,
+        "l3": network.l3,
+        "r3": omega * network.l3 / network.q,
+        "rload": network.load,
+        "rrest": sizing.unit_ron(corner_name) / others,
+        "crest": others * sizing.CAP_CORNER_SCALE[entry.cap] * sizing.unit_capacitance(path),
+    }
+
+
 def _params(values):
     return "\n".join(f".param {key}={value:.6g}" for key, value in values.items())
 
@@ -96,7 +119,7 @@ def _params(values):
 def row_load():
     """The final gates of the other units of the row, in the switching state, as loads on lo_h and lo_l."""
     parts = sizing.drivers()
-    nand, nor = netlist.nand(*parts["gp"])[0], netlist.nor(*parts["gn"])[0]
+    nand, nor = netlist.held_nand(*parts["gp"], parts["gp_hold"])[0], netlist.nor(*parts["gn"])[0]
     lines = ["* the final gates of the row's other units, switching, load lo_h and lo_l"]
     for index in range(1, sizing.ROW_UNITS):
         lines.append(f"Xload_gp{index} lo_h VDRV load_gp{index} VDRV VMID {nand}")
@@ -126,12 +149,14 @@ def deck(corner_name, case_name, path=sizing.SPEC_PATH, unit=None, folder=None):
               "f0": sizing.CARRIER_HZ, "per": period, "tlo": LO_EDGE_S}
     if run.load:
         values.update(load_values(path))
+    if run.array:
+        values.update(array_values(corner_name, path))
     if run.source == "parked":
         values["swing"] = top_swing(run.code, corner_name, path)
     if run.source == "window":
         values["ton"] = SETTLE_PERIODS * period
         values["toff"] = (SETTLE_PERIODS + HOLD_PERIODS) * period
-        values["ten"] = late_enable_delay() if run.late else 0.0
+        values["ten"] = en_delay(run.late)
     if run.source == "powerup":
         values["tramp"] = RAMP_S
         values["tddd"] = run.vddd_at
@@ -146,6 +171,8 @@ def deck(corner_name, case_name, path=sizing.SPEC_PATH, unit=None, folder=None):
         parts.append(BENCH / "rails_dc.cir")
     if run.load:
         parts.append(BENCH / "load.cir")
+    if run.array:
+        parts.append(BENCH / "array.cir")
     parts.append(BENCH / "cases" / f"{run.source}.cir")
 
     control = (BENCH / "unit.control").read_text().split("\n", 1)[1].format(

@@ -184,6 +184,25 @@ def nand(n, p):
     return _gate("nand", n, p)
 
 
+def held_nand(n, p, bypass):
+    """NAND whose series node is held at vdd by a PMOS on b while b is low.
+
+    With both inputs low the series node has no other path, so it would lag its rails at
+    power-up and with the carrier stopped. Input a sits next to the output.
+    """
+    _check_pair(n, p)
+    _check_pair(n, bypass)
+    (na, nb), (pa, pb) = _parts(n), _parts(p)
+    name = f"nandh_n{_pair_tag(n)}_p{_pair_tag(p)}_h{_tag(bypass)}"
+    return name, subckt(name, ["a", "b", "y", "vdd", "vss"], [
+        _line("MNA", ("y", "a", "m", "vss"), na),
+        _line("MNB", ("m", "b", "vss", "vss"), nb),
+        _line("MPA", ("y", "a", "vdd", "vdd"), pa),
+        _line("MPB", ("y", "b", "vdd", "vdd"), pb),
+        _line("MH", ("m", "b", "vdd", "vdd"), bypass),
+    ])
+
+
 def nor(n, p):
     return _gate("nor", n, p)
 
@@ -229,39 +248,40 @@ REFERENCE_PORTS = ["VPARK", "VMID", "VSSPA", "VREF"]
 
 def _pa_unit(library, parts=None):
     parts = parts or sizing.drivers()
-    kick = sizing.SHIFTER_KICK_UM
-    hold = sizing.SHIFTER_HOLD_UM
-    sizing.check_mim(kick, kick)
-    sizing.check_mim(hold, hold)
 
     def inv(role):
         return library.add(inverter(*parts[role]))
 
+    cascode = library.add(cascode_pair(*parts["cascode"]))
     lines = [
         # code-driver slice in the digital tub
         instance("slice_in", ["EN", "en_b", "VDDD", "VSSD"], inv("slice_in")),
         instance("slice_out", ["en_b", "en_d", "VDDD", "VSSD"], inv("slice_out")),
 
-        # low-side state between the parked-level reference and VMID, so that the
-        # shifter's cascodes and the sl driver keep every pair inside 1.2 V
+        # low-side state: park and sl between the parked-level reference and VMID,
+        # so that sl's ripple keeps their pairs inside 1.2 V; gate_off and en_l from
+        # VSSPA, so that the shifter's pull-downs end on a stiff rail
         instance("park", ["en_d", "park", "VMID", "VREF"], inv("park")),
-        instance("enable", ["park", "en_l", "VMID", "VREF"], inv("enable")),
         instance("sl", ["park", "sl", "VMID", "VREF"], inv("sl")),
         device("Csl", ("sl", "VMID"), "cap_cmim", w=sizing.SL_DECAP_UM, l=sizing.SL_DECAP_UM),
+        instance("gate_off", ["en_d", "gate_off", "VMID", "VSSPA"], inv("gate_off")),
+        instance("enable", ["gate_off", "en_l", "VMID", "VSSPA"], inv("enable")),
 
-        # static state shifter: while the unit is parked, a cascode pair pulls en_h
-        # down against a weak pull-up, so that its level follows en_l alone and
-        # the unit comes up parked. A capacitor from en_l moves en_h ahead of the
-        # pull-up, and one to VDRV carries it up with the rails.
-        instance("shift", ["en_h", "en_l", "VMID"], library.add(cascode_pair(*parts["cascode"]))),
-        instance("pullup", ["VDRV", "en_h", "VMID", "VMID", "VDRV"], library.add(switch_pair(parts["pullup"], series=True))),
-        device("Ckick", ("en_h", "en_l"), "cap_cmim", w=kick, l=kick),
-        device("Chold", ("en_h", "VDRV"), "cap_cmim", w=hold, l=hold),
-        instance("sh", ["en_h", "sh", "VDRV", "VMID"], inv("sh")),
+        # state shifter: a small latch between VMID and VDRV, written through
+        # cascodes from en_l while parked and from gate_off while switching
+        instance("shift_on", ["shift_on", "en_l", "VMID"], cascode),
+        instance("shift_off", ["shift_off", "gate_off", "VMID"], cascode),
+        instance("latch_on", ["shift_off", "shift_on", "VDRV", "VMID"], inv("latch")),
+        instance("latch_off", ["shift_on", "shift_off", "VDRV", "VMID"], inv("latch")),
+
+        # high-side state nets: sh from the node that the disable pulls, en_h from sh, so that
+        # MP1 is released only after CP is off
+        instance("sh", ["shift_on", "sh", "VDRV", "VMID"], inv("sh")),
         device("Csh", ("sh", "VMID"), "cap_cmim", w=sizing.SH_DECAP_UM, l=sizing.SH_DECAP_UM),
+        instance("en_h", ["sh", "en_h", "VDRV", "VMID"], inv("en_h")),
 
         # final stages gate the row's carrier
-        instance("gp", ["lo_h", "en_h", "gp", "VDRV", "VMID"], library.add(nand(*parts["gp"]))),
+        instance("gp", ["lo_h", "en_h", "gp", "VDRV", "VMID"], library.add(held_nand(*parts["gp"], parts["gp_hold"]))),
         instance("gn", ["lo_l", "park", "gn", "VMID", "VSSPA"], library.add(nor(*parts["gn"]))),
 
         instance("stack", ["VDDPA", "VPARK", "VMID", "VSSPA", "gp", "sl", "sh", "gn", "top"], "pa_stack"),

@@ -137,7 +137,7 @@ def stack():
         "MN2": Device("sg13_lv_nmos", 16.0, GATE_LENGTH_UM, 4),
         "MN1": Device("sg13_lv_nmos", 16.0, GATE_LENGTH_UM, 4),
         "CP": Device("sg13_lv_nmos", 36.0, GATE_LENGTH_UM, 8),
-        "CN": Device("sg13_lv_pmos", 2.0, GATE_LENGTH_UM, 1),
+        "CN": Device("sg13_lv_pmos", 16.0, GATE_LENGTH_UM, 4),
     }
 
 
@@ -158,21 +158,24 @@ REFERENCE_UNITS = UNITS
 def drivers():
     """Devices of the unit's drivers, its state shifter and its code-driver slice.
 
-    Each entry is (NMOS, PMOS) of one inverter, NAND, NOR or cascode pair, and
-    the pull-up is one PMOS for both places of a series pair. Where the two
-    devices of a switch pair differ, the entry holds a tuple (at a, at b).
+    Each entry is (NMOS, PMOS) of one inverter, NAND, NOR or cascode pair.
+    Where the two devices of a switch pair differ, the entry holds a tuple
+    (at a, at b).
     """
     return {
         "slice_in": (nmos(2.0), pmos(4.0)),
         "slice_out": (nmos(4.0), pmos(8.0, 2)),
-        "park": (nmos(12.0, 3), pmos(16.0, 4)),
+        "park": (nmos(4.0), pmos(8.0, 2)),
+        "sl": (nmos(16.0, 4), pmos(16.0, 4)),
+        "gate_off": (nmos(8.0, 2), pmos(16.0, 4)),
         "enable": (nmos(8.0, 2), pmos(8.0, 2)),
-        "sl": (nmos(8.0, 2), pmos(16.0, 4)),
-        "cascode": (nmos(4.0), pmos(8.0, 2)),
-        "pullup": pmos(0.3, 1, 4.0),
-        "sh": (nmos(16.0, 4), pmos(16.0, 4)),
-        "gp": (nmos(8.0, 2), (pmos(8.0, 2), pmos(16.0, 4))),
-        "gn": ((nmos(4.0), nmos(1.0)), pmos(16.0, 4)),
+        "latch": (nmos(1.0), pmos(2.0)),
+        "cascode": (nmos(16.0, 4), pmos(32.0, 8)),
+        "sh": (nmos(16.0, 4), pmos(32.0, 8)),
+        "en_h": (nmos(8.0, 2), pmos(64.0, 16)),
+        "gp": ((nmos(8.0, 2), nmos(64.0, 16)), (pmos(8.0, 2), pmos(32.0, 8))),
+        "gp_hold": pmos(8.0, 2),
+        "gn": ((nmos(4.0), nmos(16.0, 4)), pmos(16.0, 4)),
     }
 
 
@@ -195,17 +198,14 @@ def row_drivers():
     }
 
 
-# Capacitors in um of cap_cmim side: the row's high-side carrier coupling, and
-# the state shifter's kick from en_l and hold to VDRV
+# Side in um of the cap_cmim devices that couple the row's carrier into its high-side latch
 CARRIER_COUPLING_UM = 10.0
-SHIFTER_KICK_UM = 10.0
-SHIFTER_HOLD_UM = 4.0
 
 # Decoupling of sl and sh to VMID, in um of cap_cmim side. MP2's and CP's
 # gates couple to their switching drains, and a static gate net with ripple
 # puts its driver's pairs above 1.2 V rms.
-SL_DECAP_UM = 6.0
-SH_DECAP_UM = 6.0
+SL_DECAP_UM = 10.0
+SH_DECAP_UM = 10.0
 
 
 def reference():
@@ -218,7 +218,10 @@ def reference():
 # that this delay allows (Power unit page, EN window), and the bench misses a
 # corner whose measured delay is longer. The window ends this much after LO rises.
 SEQUENCE_DELAY_S = 200e-12
-EN_WINDOW_SLACK_S = 26e-12
+
+# Longest time from the carrier's last turn-off of MP1 or MN1 to the parked path, while
+# a gated out follows the top plate (review of the unit, finding U7)
+PARK_HOLD_S = 150e-12
 
 # Decoupling of the parked-level reference: cap_cmim devices and their side in um
 REFERENCE_DECAP = (4, 30.0)

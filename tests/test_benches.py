@@ -28,10 +28,33 @@ def test_top_swing_grows_with_the_code():
     assert swings[1] == pytest.approx(abs(state.rf), rel=1e-12)
 
 
-def test_late_enable_time():
-    print("latest EN change: half a period less the sequence delay plus 26 ps")
+def test_en_edges_at_the_lo_rise_and_the_spread():
+    print("window runs put EN half a period after an LO fall and 34 ps later")
     period = 1 / 2.4e9
-    assert benches.late_enable_delay() == pytest.approx(period / 2 - (200e-12 - 26e-12), rel=1e-9, abs=0)
+    assert benches.en_delay(False) == pytest.approx(period / 2, rel=1e-12, abs=0)
+    assert benches.en_delay(True) - benches.en_delay(False) == pytest.approx(34e-12, rel=1e-9, abs=0)
+
+
+def test_rest_of_the_array_at_full_scale():
+    print("window runs: the network unscaled, 63 units' capacitors and their resistance in parallel")
+    network = sizing.design_network()
+    omega = 2 * math.pi * 2.4e9
+    for corner, scale in (("tt", 1.0), ("slow_hot", 1.1), ("fast_cold", 0.9)):
+        values = benches.array_values(corner)
+        assert values["l1"] == pytest.approx(network.l1, rel=1e-12, abs=0)
+        assert values["c2"] == pytest.approx(network.c2, rel=1e-12, abs=0)
+        assert values["r3"] == pytest.approx(omega * 1e-9 / 10, rel=1e-12, abs=0)
+        assert values["rload"] == 50.0
+        assert values["crest"] == pytest.approx(63 * scale * sizing.unit_capacitance(), rel=1e-12, abs=0)
+        assert values["rrest"] == pytest.approx(sizing.unit_ron(corner) / 63, rel=1e-12, abs=0)
+
+
+def test_window_deck_drives_the_top_plate_with_the_array():
+    print("a window deck takes the array file, no scaled load, and EN at the LO rise")
+    text = benches.deck("tt", "window_late")
+    assert "array.cir" in text and "load.cir" not in text
+    assert f".param ten={benches.en_delay(True):.6g}" in text
+    assert ".param rload=50" in text
 
 
 def test_deck_of_a_parked_run():
@@ -80,5 +103,5 @@ def test_row_carries_seven_more_units():
     print("the bench row drives the final gates of the seven other units of its row")
     lines = [line for line in benches.deck("tt", "switching").splitlines() if line.startswith("Xload")]
     assert len(lines) == 2 * (sizing.ROW_UNITS - 1)
-    assert sum(line.split()[1] == "lo_h" and line.split()[-1].startswith("nand_") for line in lines) == 7
+    assert sum(line.split()[1] == "lo_h" and line.split()[-1].startswith("nandh_") for line in lines) == 7
     assert sum(line.split()[1] == "lo_l" and line.split()[-1].startswith("nor_") for line in lines) == 7

@@ -13,6 +13,7 @@ CORNERS = [entry.name for entry in sizing.corners()]
 RUN_COUNT = len(CORNERS) * len(benches.cases())
 LOW, HIGH = sizing.park_ratio_window()
 DELAY_PS = sizing.SEQUENCE_DELAY_S * 1e12
+HOLD_PS = sizing.PARK_HOLD_S * 1e12
 TOLERANCE = unit.POWERUP_TOLERANCE_V
 GAP = unit.MP2_PARKED_GATE_DRAIN_V
 
@@ -72,8 +73,11 @@ LIMITS = [
     pytest.param("switching", "stress_vrms", lambda entry: 1.20006, True, id="stress-above"),
     pytest.param("switching", "stress_vrms", lambda entry: 1.19994, False, id="stress-below"),
     pytest.param("switching", "stress_vrms", lambda entry: 1.2, False, id="stress-on-limit"),
+    pytest.param("switching", "stress_vrms", lambda entry: 1.20004, False, id="stress-printed-on-limit"),
+    pytest.param("parked32", "stress_vrms", lambda entry: 1.20005, True, id="stress-printed-above"),
     pytest.param("window_early", "stress_dynamic_vrms", lambda entry: 1.15006, True, id="dynamic-above"),
     pytest.param("window_early", "stress_dynamic_vrms", lambda entry: 1.14994, False, id="dynamic-below"),
+    pytest.param("window_early", "stress_dynamic_vrms", lambda entry: 1.15004, False, id="dynamic-printed-on-limit"),
     pytest.param("parked8", "park_ratio", lambda entry: LOW - 1e-4, True, id="park-ratio-under-low"),
     pytest.param("parked8", "park_ratio", lambda entry: LOW + 1e-4, False, id="park-ratio-over-low"),
     pytest.param("parked63", "park_ratio", lambda entry: HIGH + 1e-4, True, id="park-ratio-over-high"),
@@ -86,6 +90,12 @@ LIMITS = [
     pytest.param("window_late", "sequence_disable_ps", lambda entry: DELAY_PS + 0.01, True, id="disable-slow"),
     pytest.param("window_late", "sequence_disable_ps", lambda entry: DELAY_PS - 0.01, False, id="disable-fast"),
     pytest.param("window_late", "sequence_disable_ps", lambda entry: DELAY_PS, False, id="disable-on-limit"),
+    pytest.param("window_early", "hold_ps", lambda entry: HOLD_PS + 0.01, True, id="hold-long"),
+    pytest.param("window_early", "hold_ps", lambda entry: HOLD_PS, False, id="hold-on-limit"),
+    pytest.param("window_late", "hold_ps", lambda entry: -0.01, True, id="hold-before-gating"),
+    pytest.param("window_late", "hold_ps", lambda entry: 0.0, False, id="hold-at-gating"),
+    pytest.param("window_early", "release_ps", lambda entry: -0.01, True, id="release-early"),
+    pytest.param("window_late", "release_ps", lambda entry: 0.0, False, id="release-at-settle"),
     pytest.param("window_early", "en_h_on_v", lambda entry: entry.vdd - TOLERANCE - 1e-4, True, id="en-h-low"),
     pytest.param("window_early", "en_h_on_v", lambda entry: entry.vdd - TOLERANCE + 1e-4, False, id="en-h-inside"),
     pytest.param("window_late", "en_h_on_v", lambda entry: round(entry.vdd - TOLERANCE, 4), False,
@@ -208,8 +218,10 @@ def test_write_results(runs, tmp_path):
     assert unit.check(runs, pending, results, write=True)[0] == []
     lines = results.read_text().splitlines()
     assert lines[1] == "run " + " ".join(unit.RESULT_FIGURES)
-    assert len(lines) == 2 + RUN_COUNT
-    assert "tt-switching 1.1500 1.1200 none none none none none none 41.9977 43.4690" in lines
+    assert len(lines) == 2 + RUN_COUNT + 3
+    assert lines[2 + RUN_COUNT:] == ["", "# static nodes: DC offset from the rail and rms ripple, mV",
+                                     "run node offset_mv ripple_mv"]
+    assert "tt-switching 1.1500 1.1200 none none none none none none none none 41.9977 43.4690" in lines
     assert unit.check(runs, pending, results)[0] == []
 
 

@@ -161,6 +161,53 @@ def test_settle_time_never_reached():
         unit.settle_time(time, values, 0.5e-9, 0.6, 1.2)
 
 
+# carrier edges of a window run
+
+def gate_drive(high, low, edges, stop):
+    """Breakpoints of a gate that starts at low and toggles at each of edges, in 10 ps ramps."""
+    points, level = [(0.0, low)], low
+    for moment in edges:
+        other = high if level == low else low
+        points += [(moment - 5e-12, level), (moment + 5e-12, other)]
+        level = other
+    return points + [(stop, level)]
+
+
+@pytest.mark.parametrize("last", ["gp", "gn"])
+def test_carrier_edges_of_a_gated_run(last):
+    print(f"MP1 and MN1 switch from 1 ns and stop after 3 ns, {last} last; "
+          f"the carrier turns on first at 1 ns and off last at the later of the two stops")
+    entry = sizing.corner("tt")
+    stop = 5e-9
+    # gp idles high (MP1 off) and dips to VMID, gn idles low (MN1 off) and rises to VMID
+    gp_off, gn_off = (3.3e-9, 3.1e-9) if last == "gp" else (3.1e-9, 3.3e-9)
+    gp_edges = [1.0e-9, 1.2e-9, 2.0e-9, gp_off]
+    gn_edges = [1.25e-9, 1.45e-9, 2.2e-9, gn_off]
+    time = uneven_grid(stop, 4000, [moment + delta for moment in gp_edges + gn_edges for delta in (-5e-12, 5e-12)])
+    gp = sample(gate_drive(entry.vmid, entry.vdd, gp_edges, stop), time)
+    gn = sample(gate_drive(entry.vmid, 0.0, gn_edges, stop), time)
+    gated, released = unit.carrier_edges(time, gp, gn, entry, 0.5e-9, 2.9e-9)
+    assert gated == pytest.approx(3.3e-9, abs=1e-15)
+    assert released == pytest.approx(1.0e-9, abs=1e-15)
+
+
+def test_carrier_edges_refuse_a_stack_that_never_switches():
+    print("a window run whose gates never move between the enable and the disable is refused")
+    entry = sizing.corner("tt")
+    time = uneven_grid(5e-9, 500)
+    with pytest.raises(ValueError, match="does not switch"):
+        unit.carrier_edges(time, np.full_like(time, entry.vdd), np.zeros_like(time), entry, 0.5e-9, 2.9e-9)
+
+
+def test_carrier_edges_refuse_gates_that_never_turn_off():
+    print("gates that turn the stack on once and never off again are refused")
+    entry = sizing.corner("tt")
+    time = uneven_grid(5e-9, 500, [1e-9 - 5e-12, 1e-9 + 5e-12])
+    gp = sample(gate_drive(entry.vmid, entry.vdd, [1e-9], 5e-9), time)
+    with pytest.raises(ValueError, match="never turns"):
+        unit.carrier_edges(time, gp, np.zeros_like(time), entry, 0.5e-9, 2.9e-9)
+
+
 # average
 
 def test_average_against_hand_calculation():
@@ -196,10 +243,30 @@ def switching_run(run_dir, stop=6e-9, drop=()):
     vectors = {"time": time, "v(d)": 0.5 + 0.3 * np.sin(2 * math.pi * FREQUENCY * time),
                "v(g)": np.full_like(time, 0.4), unit.OUT: sample(points, time), unit.SL: np.full_like(time, 0.61)}
     vectors.update({f"i({rail})": np.full_like(time, -1e-3 * value) for rail, value in RAIL_MA.items()})
+    vectors.update(static_vectors(time, "switching", vdd, taken=vectors))
     for name in drop:
         del vectors[name]
     write_raw(run_dir / "tran.raw", [("Transient Analysis", vectors)])
     return run_dir
+
+
+# Every static node sits 0.3 mV inside or outside its rail with 2 mV peak of ripple, except sh
+NODE_OFFSET_MV = 0.3
+NODE_RIPPLE_MV = 2.0
+VREF_V = 0.33
+
+
+def static_vectors(time, source, vdd, taken=()):
+    """Static nodes of a state on their rails, leaving out the vectors in taken."""
+    rails = {"vdd": vdd, "vmid": vdd / 2, "0": 0.0, "vref": VREF_V}
+    vectors = {"v(vref)": np.full_like(time, VREF_V)}
+    for node, vector, rail in unit.STATIC_NODES[source]:
+        if vector in taken:
+            continue
+        sign = -1.0 if node == "sh" else 1.0
+        ripple = 1e-3 * NODE_RIPPLE_MV * np.sin(2 * math.pi * FREQUENCY * time)
+        vectors[vector] = rails[rail] + sign * 1e-3 * NODE_OFFSET_MV + ripple
+    return vectors
 
 
 def test_figures_of_a_switching_run(tmp_path):
@@ -212,6 +279,25 @@ def test_figures_of_a_switching_run(tmp_path):
     assert found["out_fall_ps"] == pytest.approx(50.0, rel=1e-6)
     assert found["sl_mean_v"] == pytest.approx(0.61, rel=1e-12)
     assert measured.stress_vrms > 0.5
+
+
+def test_static_nodes_against_hand_calculation(tmp_path):
+    print(f"static nodes 0.3 mV off their rails (sh below, the others above) with a 2 mV sine: "
+          f"offsets +-0.3 mV, ripple 2 / sqrt(2) = 1.4142 mV")
+    found, _ = unit.figures(switching_run(tmp_path / "run"), "tt", "switching")
+    found = dict(found)
+    for node, _, _ in unit.STATIC_NODES["switching"]:
+        if node == "sl":
+            continue
+        expected = -NODE_OFFSET_MV if node == "sh" else NODE_OFFSET_MV
+        assert found[f"offset_{node}_mv"] == pytest.approx(expected, abs=2e-4), node
+        assert found[f"ripple_{node}_mv"] == pytest.approx(NODE_RIPPLE_MV / math.sqrt(2), rel=2e-3), node
+
+
+def test_static_node_missing_from_the_run(tmp_path):
+    print("a switching run whose raw file lacks v(xdut.shift_on) is refused")
+    with pytest.raises(ValueError, match=r"no vector v\(xdut\.shift_on\)"):
+        unit.figures(switching_run(tmp_path / "run", drop=["v(xdut.shift_on)"]), "tt", "switching")
 
 
 def test_figures_missing_run_folder(tmp_path):

@@ -18,6 +18,21 @@ SL = "v(xdut.sl)"
 SH = "v(xdut.sh)"
 MIDN = "v(xdut.xstack.xstack.midn)"
 EN_H = "v(xdut.en_h)"
+GP = "v(xdut.gp)"
+GN = "v(xdut.gn)"
+
+# Static nodes of each state and the rail that each sits on
+STATIC_NODES = {
+    "switching": [("en_h", "v(xdut.en_h)", "vdd"), ("sh", "v(xdut.sh)", "vmid"),
+                  ("shift_on", "v(xdut.shift_on)", "vdd"), ("shift_off", "v(xdut.shift_off)", "vmid"),
+                  ("en_l", "v(xdut.en_l)", "vmid"), ("gate_off", "v(xdut.gate_off)", "0"),
+                  ("park", "v(xdut.park)", "vref"), ("sl", SL, "vmid")],
+    "parked": [("gp", "v(xdut.gp)", "vdd"), ("gp_series", "v(xdut.xgp.m)", "vdd"), ("gn", "v(xdut.gn)", "0"),
+               ("midn", MIDN, "vmid"), ("sh", "v(xdut.sh)", "vdd"), ("en_h", "v(xdut.en_h)", "vmid"),
+               ("shift_on", "v(xdut.shift_on)", "vmid"), ("shift_off", "v(xdut.shift_off)", "vdd"),
+               ("en_l", "v(xdut.en_l)", "0"), ("gate_off", "v(xdut.gate_off)", "vmid"),
+               ("park", "v(xdut.park)", "vmid"), ("sl", SL, "vref")],
+}
 
 PARK_GATE_DEVICES = {"xdut.xstack.xstack.xmp2", "xdut.xstack.xstack.xcn"}
 
@@ -31,8 +46,8 @@ MP2_PARKED_GATE_DRAIN_V = 1.05
 POWERUP_TOLERANCE_V = 0.05
 BENCH_KEY = "pa_unit:bench"
 
-# Figures are read back at 0.1 mV, so a value on a limit must not miss by rounding
-EDGE_V = 1e-9
+# Figures are printed and judged at this many decimals (0.1 mV, 0.1 fs of a ps figure)
+DECIMALS = 4
 
 
 def flat(name):
@@ -134,6 +149,34 @@ def settle_time(time, values, start, final, other):
     return float(found[0])
 
 
+def carrier_edges(time, gp, gn, entry, on, off):
+    """When the carrier last turns MP1 or MN1 off after the disable at off, and first turns one on after the enable at on."""
+    gp_mid = 0.5 * (entry.vmid + entry.vdd)
+    gn_mid = 0.5 * entry.vmid
+    turn_off = np.concatenate([crossings(time, gp, gp_mid, rising=True), crossings(time, gn, gn_mid, rising=False)])
+    turn_on = np.concatenate([crossings(time, gp, gp_mid, rising=False), crossings(time, gn, gn_mid, rising=True)])
+    turn_on = turn_on[(turn_on > on) & (turn_on < off)]
+    if not turn_on.size:
+        raise ValueError("the carrier does not switch the stack between the enable and the disable")
+    if not turn_off.size:
+        raise ValueError("the carrier never turns MP1 or MN1 off")
+    return float(turn_off.max()), float(turn_on.min())
+
+
+def static_nodes(plot, entry, source, start, stop):
+    """DC offset of every static node of the state from its rail and its rms ripple, both in mV."""
+    time = _vector(plot, "time")
+    rails = {"vdd": entry.vdd, "vmid": entry.vmid, "0": 0.0,
+             "vref": average(time, _vector(plot, "v(vref)"), start, stop)}
+    result = []
+    for node, vector, rail in STATIC_NODES.get(source, []):
+        values = _vector(plot, vector)
+        mean = average(time, values, start, stop)
+        ripple = math.sqrt(max(average(time, (values - mean) ** 2, start, stop), 0.0))
+        result += [(f"offset_{node}_mv", 1e3 * (mean - rails[rail])), (f"ripple_{node}_mv", 1e3 * ripple)]
+    return result
+
+
 def park_resistance(plot, frequency, start, stop):
     """Effective series resistance of the parked path at the carrier: Re(V(out)/I(out)), in ohm."""
     time = _vector(plot, "time")
@@ -170,6 +213,8 @@ def figures(run_dir, corner_name, case_name, path=sizing.SPEC_PATH):
     for rail in RAILS:
         result.append((f"i_{rail}_ma", -1e3 * average(time, _vector(transient, f"i({rail})"), start, stop)))
 
+    result += static_nodes(transient, entry, run.source, start, stop)
+
     if run.source == "switching":
         out = _vector(transient, OUT)
         rise, fall = edge_times(time, out, 0.0, entry.vdd, start)
@@ -200,7 +245,7 @@ def figures(run_dir, corner_name, case_name, path=sizing.SPEC_PATH):
                    ("midn_ripple_mv", 1e3 * float(np.std(midn)))]
 
     if run.source == "window":
-        ten = benches.late_enable_delay() if run.late else 0.0
+        ten = benches.en_delay(run.late)
         on = benches.SETTLE_PERIODS * period + ten + benches.LO_EDGE_S / 2
         off = (benches.SETTLE_PERIODS + benches.HOLD_PERIODS) * period + ten + benches.LO_EDGE_S / 2
         sl, sh = _vector(transient, SL), _vector(transient, SH)
@@ -211,6 +256,8 @@ def figures(run_dir, corner_name, case_name, path=sizing.SPEC_PATH):
                       settle_time(time, sh, off, entry.vdd, entry.vmid))
         result += [("sequence_enable_ps", (enable - on) * 1e12), ("sequence_disable_ps", (disable - off) * 1e12),
                    ("en_h_on_v", average(time, _vector(transient, EN_H), off - period, off))]
+        gated, released = carrier_edges(time, _vector(transient, GP), _vector(transient, GN), entry, on, off)
+        result += [("hold_ps", (disable - gated) * 1e12), ("release_ps", (released - enable) * 1e12)]
 
     if run.source == "powerup":
         end = time[-1]
@@ -220,7 +267,7 @@ def figures(run_dir, corner_name, case_name, path=sizing.SPEC_PATH):
 
 
 def _printed(value):
-    return "none" if value is None else f"{value:.4f}"
+    return "none" if value is None else f"{value:.{DECIMALS}f}"
 
 
 def run_lines(found, measured):
@@ -261,19 +308,21 @@ def misses(corner_name, case_name, values, path=sizing.SPEC_PATH):
     if run.source == "parked":
         low, high = sizing.park_ratio_window(path=path)
         checks += [("park_ratio", lambda value: low <= value <= high),
-                   ("sl_op_v", lambda value: entry.vpark - value <= MP2_PARKED_GATE_DRAIN_V),
+                   ("sl_op_v", lambda value: round(entry.vpark - value, DECIMALS) <= MP2_PARKED_GATE_DRAIN_V),
                    ("mp2_cn_op_v", lambda value: value <= PARK_GATE_LIMIT_V)]
     if run.source == "window":
         checks += [("sequence_disable_ps", lambda value: value <= sizing.SEQUENCE_DELAY_S * 1e12),
-                   ("en_h_on_v", lambda value: value >= entry.vdd - POWERUP_TOLERANCE_V - EDGE_V)]
+                   ("hold_ps", lambda value: 0.0 <= value <= sizing.PARK_HOLD_S * 1e12),
+                   ("release_ps", lambda value: value >= 0.0),
+                   ("en_h_on_v", lambda value: value >= round(entry.vdd - POWERUP_TOLERANCE_V, DECIMALS))]
     if run.source == "powerup":
-        checks += [("sh_end_v", lambda value: value >= entry.vdd - POWERUP_TOLERANCE_V - EDGE_V),
-                   ("out_end_v", lambda value: abs(value - entry.vpark) <= POWERUP_TOLERANCE_V + EDGE_V)]
+        checks += [("sh_end_v", lambda value: value >= round(entry.vdd - POWERUP_TOLERANCE_V, DECIMALS)),
+                   ("out_end_v", lambda value: round(abs(value - entry.vpark), DECIMALS) <= POWERUP_TOLERANCE_V)]
     found = {}
     for name, passes in checks:
         if values.get(name) is None:
             raise ValueError(f"{corner_name}-{case_name} has no figure {name}")
-        if not passes(values[name]):
+        if not passes(round(values[name], DECIMALS)):
             found[name] = _printed(values[name])
     return found
 
@@ -290,7 +339,8 @@ def read_pending(path, key=BENCH_KEY):
 
 
 RESULT_FIGURES = ["stress_vrms", "stress_dynamic_vrms", "park_ratio", "sl_op_v", "midn_min_v",
-                  "sequence_disable_ps", "sequence_enable_ps", "en_h_on_v", "out_rise_ps", "out_fall_ps"]
+                  "sequence_disable_ps", "sequence_enable_ps", "hold_ps", "release_ps", "en_h_on_v",
+                  "out_rise_ps", "out_fall_ps"]
 
 
 def results_text(table, command="python -m embgrid.measure.unit check build/pa_unit --write"):
@@ -298,6 +348,11 @@ def results_text(table, command="python -m embgrid.measure.unit check build/pa_u
              "run " + " ".join(RESULT_FIGURES)]
     for run, values in table.items():
         lines.append(run + " " + " ".join(_printed(values.get(name)) for name in RESULT_FIGURES))
+    lines += ["", "# static nodes: DC offset from the rail and rms ripple, mV", "run node offset_mv ripple_mv"]
+    for run, values in table.items():
+        for name in [key[len("offset_"):-len("_mv")] for key in values if key.startswith("offset_")]:
+            lines.append(f"{run} {name} {_printed(values[f'offset_{name}_mv'])} "
+                         f"{_printed(values.get(f'ripple_{name}_mv'))}")
     return "\n".join(lines) + "\n"
 
 
