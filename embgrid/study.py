@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 import threading
 import time
 from dataclasses import dataclass
@@ -13,10 +14,10 @@ from pathlib import Path
 
 import numpy as np
 
-from embgrid import sizing, views
-from embgrid.measure.raw import TRANSIENT, read_raw
-from embgrid.measure.stress import netlist_devices
-from embgrid.measure.unit import fundamental
+from embgrid import sizing, tech, views
+from embgrid.measure.raw import OPERATING_POINT, TRANSIENT, read_raw
+from embgrid.measure.stress import netlist_devices, sliding_rms
+from embgrid.measure.unit import crossings, fundamental
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "study" / "array64.sp"
@@ -783,13 +784,13 @@ class Timing:
         return self.cpu_s / self.simulated_ns
 
 
-def simulate(deck_path, folder, simulated_ns, log_name="ngspice.log", timeout=NGSPICE_TIMEOUT_S):
-    """Runs ngspice -b on a deck in `folder` and times it; the log holds its output."""
+def simulate(deck_path, folder, simulated_ns, log_name="ngspice.log", timeout=NGSPICE_TIMEOUT_S, cwd=None):
+    """Runs ngspice -b on a deck in `folder`, or in cwd, and times it; the log in `folder` holds its output."""
     folder = Path(folder)
     log_path = folder / log_name
     with open(log_path, "w") as log:
         try:
-            process = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=folder, stdout=log,
+            process = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=cwd or folder, stdout=log,
                                        stderr=subprocess.STDOUT)
         except FileNotFoundError as error:
             raise StudyError(f"ngspice is not installed: {error}") from error
@@ -1040,6 +1041,480 @@ def staircase_lines(unit, runs, command, path=sizing.SPEC_PATH):
     return lines
 
 
+# State shifter study
+
+SHIFTER_RUNS = RUNS / "shifter"
+SHIFTER_RESULTS = STUDY / "shifter_results.txt"
+SHIFTER_COMMAND = "python -m embgrid.study shifter"
+SHIFTER_CORNERS = ("tt", "slow_hot", "fast_cold")
+SHIFTER_RAW = "shifter.raw"
+SHIFTER_CELLS = "cells/pa_unit.spice"
+DISABLE_S = 1e-9
+ENABLE_S = 3e-9
+SHIFTER_STOP_S = 5e-9
+SHIFTER_STEP_S = 1e-12
+STEP_EDGE_S = 20e-12
+SH_LOAD_F = 110e-15
+EN_H_LOAD_F = 70e-15
+LATCH_KICK_F = 50e-15
+FINGER_UM = 4.0
+
+# Crossing levels as fractions of the VMID to VDRV swing
+OUTPUT_SWING = 0.75
+LATCH_SWING = 0.5
+
+NEVER = "never"
+ABSENT = "-"
+
+# The shifter before the latch, with the sizes that sizing.py gave it
+KICK_UM = 10.0
+HOLD_UM = 4.0
+PULLUP_UM = (0.3, 4.0)
+
+# Latch, cascode and sh inverter (PMOS, NMOS) in um of the buffered-latch sizings
+BUFFER_SIZINGS = (
+    ((2.0, 1.0), (32.0, 16.0), (32.0, 2.0)),
+    ((0.5, 0.3), (8.0, 8.0), (4.0, 0.3)),
+    ((1.0, 0.3), (16.0, 8.0), (4.0, 0.3)),
+    ((2.0, 0.5), (16.0, 8.0), (4.0, 0.3)),
+    ((0.5, 0.15), (4.0, 4.0), (2.0, 0.15)),
+)
+EN_H_UM = (16.0, 8.0)
+
+
+def _mos(name, kind, drain, gate, source, body, w_um, l_um=sizing.GATE_LENGTH_UM):
+    fingers = math.ceil(w_um / FINGER_UM - 1e-9)
+    return f"x{name} {drain} {gate} {source} {body} sg13_lv_{kind} w={w_um:g}u l={l_um:g}u ng={fingers}"
+
+
+def _inverter(name, gate, out, high, low, p_um, n_um):
+    return [_mos(f"{name}_p", "pmos", out, gate, high, high, p_um),
+            _mos(f"{name}_n", "nmos", out, gate, low, low, n_um)]
+
+
+def _cascode(name, node, pulled, p_um, n_um):
+    """PMOS from node to name_mid and NMOS from there to pulled, both gates on VMID."""
+    middle = f"{name}_mid"
+    return [_mos(f"{name}_p", "pmos", middle, "VMID", node, node, p_um),
+            _mos(f"{name}_n", "nmos", middle, "VMID", pulled, pulled, n_um)]
+
+
+def _latch(on, off, p_um, n_um):
+    return [*_inverter("latch_on", off, on, "VDRV", "VMID", p_um, n_um),
+            *_inverter("latch_off", on, off, "VDRV", "VMID", p_um, n_um)]
+
+
+def _capacitor(name, plus, minus, farad):
+    return f"c{name} {plus} {minus} {farad * 1e15:g}f"
+
+
+@dataclass(frozen=True)
+class Attempt:
+    """One state shifter: its deck lines and the nets that its figures read.
+
+    latch holds the node that must rise after the disable and the one that
+    must rise after the enable, cascodes the label, source and drain of every
+    cascode PMOS, and held the nodes whose operating point an attempt without
+    a latch reports.
+    """
+    name: str
+    about: str
+    circuit: tuple
+    latch: tuple = ()
+    cascodes: tuple = ()
+    held: tuple = ()
+    low_rail: str = "VSSPA"
+    reference: bool = False
+
+    @property
+    def op_nodes(self):
+        return (*(self.latch or self.held), *(("VREF",) if self.reference else ()))
+
+
+LATCH_CASCODES = (("on", "shift_on", "on_mid"), ("off", "shift_off", "off_mid"))
+
+
+def _latch_buffers(name, about, latch_um, cascode_um, sh_um, kick_f=None):
+    circuit = [
+        *_cascode("on", "shift_on", "en_l", *cascode_um),
+        *_cascode("off", "shift_off", "gate_off", *cascode_um),
+        *_latch("shift_on", "shift_off", *latch_um),
+        *_inverter("sh", "shift_on", "sh", "VDRV", "VMID", *sh_um),
+        *_inverter("en_h", "sh", "en_h", "VDRV", "VMID", *EN_H_UM),
+    ]
+    if kick_f:
+        circuit += [_capacitor("kick_on", "en_l", "shift_on", kick_f),
+                    _capacitor("kick_off", "gate_off", "shift_off", kick_f)]
+    return Attempt(name, about, tuple(circuit), ("shift_off", "shift_on"), LATCH_CASCODES)
+
+
+def _sizes(pair):
+    return f"p {pair[0]:g} n {pair[1]:g}"
+
+
+def shifter_attempts():
+    """Every state shifter of the study, in the order of the results."""
+    attempts = [
+        Attempt(
+            "kick_pullup",
+            "the design before the latch, in which a cascode p 8 n 4 pulls en_h to en_l against two "
+            f"{PULLUP_UM[0]:g} um x {PULLUP_UM[1]:g} um PMOS in series from VDRV, with a {KICK_UM:g} um cap_cmim "
+            f"kick from en_l and a {HOLD_UM:g} um hold to VDRV, and sh is an inverter of en_h (p 16 n 16)",
+            (*_cascode("shift", "en_h", "en_l", 8.0, 4.0),
+             _mos("pullup_a", "pmos", "pullup_mid", "VMID", "VDRV", "VDRV", *PULLUP_UM),
+             _mos("pullup_b", "pmos", "en_h", "VMID", "pullup_mid", "VDRV", *PULLUP_UM),
+             f"xkick en_h en_l cap_cmim w={KICK_UM:g}u l={KICK_UM:g}u",
+             f"xhold en_h VDRV cap_cmim w={HOLD_UM:g}u l={HOLD_UM:g}u",
+             *_inverter("sh", "en_h", "sh", "VDRV", "VMID", 16.0, 16.0)),
+            cascodes=(("shift", "en_h", "shift_mid"),), held=("en_h",)),
+        Attempt(
+            "latch_vref",
+            "a latch of p 1 n 1 inverters on shift_on and shift_off, written by cascodes p 8 n 4 from en_l and "
+            "gate_off driven between VREF and VMID, with VREF from sl_reference on VPARK, sh an inverter of "
+            "shift_on and en_h an inverter of shift_off (both p 16 n 2)",
+            (*_cascode("on", "shift_on", "en_l", 8.0, 4.0),
+             *_cascode("off", "shift_off", "gate_off", 8.0, 4.0),
+             *_latch("shift_on", "shift_off", 1.0, 1.0),
+             *_inverter("sh", "shift_on", "sh", "VDRV", "VMID", 16.0, 2.0),
+             *_inverter("en_h", "shift_off", "en_h", "VDRV", "VMID", 16.0, 2.0)),
+            ("shift_off", "shift_on"), LATCH_CASCODES, low_rail="VREF", reference=True),
+        Attempt(
+            "latch_strong",
+            "en_h (p 16 n 2) and sh (p 16 n 4) are the latch nodes themselves, written by cascodes p 32 n 16 "
+            "from en_l and gate_off",
+            (*_cascode("on", "en_h", "en_l", 32.0, 16.0),
+             *_cascode("off", "sh", "gate_off", 32.0, 16.0),
+             *_inverter("latch_on", "sh", "en_h", "VDRV", "VMID", 16.0, 2.0),
+             *_inverter("latch_off", "en_h", "sh", "VDRV", "VMID", 16.0, 4.0)),
+            ("sh", "en_h"), (("on", "en_h", "on_mid"), ("off", "sh", "off_mid"))),
+    ]
+    for index, (latch_um, cascode_um, sh_um) in enumerate(BUFFER_SIZINGS, 1):
+        about = (f"a latch of {_sizes(latch_um)} inverters, written by cascodes {_sizes(cascode_um)} from en_l "
+                 f"and gate_off, sh an inverter of shift_on ({_sizes(sh_um)}) and en_h an inverter of sh "
+                 f"({_sizes(EN_H_UM)})")
+        if min(*latch_um, *cascode_um, *sh_um) < tech.RULES["finger.min"] / 1000:
+            about += (f", with devices narrower than the {tech.RULES['finger.min'] / 1000:g} um finger that the "
+                      "project allows, because the kit's PCells draw them broken")
+        attempts.append(_latch_buffers(f"latch_buffers_{index}", about, latch_um, cascode_um, sh_um))
+    attempts += [
+        Attempt(
+            "split_clamps",
+            "cross-coupled latch PMOS (p 2) with the NMOS clamp (n 0.5) of each latch node gated by its own "
+            "buffer, shift_on's by sh and shift_off's by en_h, written by cascodes p 16 n 8 from en_l and "
+            "gate_off, sh an inverter of shift_on and en_h an inverter of shift_off (both p 16 n 4)",
+            (*_cascode("on", "shift_on", "en_l", 16.0, 8.0),
+             *_cascode("off", "shift_off", "gate_off", 16.0, 8.0),
+             _mos("latch_on_p", "pmos", "shift_on", "shift_off", "VDRV", "VDRV", 2.0),
+             _mos("latch_on_n", "nmos", "shift_on", "sh", "VMID", "VMID", 0.5),
+             _mos("latch_off_p", "pmos", "shift_off", "shift_on", "VDRV", "VDRV", 2.0),
+             _mos("latch_off_n", "nmos", "shift_off", "en_h", "VMID", "VMID", 0.5),
+             *_inverter("sh", "shift_on", "sh", "VDRV", "VMID", 16.0, 4.0),
+             *_inverter("en_h", "shift_off", "en_h", "VDRV", "VMID", 16.0, 4.0)),
+            ("shift_off", "shift_on"), LATCH_CASCODES),
+        _latch_buffers(
+            "latch_kick",
+            f"latch_buffers_1 with {LATCH_KICK_F * 1e15:g} fF from en_l to shift_on and from gate_off to "
+            "shift_off, a reference point only, because the project allows no capacitor on a latch node",
+            *BUFFER_SIZINGS[0], kick_f=LATCH_KICK_F),
+    ]
+    return tuple(attempts)
+
+
+def shifter_attempt(name):
+    for attempt in shifter_attempts():
+        if attempt.name == name:
+            return attempt
+    raise ValueError(f"no shifter attempt {name!r}")
+
+
+def shifter_name(attempt, corner_name):
+    return f"{attempt.name}_{corner_name}"
+
+
+def shifter_path(attempt, corner_name):
+    return STUDY / f"shifter_{shifter_name(attempt, corner_name)}.sp"
+
+
+def shifter_folder(attempt, corner_name):
+    return SHIFTER_RUNS / shifter_name(attempt, corner_name)
+
+
+def _vector_name(net):
+    return f"v({net.lower()})"
+
+
+def _saved(attempt):
+    nets = ["sh", "en_h", "en_l", "gate_off", *attempt.latch,
+            *(net for _, source, drain in attempt.cascodes for net in (source, drain)),
+            *(("VREF",) if attempt.reference else ())]
+    return [_vector_name(net) for net in dict.fromkeys(nets)]
+
+
+def _wrapped(text, width=86):
+    """Comment lines of a paragraph that keep every number beside its unit."""
+    joined = re.sub(r"(\d) (?=[a-zA-Z])", "\\1\u00a0", text)
+    return [line.replace("\u00a0", " ") for line in textwrap.wrap(joined, width, break_on_hyphens=False)]
+
+
+def shifter_deck(attempt, corner_name, path=sizing.SPEC_PATH):
+    """The standalone testbench of one state shifter at one corner, as text."""
+    entry = sizing.corner(corner_name, path)
+    osdi, models = sizing._kit_paths()
+    folder = shifter_folder(attempt, corner_name).relative_to(ROOT).as_posix()
+    values = {"vdd": entry.vdd, "vmid": entry.vmid}
+    if attempt.reference:
+        values["vpark"] = entry.vpark
+    rail = attempt.low_rail
+    about = (f"{attempt.name}: {attempt.about}. en_l and gate_off come from inverters between {rail} and VMID, "
+             f"driven by ideal {STEP_EDGE_S * 1e12:g} ps steps. The disable at {DISABLE_S * 1e9:g} ns pulls en_l "
+             f"low and lets gate_off rise, and the enable at {ENABLE_S * 1e9:g} ns undoes it. sh carries "
+             f"{SH_LOAD_F * 1e15:g} fF to VMID (CP's gate and its decap) and en_h {EN_H_LOAD_F * 1e15:g} fF (the "
+             "NAND inputs). The kit paths are those of $PDK_ROOT. Run the deck from the repository root. It "
+             f"writes {folder}/{SHIFTER_RAW}, so that folder must exist.")
+    lines = [
+        f"* state shifter {attempt.name} at {entry.name}, generated by {SHIFTER_COMMAND}",
+        "*",
+        *(f"* {line}" for line in _wrapped(about)),
+        "",
+        *_kit_lines(entry, models),
+        _params(values),
+        f".param tdis={_time(DISABLE_S)} ten={_time(ENABLE_S)} tedge={_time(STEP_EDGE_S)}",
+    ]
+    if attempt.reference:
+        lines.append(f".include {SHIFTER_CELLS}")
+    lines += [
+        "",
+        "* rails",
+        "vsspa VSSPA 0 0",
+        "vdrv VDRV 0 'vdd'",
+        "vmid VMID 0 'vmid'",
+    ]
+    if attempt.reference:
+        lines += ["vpark VPARK 0 'vpark'", "", "* parked-level reference and its decap",
+                  "xref VPARK VMID VSSPA VREF sl_reference"]
+    lines += [
+        "",
+        "* low-side steps and drivers",
+        "ven_l en_l_in 0 pwl(0 0 'tdis' 0 'tdis+tedge' 'vmid' 'ten' 'vmid' 'ten+tedge' 0)",
+        "vgate_off gate_off_in 0 pwl(0 'vmid' 'tdis' 'vmid' 'tdis+tedge' 0 'ten' 0 'ten+tedge' 'vmid')",
+        *_inverter("en_l", "en_l_in", "en_l", "VMID", rail, 8.0, 8.0),
+        *_inverter("gate_off", "gate_off_in", "gate_off", "VMID", rail, 16.0, 8.0),
+        "",
+        "* shifter",
+        *attempt.circuit,
+        "",
+        "* CP's gate and decap, NAND inputs",
+        _capacitor("sh", "sh", "VMID", SH_LOAD_F),
+        _capacitor("en_h", "en_h", "VMID", EN_H_LOAD_F),
+        "",
+        ".control",
+        f"pre_osdi {osdi}",
+        "option num_threads=1",
+        f"save {' '.join(_saved(attempt))}",
+        "op",
+        f"tran {_time(SHIFTER_STEP_S)} {_time(SHIFTER_STOP_S)} 0 {_time(SHIFTER_STEP_S)}",
+        f"write {folder}/{SHIFTER_RAW} op1.all tran1.all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write_shifter_decks(path=sizing.SPEC_PATH):
+    written = []
+    for attempt in shifter_attempts():
+        for corner_name in SHIFTER_CORNERS:
+            target = shifter_path(attempt, corner_name)
+            target.write_text(shifter_deck(attempt, corner_name, path))
+            written.append(target)
+    return written
+
+
+# State shifter figures
+
+def held_crossing(time_s, values, level, rising, start, stop):
+    """The last crossing of level in the given sense from start to stop, in s, or None.
+
+    A net that is back on its starting side at stop gives None. A kick that
+    carries a latch node through the level and lets it fall back is then not
+    taken for the latch resolving.
+    """
+    end = float(np.interp(stop, time_s, values))
+    if not (end > level if rising else end < level):
+        return None
+    found = crossings(time_s, values, level, rising)
+    found = found[(found >= start) & (found <= stop)]
+    return float(found[-1]) if found.size else None
+
+
+def step_delay(time_s, values, level, rising, step, stop):
+    """Time from a step to the crossing that the net holds until stop, in s, or None."""
+    moment = held_crossing(time_s, values, level, rising, step, stop)
+    return None if moment is None else moment - step
+
+
+def cascode_stress(time_s, source, drain, period=PERIOD_S):
+    """Largest drain-to-source magnitude of a PMOS over the run and its largest one-period rms, in V."""
+    vds = np.asarray(drain, dtype=float) - np.asarray(source, dtype=float)
+    try:
+        rms, _ = sliding_rms(time_s, vds, period)
+    except ValueError as error:
+        raise StudyError(str(error)) from error
+    return float(np.max(np.abs(vds))), rms
+
+
+def _one_plot(plots, name, raw):
+    found = [plot for plot in plots if plot.name == name]
+    if len(found) != 1:
+        raise StudyError(f"{raw} holds {len(found)} {name} plots, not one")
+    return found[0]
+
+
+def _finite(plot, name, raw):
+    if name not in plot.vectors:
+        raise StudyError(f"{raw} has no vector {name} in its {plot.name}")
+    values = plot.vectors[name]
+    if not np.all(np.isfinite(values)):
+        raise StudyError(f"{raw}: {name} holds NaN or infinite values")
+    return values
+
+
+@dataclass(frozen=True)
+class ShifterFigures:
+    attempt: str
+    corner: str
+    delays: dict
+    cascodes: tuple
+    operating_point: tuple
+
+
+DELAYS = ("sh_rise", "en_h_fall", "latch_disable", "en_h_rise", "sh_fall", "latch_enable")
+
+
+def shifter_figures(raw, attempt, entry):
+    """Delays, cascode PMOS stress and operating point of one shifter run from its raw file."""
+    try:
+        plots = read_raw(raw)
+    except ValueError as error:
+        raise StudyError(str(error)) from error
+    transient = _one_plot(plots, TRANSIENT, raw)
+    point = _one_plot(plots, OPERATING_POINT, raw)
+    time_s = _finite(transient, "time", raw)
+    if time_s[-1] < SHIFTER_STOP_S * (1 - 1e-9):
+        raise StudyError(f"{raw} ends at {time_s[-1] * 1e9:.4g} ns, before {SHIFTER_STOP_S * 1e9:g} ns")
+
+    def wave(net):
+        return _finite(transient, _vector_name(net), raw)
+
+    # crossings after each step, up to the next one
+    output = entry.vmid + OUTPUT_SWING * (entry.vdd - entry.vmid)
+    middle = entry.vmid + LATCH_SWING * (entry.vdd - entry.vmid)
+    disable, enable = (DISABLE_S, ENABLE_S), (ENABLE_S, SHIFTER_STOP_S)
+    delays = {
+        "sh_rise": step_delay(time_s, wave("sh"), output, True, *disable),
+        "en_h_fall": step_delay(time_s, wave("en_h"), output, False, *disable),
+        "en_h_rise": step_delay(time_s, wave("en_h"), output, True, *enable),
+        "sh_fall": step_delay(time_s, wave("sh"), output, False, *enable),
+    }
+    if attempt.latch:
+        delays["latch_disable"] = step_delay(time_s, wave(attempt.latch[0]), middle, True, *disable)
+        delays["latch_enable"] = step_delay(time_s, wave(attempt.latch[1]), middle, True, *enable)
+
+    cascodes = tuple((label, *cascode_stress(time_s, wave(source), wave(drain)))
+                     for label, source, drain in attempt.cascodes)
+    operating_point = tuple((net, float(_finite(point, _vector_name(net), raw)[0])) for net in attempt.op_nodes)
+    return ShifterFigures(attempt.name, entry.name, delays, cascodes, operating_point)
+
+
+def shown_delay(figures, name):
+    if name not in figures.delays:
+        return ABSENT
+    value = figures.delays[name]
+    return NEVER if value is None else f"{value * 1e12:.1f}"
+
+
+def shown_mv(volts):
+    return f"{volts * 1e3:.1f}"
+
+
+def shifter_lines(results, path=sizing.SPEC_PATH):
+    """The results text of every shifter run, attempts in study order."""
+    attempts = [attempt for attempt in shifter_attempts() if any(item.attempt == attempt.name for item in results)]
+    corners = [name for name in SHIFTER_CORNERS if any(item.corner == name for item in results)]
+    order = {(attempt.name, name): index for index, (attempt, name) in
+             enumerate((attempt, name) for attempt in attempts for name in corners)}
+    results = sorted(results, key=lambda item: order[(item.attempt, item.corner)])
+    width = max(len(attempt.name) for attempt in attempts)
+    lines = [
+        f"# State shifter attempts, generated by {SHIFTER_COMMAND}",
+        f"testbench: en_l and gate_off from inverters between VSSPA (VREF in latch_vref) and VMID, driven by "
+        f"ideal {STEP_EDGE_S * 1e12:g} ps steps, the disable at {DISABLE_S * 1e9:g} ns and the enable at "
+        f"{ENABLE_S * 1e9:g} ns, run to {SHIFTER_STOP_S * 1e9:g} ns",
+        f"loads: sh {SH_LOAD_F * 1e15:g} fF and en_h {EN_H_LOAD_F * 1e15:g} fF to VMID",
+        f"runs: ngspice, one thread each, {SHIFTER_STEP_S * 1e12:g} ps maximum step",
+        "sizes: widths in um, l = 0.13 um unless given",
+        f"outputs: delay from the step to sh and en_h crossing VMID + {OUTPUT_SWING:g} (VDRV - VMID)",
+        f"latch: delay from the step to the latch node that must rise crossing VMID + {LATCH_SWING:g} (VDRV - VMID), "
+        "shift_off (sh in latch_strong) after the disable and shift_on (en_h) after the enable",
+        "delays: to the last crossing before the next step or the end of the run, which the net holds until then",
+        f"{NEVER}: the net is not past its level at the next step or the end of the run, {ABSENT}: the attempt "
+        "has no latch",
+        f"cascode PMOS: largest |Vds| over the run and largest rms over one carrier period "
+        f"({PERIOD_S * 1e12:.1f} ps)",
+        "",
+        "corners",
+    ]
+    for name in corners:
+        entry = sizing.corner(name, path)
+        lines.append(f"  {name:<10} mos_{entry.process}, cap_{entry.cap}, {entry.temp:g} C, VDRV {entry.vdd:g} V, "
+                     f"VMID {entry.vmid:g} V, VPARK {entry.vpark:g} V")
+    lines += ["", "attempts"]
+    lines += [f"  {attempt.name:<{width}}  {attempt.about}" for attempt in attempts]
+
+    # delays
+    lines += [
+        "",
+        "delays in ps",
+        f"  {'':<{width}}  {'':<9}  {'disable':<27}  {'enable':<27}",
+        f"  {'attempt':<{width}}  {'corner':<9}  {'sh rise':>8} {'en_h fall':>9} {'latch':>8}  "
+        f"{'en_h rise':>9} {'sh fall':>8} {'latch':>8}",
+    ]
+    for item in results:
+        shown = [shown_delay(item, name) for name in DELAYS]
+        lines.append(f"  {item.attempt:<{width}}  {item.corner:<9}  {shown[0]:>8} {shown[1]:>9} {shown[2]:>8}  "
+                     f"{shown[3]:>9} {shown[4]:>8} {shown[5]:>8}")
+
+    # cascode stress
+    lines += ["", "cascode PMOS drain-to-source voltage in mV",
+              f"  {'attempt':<{width}}  {'corner':<9}  {'cascode':<7}  {'largest':>8}  {'rms':>8}"]
+    for item in results:
+        for label, peak, rms in item.cascodes:
+            lines.append(f"  {item.attempt:<{width}}  {item.corner:<9}  {label:<7}  {shown_mv(peak):>8}  "
+                         f"{shown_mv(rms):>8}")
+
+    # operating point
+    lines += ["", "operating point in mV", f"  {'attempt':<{width}}  {'corner':<9}  nodes"]
+    for item in results:
+        nodes = "  ".join(f"{net} {shown_mv(volts)}" for net, volts in item.operating_point)
+        lines.append(f"  {item.attempt:<{width}}  {item.corner:<9}  {nodes}")
+    return [line.rstrip() for line in lines]
+
+
+def shifter_run(attempt, corner_name, timeout=NGSPICE_TIMEOUT_S):
+    """Runs one committed shifter deck from the repository root, its raw file and log in its run folder."""
+    deck_path = shifter_path(attempt, corner_name)
+    if not deck_path.is_file() or deck_path.read_text() != shifter_deck(attempt, corner_name):
+        raise StudyError(f"{deck_path.relative_to(ROOT)} is missing or differs from the writer; "
+                         f"write it again with {SHIFTER_COMMAND}")
+    folder = fresh_folder(shifter_folder(attempt, corner_name), [SHIFTER_RAW, "ngspice.log"])
+    shown = deck_path.relative_to(ROOT)
+    say(f"shifter: {attempt.name} at {corner_name}, ngspice -b {shown} from {ROOT}, output in {folder}")
+    timing, _ = simulate(shown, folder, SHIFTER_STOP_S * 1e9, timeout=timeout, cwd=ROOT)
+    figures = shifter_figures(folder / SHIFTER_RAW, attempt, sizing.corner(corner_name))
+    say(f"shifter: {attempt.name} at {corner_name} done, {timing.wall_s:.1f} s")
+    return figures
+
+
 def say(message):
     print(f"study: {message}", file=sys.stderr, flush=True)
 
@@ -1093,6 +1568,27 @@ def _staircase_command(arguments):
     return 1 if failed else 0
 
 
+def _shifter_command(arguments):
+    runs = [(attempt, corner_name) for attempt in shifter_attempts() for corner_name in SHIFTER_CORNERS]
+    for target in write_shifter_decks():
+        say(f"wrote {target.relative_to(ROOT)}")
+    tasks = [lambda attempt=attempt, corner_name=corner_name: shifter_run(attempt, corner_name)
+             for attempt, corner_name in runs]
+    outcomes = in_parallel(tasks, arguments.jobs)
+    errors = [(attempt, corner_name, error) for (attempt, corner_name), (_, error) in zip(runs, outcomes) if error]
+    for attempt, corner_name, error in errors:
+        say(f"shifter: {attempt.name} at {corner_name} failed: {error}")
+    if errors:
+        return 1
+
+    lines = shifter_lines([result for result, _ in outcomes])
+    SHIFTER_RESULTS.write_text("\n".join(lines) + "\n")
+    for line in lines:
+        print(line)
+    say(f"wrote {SHIFTER_RESULTS.relative_to(ROOT)}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m embgrid.study", description="Array simulation cost study")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -1108,6 +1604,8 @@ def main(argv=None):
     staircase.add_argument("--corner", nargs="+", default=list(STAIRCASE_CORNERS))
     staircase.add_argument("--jobs", type=int, default=JOBS, help=f"simulations at once, at most {JOBS}")
     staircase.add_argument("--results", help="figures file (default benches/study/staircase_results*.txt)")
+    shifter = commands.add_parser("shifter", help="write and run the state shifter testbenches at every corner")
+    shifter.add_argument("--jobs", type=int, default=JOBS, help=f"simulations at once, at most {JOBS}")
     flat = commands.add_parser("flat", help="write the schematic pa_unit as one flat subcircuit")
     flat.add_argument("target", nargs="?", default=str((RUNS / "flat" / UNIT_FILE).relative_to(ROOT)))
     arguments = parser.parse_args(argv)
@@ -1132,6 +1630,8 @@ def main(argv=None):
             return _speed_command(arguments)
         if arguments.command == "staircase":
             return _staircase_command(arguments)
+        if arguments.command == "shifter":
+            return _shifter_command(arguments)
 
         say(f"running ngspice -b {DECK.relative_to(ROOT)} from {ROOT}, one thread")
         speed = run()
