@@ -40,6 +40,7 @@ class Case:
     rails: bool = True
     load: bool = True
     array: bool = False
+    row_parked: bool = False
     operating_point: bool = False
     code: int = 0
     late: bool = False
@@ -56,9 +57,9 @@ def cases():
     result += [Case("window_early", "window", window_stop, 2e-9, load=False, array=True),
                Case("window_late", "window", window_stop, 2e-9, load=False, array=True, late=True)]
     result += [Case("powerup_vddd_late", "powerup", RAMP_S + 20e-9, 0.0, rails=False, load=False,
-                    vddd_at=RAMP_S + 5e-9, step=RAMP_STEP_S),
+                    vddd_at=RAMP_S + 5e-9, step=RAMP_STEP_S, row_parked=True),
                Case("powerup_no_vddd", "powerup", RAMP_S + 10e-9, 0.0, rails=False, load=False, vddd_at=1.0,
-                    step=RAMP_STEP_S)]
+                    step=RAMP_STEP_S, row_parked=True)]
     return result
 
 
@@ -116,14 +117,15 @@ def _params(values):
     return "\n".join(f".param {key}={value:.6g}" for key, value in values.items())
 
 
-def row_load():
-    """The final gates of the other units of the row, in the switching state, as loads on lo_h and lo_l."""
+def row_load(parked=False):
+    """The final gates of the other units of the row, as loads on lo_h and lo_l, switching or parked."""
     parts = sizing.drivers()
     nand, nor = netlist.held_nand(*parts["gp"], parts["gp_hold"])[0], netlist.nor(*parts["gn"])[0]
-    lines = ["* the final gates of the row's other units, switching, load lo_h and lo_l"]
+    enable, park = ("VMID", "VMID") if parked else ("VDRV", "VREF")
+    lines = [f"* the final gates of the row's other units, {'parked' if parked else 'switching'}, load lo_h and lo_l"]
     for index in range(1, sizing.ROW_UNITS):
-        lines.append(f"Xload_gp{index} lo_h VDRV load_gp{index} VDRV VMID {nand}")
-        lines.append(f"Xload_gn{index} lo_l VREF load_gn{index} VMID VSSPA {nor}")
+        lines.append(f"Xload_gp{index} lo_h {enable} load_gp{index} VDRV VMID {nand}")
+        lines.append(f"Xload_gn{index} lo_l {park} load_gn{index} VMID VSSPA {nor}")
     return lines
 
 
@@ -186,7 +188,7 @@ def deck(corner_name, case_name, path=sizing.SPEC_PATH, unit=None, folder=None):
         ".options reltol=1e-4",
         _params(values),
         *(f".include {part}" for part in parts),
-        *row_load(),
+        *row_load(run.row_parked),
         control.rstrip(),
         ".end",
     ]

@@ -99,6 +99,14 @@ def test_flat_names_of_inner_nets():
     assert unit.flat("xdut.xstack.xstack.xmp2") == "xdut.xstack_xstack_xmp2"
 
 
+def test_row_load_is_parked_at_power_up():
+    print("power-up decks hold the row's other final gates parked, switching decks hold them switching")
+    for case, enable, park in (("powerup_no_vddd", "VMID", "VMID"), ("switching", "VDRV", "VREF")):
+        lines = [line.split() for line in benches.deck("tt", case).splitlines() if line.startswith("Xload")]
+        assert {words[2] for words in lines if words[0].startswith("Xload_gp")} == {enable}
+        assert {words[2] for words in lines if words[0].startswith("Xload_gn")} == {park}
+
+
 def test_row_carries_seven_more_units():
     print("the bench row drives the final gates of the seven other units of its row")
     lines = [line for line in benches.deck("tt", "switching").splitlines() if line.startswith("Xload")]

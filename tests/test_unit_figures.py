@@ -230,6 +230,8 @@ def test_average_outside_the_run(start, stop):
 
 # figures of a whole run
 
+LO_LEAD_S = 100e-12
+
 RAIL_MA = {"vddpa": 5.0, "vdrv": 1.5, "vmid": -0.25, "vpark": 0.0, "vddd": 0.125}
 
 
@@ -240,7 +242,9 @@ def switching_run(run_dir, stop=6e-9, drop=()):
     vdd = sizing.corner("tt").vdd
     points = trapezoid(0.0, vdd, 30e-12, 50e-12, math.ceil(stop / PERIOD))
     time = uneven_grid(stop, 8000, [moment for moment, _ in points])
-    vectors = {"time": time, "v(d)": 0.5 + 0.3 * np.sin(2 * math.pi * FREQUENCY * time),
+    # LO leads out by LO_LEAD_S with 20 ps edges
+    lo = sample(trapezoid(0.0, sizing.corner("tt").vddd, 20e-12, 20e-12, math.ceil(stop / PERIOD) + 1), time + LO_LEAD_S)
+    vectors = {"time": time, "v(d)": 0.5 + 0.3 * np.sin(2 * math.pi * FREQUENCY * time), "v(lo)": lo,
                "v(g)": np.full_like(time, 0.4), unit.OUT: sample(points, time), unit.SL: np.full_like(time, 0.61)}
     vectors.update({f"i({rail})": np.full_like(time, -1e-3 * value) for rail, value in RAIL_MA.items()})
     vectors.update(static_vectors(time, "switching", vdd, taken=vectors))
@@ -279,6 +283,9 @@ def test_figures_of_a_switching_run(tmp_path):
     assert found["out_fall_ps"] == pytest.approx(50.0, rel=1e-6)
     assert found["sl_mean_v"] == pytest.approx(0.61, rel=1e-12)
     assert measured.stress_vrms > 0.5
+    # half swing is reached half-way along each edge: 30 / 0.8 / 2 against 20 / 0.8 / 2 on the rise
+    assert found["out_delay_rise_ps"] == pytest.approx(100.0 + 18.75 - 12.5, abs=1e-6)
+    assert found["out_delay_fall_ps"] == pytest.approx(100.0 + 31.25 - 12.5, abs=1e-6)
 
 
 def test_static_nodes_against_hand_calculation(tmp_path):

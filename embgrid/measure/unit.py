@@ -149,6 +149,23 @@ def settle_time(time, values, start, final, other):
     return float(found[0])
 
 
+def carrier_delays(time, lo, out, entry, start):
+    """Mean delay from LO to out at half swing after start, for the rising and the falling edges, in s.
+
+    Each out edge is taken from the latest LO edge of the same sense before it.
+    """
+    result = []
+    for rising in (True, False):
+        lo_edges = crossings(time, lo, entry.vddd / 2, rising)
+        out_edges = crossings(time, out, entry.vdd / 2, rising)
+        delays = [moment - lo_edges[lo_edges < moment][-1] for moment in out_edges[out_edges >= start]
+                  if np.any(lo_edges < moment)]
+        if not delays:
+            raise ValueError(f"no {'rising' if rising else 'falling'} out edge after an LO edge")
+        result.append(float(np.mean(delays)))
+    return tuple(result)
+
+
 def carrier_edges(time, gp, gn, entry, on, off):
     """When the carrier last turns MP1 or MN1 off after the disable at off, and first turns one on after the enable at on."""
     gp_mid = 0.5 * (entry.vmid + entry.vdd)
@@ -218,8 +235,11 @@ def figures(run_dir, corner_name, case_name, path=sizing.SPEC_PATH):
     if run.source == "switching":
         out = _vector(transient, OUT)
         rise, fall = edge_times(time, out, 0.0, entry.vdd, start)
+        lo = _vector(transient, "v(lo)")
+        delay_rise, delay_fall = carrier_delays(time, lo, out, entry, start)
         result += [("out_fundamental_v", abs(fundamental(time, out, sizing.CARRIER_HZ, start, stop))),
                    ("out_rise_ps", rise * 1e12), ("out_fall_ps", fall * 1e12),
+                   ("out_delay_rise_ps", delay_rise * 1e12), ("out_delay_fall_ps", delay_fall * 1e12),
                    ("sl_mean_v", average(time, _vector(transient, SL), start, stop))]
 
     if run.source == "parked":
@@ -340,7 +360,7 @@ def read_pending(path, key=BENCH_KEY):
 
 RESULT_FIGURES = ["stress_vrms", "stress_dynamic_vrms", "park_ratio", "sl_op_v", "midn_min_v",
                   "sequence_disable_ps", "sequence_enable_ps", "hold_ps", "release_ps", "en_h_on_v",
-                  "out_rise_ps", "out_fall_ps"]
+                  "out_rise_ps", "out_fall_ps", "out_delay_rise_ps", "out_delay_fall_ps"]
 
 
 def results_text(table, command="python -m embgrid.measure.unit check build/pa_unit --write"):
