@@ -95,6 +95,10 @@ LIMITS = [
     pytest.param("window_late", "hold_ps", lambda entry: -0.01, True, id="hold-before-gating"),
     pytest.param("window_late", "hold_ps", lambda entry: 0.0, False, id="hold-at-gating"),
     pytest.param("window_early", "release_ps", lambda entry: -0.01, True, id="release-early"),
+    pytest.param("window_early", "en_h_rise_ps", lambda entry: round(1e12 / 2.4e9, 4) + 0.0001, True,
+                 id="en-h-rise-past-a-period"),
+    pytest.param("window_late", "en_h_rise_ps", lambda entry: round(1e12 / 2.4e9, 4), False,
+                 id="en-h-rise-in-a-period"),
     pytest.param("window_late", "release_ps", lambda entry: 0.0, False, id="release-at-settle"),
     pytest.param("window_early", "en_h_on_v", lambda entry: entry.vdd - TOLERANCE - 1e-4, True, id="en-h-low"),
     pytest.param("window_early", "en_h_on_v", lambda entry: entry.vdd - TOLERANCE + 1e-4, False, id="en-h-inside"),
@@ -221,7 +225,7 @@ def test_write_results(runs, tmp_path):
     assert len(lines) == 2 + RUN_COUNT + 3
     assert lines[2 + RUN_COUNT:] == ["", "# static nodes: DC offset from the rail and rms ripple, mV",
                                      "run node offset_mv ripple_mv"]
-    assert "tt-switching 1.1500 1.1200 none none none none none none none none 41.9977 43.4690 none none" in lines
+    assert "tt-switching 1.1500 1.1200 none none none none none none none none none 41.9977 43.4690 none none" in lines
     assert unit.check(runs, pending, results)[0] == []
 
 

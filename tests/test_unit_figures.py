@@ -208,6 +208,32 @@ def test_carrier_edges_refuse_gates_that_never_turn_off():
         unit.carrier_edges(time, gp, np.zeros_like(time), entry, 0.5e-9, 2.9e-9)
 
 
+# en_h after the enable
+
+@pytest.mark.parametrize("dip", [False, True], ids=["clean", "dips-back"])
+def test_reached_takes_the_last_crossing(dip):
+    print("en_h ramps from 1.2 V to 2.4 V over 1 to 1.5 ns; with a dip below 2.35 V at 2 ns it counts from the dip")
+    points = [(0.0, 1.2), (1e-9, 1.2), (1.5e-9, 2.4), (1.9e-9, 2.4)]
+    points += [(2.0e-9, 2.3), (2.1e-9, 2.4)] if dip else [(2.05e-9, 2.4)]
+    points.append((4e-9, 2.4))
+    time = uneven_grid(4e-9, 2000, [moment for moment, _ in points])
+    found = unit.reached(time, sample(points, time), 0.5e-9, 3.5e-9, 2.35)
+    expected = 2.0e-9 + 0.05 / 0.1 * 0.1e-9 if dip else 1e-9 + 1.15 / 1.2 * 0.5e-9
+    assert found == pytest.approx(expected, abs=1e-16)
+
+
+def test_reached_gives_the_span_for_a_net_that_never_gets_there():
+    print("a net that stops at 2.34 V reads as the whole span, 3 ns")
+    time = uneven_grid(4e-9, 500)
+    assert unit.reached(time, np.full_like(time, 2.34), 0.5e-9, 3.5e-9, 2.35) == 3.5e-9
+
+
+def test_reached_refuses_an_empty_span():
+    time = np.array([0.0, 1e-9])
+    with pytest.raises(ValueError, match="no sample"):
+        unit.reached(time, np.zeros(2), 0.2e-9, 0.8e-9, 1.0)
+
+
 # average
 
 def test_average_against_hand_calculation():

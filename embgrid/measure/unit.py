@@ -149,6 +149,24 @@ def settle_time(time, values, start, final, other):
     return float(found[0])
 
 
+def reached(time, values, start, stop, level):
+    """The time after start from which values stay at or above level until stop.
+
+    A net that is still below level at stop gives stop, so that the figure reads as the whole span.
+    """
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise ValueError(f"no sample between {start:g} s and {stop:g} s")
+    below = np.nonzero(inside & (values < level))[0]
+    if not below.size:
+        return float(start)
+    last = below[-1]
+    if last + 1 >= len(time) or time[last + 1] > stop:
+        return float(stop)
+    fraction = (level - values[last]) / (values[last + 1] - values[last])
+    return float(time[last] + fraction * (time[last + 1] - time[last]))
+
+
 def carrier_delays(time, lo, out, entry, start):
     """Mean delay from LO to out at half swing after start, for the rising and the falling edges, in s.
 
@@ -274,8 +292,10 @@ def figures(run_dir, corner_name, case_name, path=sizing.SPEC_PATH):
                      settle_time(time[time < off], sh[time < off], on, entry.vmid, entry.vdd))
         disable = max(settle_time(time, sl, off, vref, entry.vmid),
                       settle_time(time, sh, off, entry.vdd, entry.vmid))
+        en_h = _vector(transient, EN_H)
         result += [("sequence_enable_ps", (enable - on) * 1e12), ("sequence_disable_ps", (disable - off) * 1e12),
-                   ("en_h_on_v", average(time, _vector(transient, EN_H), off - period, off))]
+                   ("en_h_on_v", average(time, en_h, off - period, off)),
+                   ("en_h_rise_ps", (reached(time, en_h, on, off, entry.vdd - POWERUP_TOLERANCE_V) - on) * 1e12)]
         gated, released = carrier_edges(time, _vector(transient, GP), _vector(transient, GN), entry, on, off)
         result += [("hold_ps", (disable - gated) * 1e12), ("release_ps", (released - enable) * 1e12)]
 
@@ -323,6 +343,7 @@ def misses(corner_name, case_name, values, path=sizing.SPEC_PATH):
     """The figures of one run that miss their limit, name to printed value."""
     entry = sizing.corner(corner_name, path)
     run = benches.case(case_name)
+    period = 1.0 / sizing.CARRIER_HZ
     checks = [("stress_vrms", lambda value: value <= stress.LIMIT_VRMS),
               ("stress_dynamic_vrms", lambda value: value <= DYNAMIC_LIMIT_V)]
     if run.source == "parked":
@@ -334,7 +355,8 @@ def misses(corner_name, case_name, values, path=sizing.SPEC_PATH):
         checks += [("sequence_disable_ps", lambda value: value <= sizing.SEQUENCE_DELAY_S * 1e12),
                    ("hold_ps", lambda value: 0.0 <= value <= sizing.PARK_HOLD_S * 1e12),
                    ("release_ps", lambda value: value >= 0.0),
-                   ("en_h_on_v", lambda value: value >= round(entry.vdd - POWERUP_TOLERANCE_V, DECIMALS))]
+                   ("en_h_on_v", lambda value: value >= round(entry.vdd - POWERUP_TOLERANCE_V, DECIMALS)),
+                   ("en_h_rise_ps", lambda value: value <= round(period * 1e12, DECIMALS))]
     if run.source == "powerup":
         checks += [("sh_end_v", lambda value: value >= round(entry.vdd - POWERUP_TOLERANCE_V, DECIMALS)),
                    ("out_end_v", lambda value: round(abs(value - entry.vpark), DECIMALS) <= POWERUP_TOLERANCE_V)]
@@ -359,7 +381,7 @@ def read_pending(path, key=BENCH_KEY):
 
 
 RESULT_FIGURES = ["stress_vrms", "stress_dynamic_vrms", "park_ratio", "sl_op_v", "midn_min_v",
-                  "sequence_disable_ps", "sequence_enable_ps", "hold_ps", "release_ps", "en_h_on_v",
+                  "sequence_disable_ps", "sequence_enable_ps", "hold_ps", "release_ps", "en_h_on_v", "en_h_rise_ps",
                   "out_rise_ps", "out_fall_ps", "out_delay_rise_ps", "out_delay_fall_ps"]
 
 
