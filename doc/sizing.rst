@@ -152,8 +152,10 @@ admittance with the code and bends the AM-AM curve. An 8 µm CP gave a
 is more than the whole ``amam_dev`` limit. These two figures come from the
 tt Ron deck with the CP line set to ``w=8u ng=2`` and from
 ``sizing.loaded_deviation("tt", park_ohm=170.61)``. At 36 µm the prediction is
-0.01 LSB at tt and 0.19 LSB at ``slow_hot``. CN only holds ``midn`` at VMID
-against leakage and stays at one 2 µm finger.
+0.01 LSB at tt and 0.19 LSB at ``slow_hot``. CN holds ``midn`` at VMID in the
+parked state and is 16 µm in four fingers, because its conductance follows
+the ripple of ``sl`` and a narrower CN let that rectify the ripple of ``midn``
+into an offset (*Power unit* page, Drivers).
 
 The parked path is not a fixed resistor. Its resistance grows with the swing on
 the top plate, most at ``slow_hot``. The AM-AM limit gives it 0.3 LSB, so
@@ -179,17 +181,17 @@ edges), made with ``deck switching`` in the same way as the Ron deck.
      - MP1 gate
      - MN1 gate
    * - tt
-     - 172.8
+     - 178.5
      - 72.8
-     - 32.6
+     - 32.5
    * - slow_hot
-     - 156.8
+     - 162.0
      - 64.6
-     - 29.1
+     - 29.0
    * - fast_cold
-     - 179.1
+     - 184.8
      - 77.1
-     - 34.5
+     - 34.4
 
 Drain power is the fundamental power into the network and the conduction loss
 of the switching units, plus the charge-sharing loss n(N−n)/N²·C·VDD²·f, the
@@ -212,37 +214,37 @@ capacitor corner, with the network left tuned to the typical capacitor.
    * - tt
      - 64
      - 17.62
-     - 34.7
-     - 29.0
+     - 34.3
+     - 28.7
    * - tt
      - 32
      - 11.60
-     - 19.9
-     - 16.3
+     - 19.6
+     - 16.1
    * - slow_hot
      - 64
      - 16.79
-     - 33.3
-     - 28.0
+     - 32.9
+     - 27.7
    * - slow_hot
      - 32
      - 10.72
-     - 18.3
-     - 15.1
+     - 18.1
+     - 14.9
    * - fast_cold
      - 64
      - 17.74
-     - 35.1
-     - 29.2
+     - 34.7
+     - 28.9
    * - fast_cold
      - 32
      - 11.73
-     - 20.6
-     - 16.6
+     - 20.3
+     - 16.4
 
-At full code and tt, VDDPA supplies 166.6 mW. Of this, 89.1 mW enters the
-network, 12.9 mW is lost in the switches and 63.7 mW goes into the stack
-charges, which are the largest loss. At code 32, VDDPA supplies 72.6 mW, and
+At full code and tt, VDDPA supplies 168.7 mW. Of this, 89.1 mW enters the
+network, 12.9 mW is lost in the switches and 65.8 mW goes into the stack
+charges, which are the largest loss. At code 32, VDDPA supplies 73.7 mW, and
 charge sharing takes 15.3 mW of it. Of that, 2.3 mW falls in the parked paths
 at the fundamental.
 
@@ -267,31 +269,31 @@ the stack and bottom-plate charges in its control block. You run it with::
      - 64
      - 17.62
      - 17.62
-     - 34.7
-     - 34.67
+     - 34.3
+     - 34.24
    * - tt
      - 32
      - 11.60
      - 11.60
-     - 19.9
-     - 19.96
+     - 19.6
+     - 19.68
    * - slow_hot
      - 64
      - 16.79
      - 16.79
-     - 33.3
-     - 33.33
+     - 32.9
+     - 32.91
    * - slow_hot
      - 32
      - 10.72
      - 10.72
-     - 18.3
-     - 18.33
+     - 18.1
+     - 18.07
 
 At code 32 and tt the deck loses 17.7 mW in its two resistors, against
 18.0 mW of charge sharing and switching-unit conduction in the budget. Adding
-the parked conduction again, as the budget did before, gives 19.3 % at tt and
-17.5 % at ``slow_hot``. The deck's sources must switch much faster than the
+the parked conduction again, as the budget did before, gives 19.0 % at tt and
+17.2 % at ``slow_hot``. The deck's sources must switch much faster than the
 6 to 10 ps loop that the two groups form at code 32. With 30 ps ramps they
 take back part of the charge-sharing energy, and the code-32 efficiency reads
 about 2.5 points high. A CMOS switch charges its node from a fixed VDDPA and

@@ -76,9 +76,9 @@ STACK_RON_OHM = {
 #   python -m embgrid.sizing deck switching --corner NAME > build/sizing/switching_NAME.sp
 #   ngspice -b build/sizing/switching_NAME.sp
 UNIT_CHARGE_C = {
-    "tt": {"vddpa": 172.84e-15, "mp1_gate": 72.82e-15, "mn1_gate": 32.64e-15},
-    "slow_hot": {"vddpa": 156.83e-15, "mp1_gate": 64.62e-15, "mn1_gate": 29.08e-15},
-    "fast_cold": {"vddpa": 179.07e-15, "mp1_gate": 77.12e-15, "mn1_gate": 34.52e-15},
+    "tt": {"vddpa": 178.52e-15, "mp1_gate": 72.81e-15, "mn1_gate": 32.54e-15},
+    "slow_hot": {"vddpa": 162.00e-15, "mp1_gate": 64.61e-15, "mn1_gate": 28.95e-15},
+    "fast_cold": {"vddpa": 184.79e-15, "mp1_gate": 77.11e-15, "mn1_gate": 34.44e-15},
 }
 
 # cap_cmim scale of the kit's capacitor corners

@@ -22,7 +22,7 @@
 .param cu=69.0162f cwcs=1.1 l1=2.19868n c2=3.56556p l3=1n
 .param vdd_tt=2.4 vpark_tt=1.35 rsw_tt=92.56 rpark_tt=93.20
 .param vdd_sh=2.28 vpark_sh=1.29 rsw_sh=120.505 rpark_sh=131.89
-.param qstack_tt=172.84f qstack_sh=156.83f cbp=1.0642f
+.param qstack_tt=178.52f qstack_sh=162.00f cbp=1.0642f
 .csparam f0=f0
 .csparam vdd_tt=vdd_tt
 .csparam vdd_sh=vdd_sh
