@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from embgrid import blocks, netlist, tech
-from embgrid.primitives import stack
+from embgrid.primitives import stack, unit
 from embgrid.primitives.canvas import Canvas
 
 LABEL_LAYERS = {number for name, (number, _) in tech.LAYERS.items() if name.startswith(("Metal", "TopMetal"))}
@@ -79,13 +79,37 @@ def test_signoff_lists_every_primitive_with_the_unit_schematic():
     assert "pa_unit" in config["library"]["cells"]
 
 
-def test_unit_outline_is_the_array_pitch(tmp_path):
-    blocks.build(tmp_path, ["pa_unit"])
+@pytest.fixture(scope="module")
+def unit_gds(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pa_unit")
+    print(f"building pa_unit in {folder}")
+    blocks.build(folder, ["pa_unit"])
+    return folder / "pa_unit.gds"
+
+
+def test_unit_outline_is_the_array_pitch(unit_gds):
     layout = db.Layout()
-    layout.read(str(tmp_path / "pa_unit.gds"))
+    layout.read(str(unit_gds))
     top = layout.top_cell()
     boundary = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["prBoundary"]))).bbox()
     print(f"pa_unit outline {boundary}, cell {top.bbox()}")
     assert boundary.left == 0 and boundary.bottom == 0
     assert boundary.width() % 500 == 0 and boundary.height() % 500 == 0
     assert boundary.contains(top.bbox().p1) and boundary.contains(top.bbox().p2)
+
+
+def test_through_columns_span_the_pitch(unit_gds):
+    layout = db.Layout()
+    layout.read(str(unit_gds))
+    top = layout.top_cell()
+    boundary = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["prBoundary"]))).bbox()
+    metal3 = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["Metal3"]))).merged()
+    labels = top.shapes(layout.layer(tech.LAYERS["Metal3"][0], tech.LABEL))
+    texts = {shape.text.string: shape.text for shape in labels.each() if shape.is_text()}
+
+    # find each through net's column under its label
+    for net in unit.THROUGH:
+        spot = db.Point(texts[net].x, texts[net].y)
+        column = next(polygon for polygon in metal3.each() if polygon.inside(spot)).bbox()
+        print(f"{net}: Metal3 column {column}")
+        assert (column.bottom, column.top) == (boundary.bottom, boundary.top), net

@@ -148,7 +148,7 @@ def test_pa_unit_schematic_flattens_with_magic_names():
     circuit = extract.flatten_schematic(ROOT / "cells" / "pa_unit.spice", "pa_unit")
     nets = {net for item in circuit.transistors for net in (item.drain, item.gate, item.source, item.bulk)}
     assert "xstack_xstack_midp" in nets
-    assert "xpullup_m" in nets
+    assert "xgp_m" in nets
     assert "xstack_xstack_xmp1" in {item.name for item in circuit.transistors}
     assert "xstack_xcap_xc1" in {item.name for item in circuit.mims}
 

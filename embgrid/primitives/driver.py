@@ -239,6 +239,41 @@ def pair(part, series, x=None, y=None):
     return Block(canvas, found, well or core, height, width)
 
 
+def held_nand(n, p, hold):
+    """A NAND with MH holding its series node m at vdd, drawn flat like its subcircuit.
+
+    The NMOS series pair sits in a tub whose ring's wide top is the PMOS well on vdd, which holds MPA,
+    MPB and MH. MH's drain joins the series node on the m column.
+    """
+    name = netlist.held_nand(n, p, hold)[0]
+    canvas = Canvas(name)
+    n_a, n_b = n if isinstance(n, tuple) else (n, n)
+    p_a, p_b = p if isinstance(p, tuple) else (p, p)
+
+    # place the series pair in its tub, MNB on vss at the bottom
+    low = place(canvas, "MNB", n_b, TUB_RING + GATE_ROOM, "vss", "m", "b", "vss")
+    series = place(canvas, "MNA", n_a, _top(low) + LINE_GAP + GATE_ROOM, "m", "y", "a", "vss")
+    inner_y1 = _top(series) + TUB_MARGIN
+
+    # stack the PMOS devices in the ring's wide top
+    devices = [low, series]
+    y = inner_y1 + GATE_ROOM + 200
+    for device_name, part, drain, gate_net in (("MPA", p_a, "y", "a"), ("MPB", p_b, "y", "b"), ("MH", hold, "m", "b")):
+        devices.append(place(canvas, device_name, part, y, "vdd", drain, gate_net, "vdd"))
+        y = _top(devices[-1]) + LINE_GAP + GATE_ROOM
+    top_y = _top(devices[-1]) + WELL_MARGIN
+    right = max(placed.core.x1 for placed in devices) + TUB_MARGIN
+    inner = Box(low.core.x0 - TUB_MARGIN, TUB_RING, right, inner_y1)
+    outer = tub(canvas, inner, top=top_y - inner.y1 - TUB_RING)
+
+    # run the lines to the port columns
+    found = columns(canvas, devices, ["a", "b", "y", "m", ("vss", "vdd")], column_x([n_a, n_b, p_a, p_b, hold]),
+                    span=(EDGE, top_y - EDGE))
+    label(canvas, found, {net: net for net in ("a", "b", "y", "vdd", "vss")})
+    width = max(outer.x1, max(box.x1 for box in found.values()))
+    return Block(canvas, found, outer, outer.y1, width)
+
+
 def gate(kind, n, p):
     """NAND or NOR from two switch pairs: the NMOS pair below, the PMOS pair above on vdd.
 

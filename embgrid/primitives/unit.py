@@ -26,30 +26,34 @@ THROUGH = ["VDDD", "VSSD", "VREF", "VMID", "VDRV", "VSSPA", "lo_l", "lo_h"]
 
 # block columns, bottom to top, and each block's ports on the unit's nets
 COLUMNS = [
-    ["slice_in", "slice_out", "shift", "pullup"],
-    ["park", "enable", "sl", "sh"],
+    ["slice_in", "slice_out", "latch_on", "latch_off"],
+    ["park", "sl", "gate_off", "enable"],
+    ["shift_on", "shift_off", "sh", "en_h"],
 ]
 RIGHT = ["gn", "gp"]
 WIRING = {
     "slice_in": {"in": "EN", "out": "en_b", "vdd": "VDDD", "vss": "VSSD"},
     "slice_out": {"in": "en_b", "out": "en_d", "vdd": "VDDD", "vss": "VSSD"},
     "park": {"in": "en_d", "out": "park", "vdd": "VMID", "vss": "VREF"},
-    "enable": {"in": "park", "out": "en_l", "vdd": "VMID", "vss": "VREF"},
     "sl": {"in": "park", "out": "sl", "vdd": "VMID", "vss": "VREF"},
-    "shift": {"hi": "en_h", "lo": "en_l", "g": "VMID"},
-    "pullup": {"a": "VDRV", "b": "en_h", "g1": "VMID", "g2": "VMID", "body": "VDRV"},
-    "sh": {"in": "en_h", "out": "sh", "vdd": "VDRV", "vss": "VMID"},
+    "gate_off": {"in": "en_d", "out": "gate_off", "vdd": "VMID", "vss": "VSSPA"},
+    "enable": {"in": "gate_off", "out": "en_l", "vdd": "VMID", "vss": "VSSPA"},
+    "shift_on": {"hi": "shift_on", "lo": "en_l", "g": "VMID"},
+    "shift_off": {"hi": "shift_off", "lo": "gate_off", "g": "VMID"},
+    "latch_on": {"in": "shift_off", "out": "shift_on", "vdd": "VDRV", "vss": "VMID"},
+    "latch_off": {"in": "shift_on", "out": "shift_off", "vdd": "VDRV", "vss": "VMID"},
+    "sh": {"in": "shift_on", "out": "sh", "vdd": "VDRV", "vss": "VMID"},
+    "en_h": {"in": "sh", "out": "en_h", "vdd": "VDRV", "vss": "VMID"},
     "gp": {"a": "lo_h", "b": "en_h", "y": "gp", "vdd": "VDRV", "vss": "VMID"},
     "gn": {"a": "lo_l", "b": "park", "y": "gn", "vdd": "VMID", "vss": "VSSPA"},
 }
 
 # channel columns left to right, after the room for the EN lines: nets of the left blocks first
-CHANNEL = ["VDDD", "VSSD", "EN", "en_b", "en_d", "VREF", "en_l", "VDRV", "VMID", "en_h", "park", "sl", "sh",
-           "VSSPA", "lo_l", "lo_h", "gp", "gn"]
+CHANNEL = ["VDDD", "VSSD", "EN", "en_b", "en_d", "VREF", "gate_off", "en_l", "shift_on", "shift_off", "VDRV", "VMID",
+           "en_h", "park", "sl", "sh", "VSSPA", "lo_l", "lo_h", "gp", "gn"]
 
 # capacitors (top plate, bottom plate, side in um), stacked bottom to top over the left blocks
-CAPACITORS = [("Ckick", "en_h", "en_l", sizing.SHIFTER_KICK_UM), ("Csl", "sl", "VMID", sizing.SL_DECAP_UM),
-              ("Csh", "sh", "VMID", sizing.SH_DECAP_UM), ("Chold", "en_h", "VDRV", sizing.SHIFTER_HOLD_UM)]
+CAPACITORS = [("Csl", "sl", "VMID", sizing.SL_DECAP_UM), ("Csh", "sh", "VMID", sizing.SH_DECAP_UM)]
 CAP_GAP = 2500
 CAP_STRAP = 1000      # Metal5 strap from a bottom plate
 TOP_STRAP = 2000      # TopMetal1 strap from a top plate, over TM1.a
@@ -68,11 +72,13 @@ def blocks():
     """The drawn primitive of each block name."""
     parts = sizing.drivers()
     made = {}
-    for name in ("slice_in", "slice_out", "park", "enable", "sl", "sh"):
+    for name in ("slice_in", "slice_out", "park", "sl", "gate_off", "enable", "sh", "en_h"):
         made[name] = driver.inverter(*parts[name])
-    made["shift"] = driver.cascode(*parts["cascode"])
-    made["pullup"] = driver.pair(parts["pullup"], series=True)
-    made["gp"] = driver.gate("nand", *parts["gp"])
+
+    # draw the shifter's twin blocks once
+    made["latch_on"] = made["latch_off"] = driver.inverter(*parts["latch"])
+    made["shift_on"] = made["shift_off"] = driver.cascode(*parts["cascode"])
+    made["gp"] = driver.held_nand(*parts["gp"], parts["gp_hold"])
     made["gn"] = driver.gate("nor", *parts["gn"])
     return made
 
@@ -171,7 +177,11 @@ def draw(stack_designs, stack_ports, stack_size):
         y += made[name].height + GAP
     stack_x = x + max(made[name].width for name in RIGHT) + STACK_GAP + STUB
     stack_width, stack_height = stack_size
-    height = max(left_top, y - GAP, stack_height) + STRAP_BAND
+
+    # round the height up to the pitch grid, so that the through columns of stacked units meet
+    height = -(-(max(left_top, y - GAP, stack_height) + STRAP_BAND) // PITCH_GRID) * PITCH_GRID
+
+    # place the block and stack instances
     for name, (bx, by) in placed.items():
         canvas.design.append(Instance(xy=np.array([bx, by]), libname="embgrid",
                                       cellname=made[name].canvas.design.cellname, name=f"X{name}"))
@@ -244,6 +254,6 @@ def draw(stack_designs, stack_ports, stack_size):
     canvas.pin("top", "TopMetal1", Box(top.x0, top.y0, top.x0 + 2000, top.y0 + 2000))
 
     # mark the pitch that the array steps the unit by
-    outline = Box(0, 0, -(-(stack_x + stack_width) // PITCH_GRID) * PITCH_GRID, -(-height // PITCH_GRID) * PITCH_GRID)
+    outline = Box(0, 0, -(-(stack_x + stack_width) // PITCH_GRID) * PITCH_GRID, height)
     canvas.rect("prBoundary", outline)
     return designs + [canvas.design], outline
