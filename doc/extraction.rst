@@ -151,9 +151,11 @@ Results for pa_unit
 
 ``make merged`` runs the three extractions of ``build/gds/pa_unit.gds`` and the
 merge. The figures below come from
-``.venv/bin/python -m embgrid.views --summary`` on each netlist. The times are
-wall-clock times of one run on the 8-core machine, as each command prints them
-(Magic's from ``time``).
+``.venv/bin/python -m embgrid.views --summary`` on each netlist, for the
+layout of the latch shifter (39 transistors and three ``cap_cmim``). The
+times are wall-clock times of one run on the 8-core machine while five
+simulations ran on other cores, as each command prints them (Magic's and the
+merge's from ``time``).
 
 .. list-table::
    :header-rows: 1
@@ -166,30 +168,30 @@ wall-clock times of one run on the 8-core machine, as each command prints them
      - Time
    * - Magic
      - ``signoff extract signoff/pa_array.toml pa_unit -D pa_unit_extracted=``
-     - 93 (36 sg13_lv_nmos, 52 sg13_lv_pmos, 5 cap_cmim)
-     - 180
-     - 431.351 fF
-     - 2.0 s
+     - 166 (66 sg13_lv_nmos, 97 sg13_lv_pmos, 3 cap_cmim)
+     - 242
+     - 666.016 fF
+     - 3.6 s
    * - kit LVS deck
      - ``.venv/bin/python -m embgrid.views pa_unit``
-     - 35 (14 sg13_lv_nmos, 16 sg13_lv_pmos, 5 cap_cmim)
+     - 42 (19 sg13_lv_nmos, 20 sg13_lv_pmos, 3 cap_cmim)
      - 0
      - 0
-     - 6.6 s
+     - 9.2 s
    * - klayout-pex 2.5D
      - ``.venv/bin/python -m embgrid.views pa_unit --pex``
-     - 93
-     - 200
-     - 323.702 fF
-     - 42.5 s
+     - 166
+     - 272
+     - 474.054 fF
+     - 82.8 s
    * - merged
      - ``.venv/bin/python -m embgrid.extract pa_unit``
-     - 35
-     - 186
-     - 323.702 fF
-     - 0.3 s
+     - 42
+     - 250
+     - 474.054 fF
+     - 0.4 s
 
-The merged netlist holds 75.0 % of Magic's capacitance. The deck's run is
+The merged netlist holds 71.2 % of Magic's capacitance. The deck's run is
 given a flat copy of the layout with the top cell's labels only, because in a
 hierarchical run the deck exports the p-well of the MN2 tub (``midn``) as an
 extra pin of ``cascode_stack`` once ``pa_stack`` sits inside another cell, and
@@ -199,12 +201,13 @@ the variable ``pa_unit_extracted`` emptied on the command line.
 
 The unit bench was run on the three netlists of ``pa_unit`` in the switching
 case at tt (one unit with its row, whose carriers also drive seven more units'
-final gates, into the network times 64, 6 ns, reltol 1e-4, one thread). The
-schematic run is ``make -C benches/pa_unit tt-switching``; the two extracted
-runs are the same deck written by
-``python -m embgrid.benches tt switching --unit NETLIST --folder RUN``. The run
-time is ngspice's wall-clock time, the three runs one after another on one
-core of the 8-core machine while a CI run used two of the others.
+final gates, into the network with the other 63 units' share, 6 ns, reltol
+1e-4, one thread). Each deck was written by
+``python -m embgrid.benches tt switching`` (with ``--unit NETLIST --folder RUN``
+for the two extractions), run by ``ngspice -b deck.sp`` pinned to one core of
+the 8-core machine, one after another, while other simulations used five of
+the other cores, and measured by ``python -m embgrid.measure.unit RUN tt
+switching``. The run time is the wall-clock time of ngspice.
 
 .. list-table:: Unit bench, switching at tt
    :header-rows: 1
@@ -212,41 +215,50 @@ core of the 8-core machine while a CI run used two of the others.
    * - Netlist
      - ``out`` fundamental
      - VDDPA current
+     - ``out`` rise, fall
      - Largest stress
      - Run time
    * - schematic
-     - 1.2723 V
-     - 0.9476 mA
-     - 1.2107 V
-     - 8.2 s
+     - 1.2520 V
+     - 0.9358 mA
+     - 39.4 ps, 43.7 ps
+     - 1.2000 V
+     - 13.9 s
    * - Magic
-     - 1.2545 V
-     - 0.9132 mA
-     - 1.2091 V
-     - 11.4 s
+     - 1.2031 V
+     - 0.8950 mA
+     - 49.9 ps, 57.2 ps
+     - 1.2000 V
+     - 35.4 s
    * - merged
-     - 1.2822 V (+2.2 % on Magic)
-     - 0.8836 mA (−3.2 %)
-     - 1.2080 V (−0.09 %)
-     - 7.5 s
+     - 1.2574 V (+4.5 % on Magic)
+     - 0.8774 mA (−2.0 %)
+     - 37.7 ps, 41.2 ps
+     - 1.2000 V
+     - 9.9 s
 
-The fundamental and the largest stress agree within 3 %. The VDDPA current of
-the merged netlist is 3.2 % below Magic's, because its transistors carry the
-kit's multi-finger fringe (cfrw divided by ng) where Magic's per-finger devices
-carry it once per finger, and because klayout-pex finds 75 % of Magic's wiring
-capacitance. The switching charge of ``out`` and ``midp`` is smaller, so
-``out`` also switches faster (43 ps rise against 57 ps on Magic's netlist).
-The same fringe effect gives the 9.2 % on ``pa_stack`` alone (Check by
+Every netlist meets the stress limit in this case, with a rail-to-rail pair of
+the state logic at exactly 1.2 V as the largest. The merged fundamental is
+4.5 % above Magic's and the VDDPA current 2.0 % below it: the merged netlist
+has 71 % of Magic's wiring capacitance, and its transistors carry the kit's
+multi-finger fringe (cfrw divided by ng) where Magic's per-finger devices
+carry it once per finger, so ``out`` switches faster (38 ps rise against
+50 ps on Magic's netlist) and the stack loses less to its own charge. The
+same fringe effect gives the 9.2 % on ``pa_stack`` alone (Check by
 simulation, above), where the stack's own devices are all of the charge.
 
 The unit bench runs on the merged netlist at every corner in ``make`` (the
 second bench run of the top-level Makefile, into ``build/pa_unit_merged``). Its
 figures are in ``benches/pa_unit/results_merged.txt``, and its misses stand in
 ``signoff/pending`` under ``pa_unit:merged``. They are the schematic's misses,
-with a longer sequence delay (262 to 264 ps at tt, 396 ps at slow_hot and 204
-to 208 ps at fast_cold, against 221 to 223, 333 to 334 and 174 to 176 ps on
-the schematic) and a larger power-up miss at slow_hot (1.2850 V against
-1.2264 V).
+with a longer disable (440 to 443 ps at tt, 866 to 882 ps at ``slow_hot``
+and 316 to 318 ps at ``fast_cold``, against 398 to 400, 745 to 749 and 292 ps
+on the schematic), larger window and power-up stresses at tt (1.85 to 1.94 V
+and 1.2256 V against 1.69 to 1.75 V and 1.2020 to 1.2032 V), a hold that
+misses by 1 ps at tt in the early window where the schematic's misses by
+48 ps, and one steady miss of 0.1 mV: MN1's drain to gate in the tt run with
+63 parked units (1.2001 V), where the extracted ``midn`` sits 0.04 mV above
+VMID and ``gn`` carries its parked ripple.
 
 Speed
 -----
