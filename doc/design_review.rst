@@ -161,10 +161,11 @@ rules are given in full on the *Power unit* page (Sequencing and power-up).
      - EN changes no later than a stated time before LO rises, derived from
        the sequence delay and the 1.2 V limit. The bound is given on the
        *Power unit* page (EN window).
-     - Open. The unit's sequence delay is 333 ps at ``slow_hot`` (unit
-       bench), which leaves no EN time by this rule
-       (``scope:review:en_window``). The unit bench runs EN at the LO fall and
-       34 ps after it.
+     - Open. The unit's disable takes 292 to 749 ps over the corners on the
+       schematic and 316 to 882 ps on the merged extraction (unit bench),
+       which leaves no EN time by this rule (``scope:review:en_window``). The
+       code register changes EN at the LO rise (*Power unit* page, Ports), and
+       the unit bench runs EN at the LO rise and 34 ps after it.
    * - 2
      - No port supplies the parked ``sl`` level of about 0.45 V. If a
        diode-connected device sets it, the gate-only node keeps falling
@@ -333,3 +334,198 @@ column are the review's own.
      - The CI time is estimated from 64 schematic units
        (``benches/study/array64.sp``, *Power unit* page). The ``slow_hot``
        staircase waits for the extracted unit, as R9.
+
+Review of the power unit
+------------------------
+
+The fourth review measured the landed unit by second simulations of its own
+bench runs, by variants of the parked deck and by 64 finger-merged units held
+at fixed codes, and then read the revised plan (*Design review of the
+power-unit array plan*, Review of the power unit). U1 to U4 and U7 concern
+the unit's state logic, U5 the array, U6 the ``amam`` bench and U8 the carrier
+duty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - Static full-domain pairs failed by DC: ``en_h`` sat 10.6 mV above VDRV
+       (kick capacitor on a weakly held node) and ``gn`` 2.0 mV below VSSPA
+       (NOR holds of 1 µm against 4 µm).
+     - high
+     - No capacitor on a state net other than the decoupling of ``sl`` and
+       ``sh`` to VMID. Every static node is driven by an inverter or a switch
+       sized so that it stays within 0.05 mV of its rail and under 10 mV rms
+       of ripple (*Power unit* page, Drivers and Static nodes).
+     - The unit bench meets the stress limit in every switching and parked
+       case at every corner on the schematic, and lists each node's offset
+       and ripple in ``benches/pa_unit/results.txt``. The merged extraction
+       is on the *Extraction views* page.
+   * - U2
+     - The state path took 221 to 396 ps, longer than the LO-low half, so no
+       EN window existed.
+     - high
+     - The code register changes EN at the LO rise, which puts the change in
+       the half period in which ``out`` is low at the stack, and the window
+       runs put EN there and 34 ps later.
+     - Open. The static shifter takes 292 to 749 ps for the disable
+       (``pa_unit:bench:*:sequence_disable_ps``), and no shifter within the
+       plan's rules meets the window (case S3 below).
+   * - U3
+     - After an enable, a weak pull-up alone released ``en_h``, which stayed
+       at 1.86 to 1.92 V.
+     - high
+     - A static latch set through cascodes from both low-side polarities, with
+       ``sh`` and ``en_h`` on inverters of their own.
+     - ``en_h_on_v`` in the window runs: 2.4000 V at tt and ``fast_cold``,
+       2.2800 V at ``slow_hot`` on the schematic. ``en_h`` gets there 1.0 to
+       2.4 ns after EN, against one period (``en_h_rise_ps``, listed).
+   * - U4
+     - The inner node of a stacked shifter is set only by leakage and puts
+       about 1.4 V on a cascode.
+     - high
+     - Each latch node is held by its inverter in both states, and each
+       cascode's inner node by its PMOS or its NMOS.
+     - Steady cases meet the limit. While the latch resolves, the pulling
+       cascode still carries about 1.65 V (case S3).
+   * - U5
+     - VMID and VDRV had no decoupling, and their ripple counts against the
+       static pairs.
+     - high
+     - Decoupling sized by the sizing module and placed with the array.
+     - Not built yet. It comes with the array.
+   * - U6
+     - The ``amam`` envelope response was to be identified from a disabling
+       step.
+     - high
+     - Identify it from an enabling step, and check the disabling one.
+     - Not built yet. It comes with the ``amam`` bench.
+   * - U7
+     - A gated ``out`` follows the top plate and can be kicked below ground
+       by the other units' next edge.
+     - high
+     - The window runs drive the top plate with the other 63 units of the
+       array, and the hold from the last carrier edge to the parked path is
+       held to 150 ps.
+     - Open. ``hold_ps`` is −199 to −11 ps (MP1 fires once more after the
+       parked path has moved) and ``release_ps`` is −1.8 to −0.6 ns
+       (``pa_unit:bench:*``).
+   * - U8
+     - The carrier duty of ``out`` climbs to 66 % at ``slow_hot``, which
+       costs AM-AM and power.
+     - high
+     - Duty held within 50 ± 2 %.
+     - Not built yet. The unit bench reports the delays from LO to ``out``
+       (``out_delay_rise_ps``, ``out_delay_fall_ps``); the duty figures come
+       with the carrier-duty work.
+
+Review of the state logic
+-------------------------
+
+The fifth review read the new state logic on the *Power unit* page before the
+layout was drawn, ran the whole unit bench on the schematic, and ran
+standalone decks of the shifter in 16 sizings. The review was made by one
+engineer who had no part in the design. The figures below are the review's
+own, simulated unless the row says hand calculation, and the state logic was
+then changed as the fix column says (the NAND's hold, the ``sh`` stage).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - On the enable, ``park`` releases MN1 0.6 to 1.8 ns before ``sh``
+       falls. ``out`` then swings down to −1.38 V, ``midn`` to −0.95 V, and
+       MP2 carries 1.46 to 1.52 V rms.
+     - high
+     - MN1 may be released only after ``sh`` has fallen and ``sl`` has risen.
+       With a static shifter the low side does not see the high-side state,
+       so the shifter must resolve before the first ``lo_l`` fall after EN,
+       or the NOR needs a state input that follows ``sh``.
+     - Open. ``release_ps`` in the window runs (−1788 to −568 ps,
+       ``pa_unit:bench:*:release_ps``).
+   * - S2
+     - On the disable, ``en_h`` reaches the NAND after the next ``lo_h``
+       rise, so MP1 fires once more after ``sl`` has fallen, with ``out`` up
+       to 3.39 V and 1.84 V rms on MP2 at ``slow_hot``.
+     - high
+     - ``en_h`` must fall before the next ``lo_h`` rise, about 160 to 190 ps
+       after EN (read from the waveforms). Faster ``sl`` and a pull from an
+       earlier net help by 54 to 74 ps each.
+     - Open. ``hold_ps`` and ``sequence_disable_ps`` in the window runs.
+   * - S3
+     - While the latch resolves, the pulling cascode's PMOS holds its node at
+       about 1.7 V over an inner node at 0 V, 1.62 to 1.65 V rms at every
+       corner. It ends at exactly 1.2 V, so any excursion above 1.2 V fails a
+       window, whatever the resolve time (hand calculation).
+     - high
+     - The pull-down must end on a stiff level above VSSPA. The shared VREF
+       cannot take the pull charge of many units at a code step, so this
+       needs a new stiff rail.
+     - Open. The window runs and the power-up ramps; the study decks give
+       the cascode stress of every attempt
+       (``benches/study/shifter_results.txt``).
+   * - S4
+     - The unit holds 38 devices, 40.31 with its shares, against a budget of
+       36.
+     - high
+     - Decide the budget and the CI time together with the fixes of S1 to S3.
+     - Open. The unit now holds 39 devices, 41.31 with its shares
+       (``test_unit_device_budget``, a listed miss, and
+       ``pa_unit:device_budget``).
+   * - S5
+     - With the unit parked and LO stopped, the NAND's series node has no path
+       and lags the rails, 1.2882 V at tt and 1.3131 V at ``fast_cold``.
+     - high
+     - Hold the series node while parked. A PMOS on ``en_h`` to VDRV does it
+       without a new full-domain pair, because the node then sits with
+       ``gp`` on VDRV.
+     - Fixed. The power-up runs no longer show the NAND (1.2020 V at tt
+       without VDDD, from the shifter's cascode), and the parked cases meet
+       the limit.
+   * - S6
+     - In the switching state ``sh`` was held by a 2 µm NMOS, 23 to 26 mV rms
+       of ripple.
+     - medium
+     - A balanced ``sh`` inverter (16 µm NMOS) and 152 fF to VMID.
+     - Fixed. ``sh`` carries 4.4 mV rms at tt (Static nodes on the *Power
+       unit* page).
+   * - S7
+     - That the latch has one DC solution depends on its sizing, and
+       standalone sizings with weaker cascodes never flip or start wrong.
+     - medium
+     - State the ratio and check the operating point from both initial
+       states at every corner.
+     - Partly open. The unit's operating points are written in every bench
+       run that starts parked, and the study decks show the sizings that
+       fail. A check from both initial states is not written yet.
+   * - S8
+     - Without VDDD, ``en_d`` floats at 0.29 to 0.33 V.
+     - low
+     - Give ``en_d`` a pull-down without VDDD, or state the margin.
+     - The margin is stated on the *Power unit* page (Power-up without VDDD);
+       the unit ends parked at every corner.
+   * - S9
+     - The *Power unit* page described the previous shifter in places.
+     - medium
+     - Rewrite the page for the new unit.
+     - Done with this page.
+   * - S10
+     - The 1.15 V rule for pairs with AC cannot be met in a window run by a
+       full-domain net that changes state, because the edge counts as AC
+       (1.19996 V for a clean step, hand calculation).
+     - low
+     - Decide whether the rule applies to windows that hold a state change.
+     - Open. The rule is applied as written, and the window misses of
+       ``stress_dynamic_vrms`` are listed.

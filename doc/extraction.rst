@@ -270,10 +270,11 @@ rest on the merge. ``python -m embgrid.study speed --unit NETLIST --copies 1
 and the 1 nH VPARK feed with its decoupling), runs 10 ns of switching at tt on
 one thread with a 5 ps maximum step, and schedules the runs of one CI from
 that speed (nine ``amam`` runs of 36 ns and six ``pa`` runs of 10 ns, as the
-plan counts them). The figures below come from one run of each on the 8-core
-machine with other simulations going, after the row's carriers were made
-three stages long. A first set of runs before that change timed an array in
-which every MP1 stayed partly on and drew twice the VDDPA current.
+plan counts them). The figures below come from one run of each, for the unit
+with the latch shifter, on the 8-core machine while five to seven other
+simulations ran (the two speed commands with two runs at once each, a
+64-unit schematic run and the AM-AM staircases), so they are upper bounds
+for an idle machine.
 
 .. list-table:: Speed of the unit netlists (``python -m embgrid.study speed``)
    :header-rows: 1
@@ -286,33 +287,33 @@ which every MP1 stayed partly on and drew twice the VDDPA current.
      - VDDPA current
    * - Magic (``--unit build/extracted/pa_unit.spice``)
      - 1
-     - 110
-     - 431.351 fF
-     - 0.727
-     - 0.859 mA
+     - 185
+     - 666.016 fF
+     - 1.898
+     - 0.853 mA
    * - merged (``--unit build/merged/pa_unit.spice``)
      - 1
-     - 52
-     - 323.702 fF
-     - 0.576
+     - 61
+     - 474.054 fF
+     - 0.887
      - 0.843 mA
    * - Magic
      - 64
-     - 5,780
-     - 431.351 fF
-     - 62.89
-     - 55.3 mA
+     - 10,580
+     - 666.016 fF
+     - 150.64
+     - 54.6 mA
    * - merged
      - 64
-     - 2,068
-     - 323.702 fF
-     - 30.55
-     - 53.8 mA
+     - 2,644
+     - 474.054 fF
+     - 37.77
+     - 53.7 mA
 
-The merged netlist runs 1.26 times as fast as Magic's for one unit, whose deck
-is dominated by the row, and 2.06 times as fast for 64 units. Its 64 units cost
-14.8 ms per device and simulated ns, against 10.9 ms for Magic's per-finger
-devices, because each merged device carries more fingers.
+The merged netlist runs 2.1 times as fast as Magic's for one unit and 4.0
+times as fast for 64 units. Per device and simulated ns the two cost the same
+in the 64-unit decks (14.3 ms merged, 14.2 ms Magic), so the gain is the 4 to
+1 in device count that the finger merge gives.
 
 .. list-table:: Simulation time of one CI from the 64-unit runs
    :header-rows: 1
@@ -322,27 +323,30 @@ devices, because each merged device carries more fingers.
      - merged
      - CI limit
    * - 8
-     - 75.5 min
-     - 36.7 min
+     - 180.8 min
+     - 45.3 min
      - 45 min
    * - 4
-     - 113.2 min
-     - 55.0 min
+     - 271.1 min
+     - 68.0 min
      - 60 min
    * - 2
-     - 203.3 min
-     - 98.8 min
+     - 487.1 min
+     - 122.1 min
      - 60 min
 
-DRC, LVS and the extractions come on top. On the merged netlist the CI fits on
-8 and 4 cores and not on 2, which ``ci:two_cores`` in ``signoff/pending``
-states. The 64 merged units run at 30.6 s per ns, over the plan's 21 to 25 s
-for the extracted array, although they hold fewer devices than the plan's
-2,300. Each device costs 14.8 ms per ns here, against the 9.3 ms that the
-review measured on extracted stacks alone, from which the plan's budget was
-scaled. What in the unit makes its devices dearer (the drivers' small fast
-nodes, the parasitic capacitors or the reference and row circuits) has not
-been separated.
+DRC, LVS and the extractions come on top. On the merged netlist the CI is
+over its limit on 8 cores by 0.3 minutes and over it on 4 and 2 cores, which
+``ci:eight_cores``, ``ci:four_cores`` and ``ci:two_cores`` in
+``signoff/pending`` state. The unit before the latch shifter (29 transistors,
+2,068 devices in 64 merged units) ran at 30.6 s per ns and fitted on 8 and 4
+cores. The 64 merged units now run at 37.8 s per ns, over the plan's 21 to
+25 s for the extracted array, with 2,644 devices against the plan's 2,300.
+Each device costs 14.3 ms per ns here, against the 9.3 ms that the review
+measured on extracted stacks alone, from which the plan's budget was scaled.
+What in the unit makes its devices dearer (the drivers' small fast nodes, the
+parasitic capacitors or the reference and row circuits) has not been
+separated.
 
 Use for the benches
 -------------------

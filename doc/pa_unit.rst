@@ -92,6 +92,127 @@ unit, the MP2 gate sits about 0.9 V below its drain, CP sees 1.05 V and CN
 0.75 V. MN1 of a parked unit holds 1.2 V across one full domain, as every
 static driver does at its nominal supply.
 
+State logic
+-----------
+
+The state of a unit is carried by six nets in three domains. ``park`` and
+``sl`` run between VREF and VMID, ``gate_off`` and ``en_l`` between VSSPA and
+VMID, and ``sh`` and ``en_h`` between VMID and VDRV. Every one of them is
+driven by an inverter of its own in both states, and no capacitor other than
+the decoupling of ``sl`` and ``sh`` to VMID touches a state net.
+
+.. list-table:: State nets
+   :header-rows: 1
+
+   * - Net
+     - Switching
+     - Parked
+     - Driven from
+     - Drives
+   * - ``park``
+     - VREF
+     - VMID
+     - ``en_d``
+     - the ``sl`` inverter, the NOR into ``gn``
+   * - ``sl``
+     - VMID
+     - VREF
+     - ``park``
+     - MP2 and CN
+   * - ``gate_off``
+     - 0 V
+     - VMID
+     - ``en_d``
+     - the shifter's switching pull-down, ``en_l``
+   * - ``en_l``
+     - VMID
+     - 0 V
+     - ``gate_off``
+     - the shifter's parking pull-down
+   * - ``sh``
+     - VMID
+     - VDRV
+     - the shifter node ``shift_on``
+     - CP, ``en_h``
+   * - ``en_h``
+     - VDRV
+     - VMID
+     - ``sh``
+     - the NAND into ``gp``
+
+``sl`` and ``park`` stay on the VREF level, because ``sl`` carries about
+85 mV rms of ripple from MP2's switching drain and source, and a gate at 0 V
+under it would put a pair at 1.2 V with that ripple. The NOR takes ``park``
+for the same reason, so that its series PMOS node never sits a full domain
+from its gate while the unit switches.
+
+The state shifter is a latch of two small inverters between VMID and VDRV on
+the nodes ``shift_on`` and ``shift_off``. A cascode pair (a PMOS with its gate
+on VMID from the latch node and an NMOS with its gate on VMID to the low-side
+net) pulls ``shift_on`` down from ``en_l`` while the unit is parked and
+``shift_off`` down from ``gate_off`` while it switches. The two pull-downs end
+on VSSPA, not on VREF. VREF comes from a reference that sinks only its bias
+current, and a pull-down into it gives the latch a second state in which VREF
+rises and the latch stays unwritten (``latch_vref`` in
+``benches/study/shifter_results.txt``). Exactly one pull-down is on in each
+state, so the latch follows the low-side state, also without VDDD, because
+``en_d`` at 0 V means parked. Each latch node is held in both states by its
+inverter, one device to VDRV and the other to VMID, and each cascode's inner
+node is held by its PMOS in one state and by its NMOS in the other.
+
+``sh`` is an inverter of ``shift_on``, the node that the disable pulls, so it
+rises as soon as the pull has taken ``shift_on`` past its threshold and does
+not wait for the latch. ``en_h`` is the inverse of ``sh``, so MP1 is gated
+one inverter after CP turns on and is released only after CP is off.
+
+The carrier is gated in the final stages. ``gp`` is the NAND of ``lo_h`` and
+``en_h`` and ``gn`` the NOR of ``lo_l`` and ``park``, each with the carrier
+input next to the output. While the unit is parked, a PMOS gated by ``en_h``
+holds the NAND's series node at VDRV, because with ``en_h`` low and the
+carrier stopped (at power-up, or once LO stops after parking) that node has no
+other path and lags the rails by an NMOS threshold.
+
+The code register changes EN at the LO rise, and each EN edge arrives within
+34 ps of it. LO reaches ``out`` 240 ps later at tt (281 ps at ``slow_hot``,
+205 ps at ``fast_cold``), so an EN change at the LO rise reaches the stack in
+the half period in which ``out`` is low and MP1 is off.
+
+Limits of the static shifter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A PMOS cascode with its gate on VMID can pull a latch node only to VMID plus a
+PMOS threshold, 1.63 to 1.74 V in the study decks. There the inverter that
+must flip sees 0.55 to 0.7 V of drive in a 1.2 V domain, so the latch resolves
+slowly. Over the five sizings of the present form in
+``benches/study/shifter_results.txt`` it takes 0.39 to 0.85 ns at tt and 0.74
+to 1.6 ns at ``slow_hot``, and a latch that is made
+weaker than the cascodes allow does not flip at all or holds the wrong state.
+Three things follow, and the unit bench shows each of them (Results):
+
+* On the enable, ``park`` releases MN1 one stage after EN, but ``sh`` falls
+  only when the latch has resolved, 0.6 to 1.8 ns later. In between, ``out``
+  is driven low in one half period and follows the top plate below ground in
+  the other, and MP2 carries about 1.5 V rms.
+* On the disable, ``sl`` and ``sh`` reach half swing 292 to 749 ps after EN,
+  and ``en_h`` reaches the NAND after the next ``lo_h`` rise, so MP1 turns on
+  once more after ``sl`` has fallen.
+* While the latch resolves, the PMOS of the pulling cascode holds its node at
+  the floor over an inner node at 0 V, about 1.65 V from drain to source.
+  Because that device ends at exactly 1.2 V, any excursion above 1.2 V fails a
+  window, whatever the speed of the latch.
+
+The attempts of ``benches/study/shifter_results.txt`` cover the shifter before
+this one (a cascode against a weak pull-up with a kick capacitor), a latch
+written into VREF, a latch whose nodes are ``sh`` and ``en_h`` themselves,
+five sizings of the present form, latch nodes clamped by their own outputs,
+and, for reference only, the present form with 50 fF kick capacitors on the
+latch nodes, which the plan does not allow. None of them resolves within the
+150 ps hold or keeps its cascode inside 1.2 V. A shifter that meets the
+transition rows needs a pull-down that ends on a stiff level above VSSPA,
+outputs that do not wait for the latch, and a low-side release that follows
+``sh``, and each of these costs devices beyond the budget (Design review page,
+review of the state logic).
+
 Drivers
 -------
 
@@ -112,31 +233,28 @@ units) and ``sl_reference`` (the parked-level reference, shared by the array).
      - code-driver slice: two inverters from EN to ``en_d``
    * - low side
      - VREF to VMID
-     - ``park`` (from ``en_d``), ``en_l`` and the ``sl`` driver (both from
-       ``park``)
+     - ``park`` (from ``en_d``) and the ``sl`` driver (from ``park``)
    * - low side
      - VSSPA to VMID
-     - NOR of ``lo_l`` and ``park`` into ``gn``, the row's low-side carrier
+     - ``gate_off`` (from ``en_d``), ``en_l`` (from ``gate_off``), the NOR of
+       ``lo_l`` and ``park`` into ``gn``, the row's low-side carrier
    * - high side
      - VMID to VDRV
-     - state shifter into ``en_h``, ``sh`` inverter, NAND of ``lo_h`` and
-       ``en_h`` into ``gp``, the row's high-side carrier
+     - the state shifter (latch and cascodes), the ``sh`` and ``en_h``
+       inverters, the NAND of ``lo_h`` and ``en_h`` into ``gp``, the row's
+       high-side carrier
 
-The state logic runs between VREF and VMID rather than from VSSPA. ``sl``
-carries the ripple that MP2's gate picks up from its switching drain and
-source, and a gate at 0 V below it would sit a full domain away. The low VREF
-level also keeps the shifter's cascodes inside 1.2 V while ``en_l`` is low.
-
-The state shifter is not a latch. While the unit is parked, ``en_l`` is at
-VREF and a cascode pair (a PMOS and an NMOS with their gates on VMID and their
-bodies on their sources) pulls ``en_h`` down to about VMID + 0.3 V against a
-weak pull-up (two PMOS of 0.3 µm by 4 µm in series). When ``en_l`` rises, the
-pull is released and ``en_h`` goes to VDRV. Its level is therefore a function
-of ``en_l`` alone. A unit whose code driver gives 0 V, and a unit without
-VDDD, has ``park`` at VMID, ``en_l`` at VREF and comes up parked. A cap_cmim
-from ``en_l`` moves ``en_h`` ahead of the weak pull-up, and one to VDRV
-carries it up with the rails at power-up. ``en_h`` enables the NAND that
-drives MP1, and its inverse is ``sh``, the CP gate.
+The holds are sized so that every static node of a full-domain pair stays
+within 0.05 mV of its rail and under 10 mV rms of ripple (Static nodes below).
+``sh`` has a 16 µm NMOS and 152 fF to VMID against CP's gate coupling from
+``midp``. ``en_h`` has a 64 µm PMOS against the kick of the NAND's 32 µm
+``en_h`` PMOS, which holds ``gp`` while parked. The NAND's series NMOS on
+``en_h`` is 64 µm, so that the series node stays within 10 mV rms while MP1
+turns on. ``sl`` has a 16 µm NMOS and 152 fF to VMID, because CN's conductance
+follows ``sl`` and rectifies the ripple of ``midn`` (a 13.6 mV ``sl`` ripple
+put ``midn`` 83 µV above VMID), and CN is 16 µm for the same reason. The NOR's
+pull-down on ``park`` is 16 µm, so that the carrier input's 4 µm pull-down,
+which switches, changes ``gn``'s hold little.
 
 The carrier is buffered once per row and drives the final gates of the row's
 eight units. ``lo_l`` for the NORs comes three tapered inverters after
@@ -144,19 +262,16 @@ eight units. ``lo_l`` for the NORs comes three tapered inverters after
 latch between VMID and VDRV that ``lo_b`` and the first inverter of the low
 chain flip through two cap_cmim devices, followed by three tapered inverters,
 so that ``lo_h`` and ``lo_l`` stay within about 20 ps of each other. The latch
-drives only the first of them: a latch that drives the last stage directly
-is held short of the rail by that stage's Miller charge once eight units load
-it, and then ``lo_h`` never falls below about 1.9 V at ``slow_hot`` and every
-MP1 of the row stays on (found by the staircase study with 64 units). The
-latch finds its phase within a few periods from any state.
+drives only the first of them, because a latch that drives the last stage
+directly is held short of the rail by that stage's Miller charge once eight
+units load it. The latch finds its phase within a few periods from any state.
 
-The parked ``sl`` level is held by ``sl_reference``: a diode-connected PMOS
+The parked ``sl`` level is held by ``sl_reference``, a diode-connected PMOS
 pair from VPARK with an NMOS pair to VSSPA as its bias current (0.23 mA at
 tt, the VPARK current of the parked runs) and 5.4 pF of cap_cmim. VREF sits a
 PMOS threshold and an overdrive below VPARK, so MP2's parked overdrive follows
-the PMOS threshold, and the parked-path ratio stays between 0.89 and 1.08 at
-every corner (Results). The ``sl`` driver pulls ``sl`` down to VREF and up to
-VMID, and ``sl`` and ``sh`` are decoupled to VMID by small cap_cmim devices.
+the PMOS threshold, and the parked-path ratio stays between 0.88 and 1.08 at
+every corner (Results).
 
 .. list-table:: Devices (one device line, whatever its fingers)
    :header-rows: 1
@@ -167,23 +282,26 @@ VMID, and ``sl`` and ``sh`` are decoupled to VMID by small cap_cmim devices.
      - 6
    * - code-driver slice
      - 4
-   * - ``park``, ``en_l`` and ``sl`` drivers
-     - 6
-   * - state shifter and ``sh`` inverter
-     - 6
-   * - NAND and NOR final stages
+   * - ``park``, ``sl``, ``gate_off`` and ``en_l`` drivers
      - 8
+   * - state shifter (latch and two cascode pairs)
+     - 8
+   * - ``sh`` and ``en_h`` inverters
+     - 4
+   * - NAND with its series-node hold, and NOR
+     - 9
    * - ``pa_unit``
-     - 30
+     - 39
    * - share of ``pa_row`` (18 devices for 8 units)
      - 2.25
    * - share of ``sl_reference`` (4 devices for 64 units)
      - 0.06
    * - a unit with its shares
-     - 32.31
+     - 41.31
 
-``python -m embgrid.netlist cells`` prints the count, and
-``test_unit_device_budget`` holds it to the budget of 36.
+``python -m embgrid.netlist cells`` prints the count. The unit is 5.31
+devices over the budget of 36, which ``test_unit_device_budget`` keeps as a
+listed miss (``pa_unit:device_budget`` in ``signoff/pending``).
 
 Layout
 ------
@@ -209,6 +327,10 @@ with its subcircuit in ``cells/pa_unit.spice``, and ``signoff`` runs ``drc``,
        own; a PMOS pair in one NWell on ``body``, an NMOS pair on the substrate
    * - NAND (``nand_*``)
      - NMOS series pair in a tub whose ring is the PMOS pair's well
+   * - held NAND (``nandh_*``)
+     - one flat cell: the NMOS series devices in a tub whose ring's wide top
+       is the PMOS well on ``vdd``, the two PMOS and the series-node hold
+       stacked in that well, the series node on a Metal3 column of its own
    * - NOR (``nor_*``)
      - NMOS parallel pair on the substrate at VSSPA, PMOS series pair above
 
@@ -223,32 +345,34 @@ NWell spacing rules (NBL.c, NBL.d, NW.b1).
    * - Column
      - Contents, bottom to top
    * - first block column
-     - code-driver slice (two inverters in a VSSD tub ringed on VDDD), state
-       shifter, pull-up pair
+     - code-driver slice (two inverters in a VSSD tub ringed on VDDD), the two
+       latch inverters of the shifter
    * - second block column
-     - ``park``, ``en_l`` and ``sl`` inverters (VREF tubs ringed on VMID),
-       ``sh`` inverter (VMID tub ringed on VDRV)
+     - ``park`` and ``sl`` inverters (VREF tubs ringed on VMID), ``gate_off``
+       and ``en_l`` inverters (VSSPA tubs ringed on VMID)
+   * - third block column
+     - the shifter's two cascode pairs, ``sh`` and ``en_h`` inverters (VMID
+       tubs ringed on VDRV)
    * - routing channel
      - seven free columns, then one Metal3 column per net
    * - gate column
-     - NOR into ``gn``, NAND into ``gp``
+     - NOR into ``gn``, held NAND into ``gp``
    * - stack
      - ``pa_stack``, with its unit capacitor over the PMOS wells
 
-The four driver capacitors (Ckick, Csl, Csh and Chold) are stacked over the
-two block columns. Each bottom plate is strapped on Metal5 and each top plate
+The two driver capacitors, Csl and Csh, are stacked over the block columns. Each bottom plate is strapped on Metal5 and each top plate
 on TopMetal1 straight to its net's column in the channel. Each block port
 reaches its net's column through a Metal4 hook at a height that no other hook
 or strap uses. The stack's gate lines ``gn``, ``gp`` and ``sh`` leave the stack
 on Metal2 at its left edge and rise on Metal3 to their hooks.
 
-The unit is stepped in the array at a pitch of 89.0 µm by 65.5 µm, which its
-prBoundary marks, so the 8 × 8 array is 712 µm by 524 µm. The pitch leaves
+The unit is stepped in the array at a pitch of 109.5 µm by 65.5 µm, which its
+prBoundary marks, so the 8 × 8 array is 876 µm by 524 µm. The pitch leaves
 room for the array's wiring:
 
 * Eight channel columns (VDDD, VSSD, VREF, VMID, VDRV, VSSPA, ``lo_l`` and
-  ``lo_h``) run the full height of the unit, so the eight units of an array
-  column abut into one strap each. An array column is one ``pa_row``.
+  ``lo_h``) run the full 65.5 µm of the unit, so the eight units of an array
+  column abut into one strap each (``test_through_columns_span_the_pitch``). An array column is one ``pa_row``.
 * Seven free channel columns carry the EN lines of the other seven units of
   the array column past the unit.
 * A 6 µm band at the top of the unit holds no block and no Metal4, for the
@@ -267,11 +391,12 @@ Unit bench
 
 ``benches/pa_unit`` simulates one ``pa_unit`` with one ``pa_row`` and one
 ``sl_reference`` at each corner of the specification. The row also drives the
-NAND and NOR final gates of the seven other units of a row, in the switching
-state, so that ``lo_h`` and ``lo_l`` carry a full row's load. Rails are ideal sources.
-The load is one sixty-fourth of the array's network: every impedance of the
-matching network of ``embgrid.sizing.design_network()`` times 64, with the
-inductor losses of Q = 10. You run every case with::
+NAND and NOR final gates of the seven other units of a row, so that ``lo_h``
+and ``lo_l`` carry a full row's load. These gates are switching, except in the
+power-up runs, where they are parked. Rails are ideal sources. In the switching case the load is one sixty-fourth of the array's
+network: every impedance of the matching network of
+``embgrid.sizing.design_network()`` times 64, with the inductor losses of
+Q = 10. You run every case with::
 
     make -C benches/pa_unit            # every run, then the check
     make -C benches/pa_unit tt-parked8 # one run
@@ -290,184 +415,273 @@ reference included.
      - Figures
    * - ``switching``
      - EN high, LO at 2.4 GHz, 6 ns
-     - edge times at ``out``, rail currents, mean ``sl``
+     - edge times at ``out``, rail currents, mean ``sl``, static nodes
    * - ``parked8``, ``parked32``, ``parked63``
      - EN low, the top plate driven with the array's fundamental at that code
        (``embgrid.benches.top_swing``), 4 ns, and the code 0 operating point
      - ``sl`` level, parked-path resistance and its ratio to the switching
-       path, ``out`` and ``midn`` extremes, ``midn`` ripple
+       path, ``out`` and ``midn`` extremes, ``midn`` ripple, static nodes
    * - ``window_early``, ``window_late``
      - EN rises after 6 periods and falls 8 periods later, each time at the LO
-       fall and 34 ps after it
-     - sequence delays of the enable and the disable
+       rise and 34 ps after it, with the top plate driven by the other 63
+       units of the array (``benches/pa_unit/array.cir``)
+     - sequence delays, hold and release, ``en_h`` before the disable
    * - ``powerup_vddd_late``, ``powerup_no_vddd``
      - the PA rails ramp together over 200 ns, VDDD 5 ns after them or never,
        EN low
      - ``out``, ``sl`` and ``sh`` at the end
 
+In the window runs the other 63 units are one square wave between 0 and
+VDDPA, timed by the ``gp`` of one of the row's load gates, behind a sixty-third
+of the switching-path resistance and 63 unit capacitors, into the full
+matching network. The top plate therefore carries the array's swing and phase
+at code 64 while the unit switches and at code 63 once it is parked.
+
 The parked-path resistance is Re(V/I) of the fundamentals of ``out`` and of the
 current into the top plate. Its ratio is taken to the switching-path
 resistance of ``embgrid.sizing.unit_ron``, the figure that the AM-AM model
 uses. The sequence delay runs from the middle of the EN edge to the later of
-``sl`` and ``sh`` crossing half of their swing.
+``sl`` and ``sh`` crossing half of their swing. The hold runs from the last
+time the carrier turns MP1 or MN1 off after the disable to that later
+crossing, and the release from the later crossing after the enable to the
+first time the carrier turns MP1 or MN1 on.
 
 ``python -m embgrid.measure.unit check build/pa_unit`` holds every run to its
-limits: ``stress_vrms`` at most 1.2 V, ``stress_dynamic_vrms`` at most
-1.15 V, the parked ratio inside the window of the *Sizing* page, VPARK minus
-``sl`` at the operating point at most 1.05 V, every MP2 and CN pair at the
-operating point at most 1.1 V, the disable sequence within
-``sizing.SEQUENCE_DELAY_S`` (200 ps), ``en_h`` within 0.05 V of VDRV over the
-last period before the disable, and a power-up that ends parked. Each
-miss must be listed in ``signoff/pending`` under
+limits, each judged as printed, at 0.1 mV or 0.1 fs of a ps figure:
+
+.. list-table:: Limits of the unit bench
+   :header-rows: 1
+
+   * - Figure
+     - Cases
+     - Limit
+   * - ``stress_vrms``
+     - every case
+     - at most 1.2 V (1.20004 V passes, 1.20006 V fails)
+   * - ``stress_dynamic_vrms``
+     - every case
+     - at most 1.15 V
+   * - ``park_ratio``
+     - parked
+     - inside the window of the *Sizing* page
+   * - ``sl_op_v``, ``mp2_cn_op_v``
+     - parked
+     - VPARK minus ``sl`` at most 1.05 V, MP2 and CN pairs at most 1.1 V, at
+       the operating point
+   * - ``sequence_disable_ps``
+     - window
+     - at most ``sizing.SEQUENCE_DELAY_S`` (200 ps)
+   * - ``hold_ps``
+     - window
+     - 0 to ``sizing.PARK_HOLD_S`` (150 ps)
+   * - ``release_ps``
+     - window
+     - at least 0
+   * - ``en_h_on_v``
+     - window
+     - within 0.05 V of VDRV over the last period before the disable
+   * - ``en_h_rise_ps``
+     - window
+     - from EN to ``en_h`` staying within 0.05 V of VDRV, at most one period
+       (416.7 ps)
+   * - ``sh_end_v``, ``out_end_v``
+     - power-up
+     - the unit ends parked
+
+Each miss must be listed in ``signoff/pending`` under
 ``pa_unit:bench:CORNER:FIGURE`` with every missing case and its figure, and a
 row whose figure is met fails the check. The check also compares the run with
 the committed table ``benches/pa_unit/results.txt``, which
-``make -C benches/pa_unit results`` writes.
+``make -C benches/pa_unit results`` writes and which also holds the static
+nodes of every switching and parked run.
 
 Results
 ~~~~~~~
 
 These figures come from ``make -C benches/pa_unit results`` with ngspice-45
 on the schematic (``benches/pa_unit/results.txt``). Stress figures are in V,
-rms over one period.
+rms over one period. The merged extraction is on the *Extraction views* page.
 
-.. list-table:: tt (2.4 V, 27 °C)
+.. list-table:: Stress, V (with AC in parentheses)
    :header-rows: 1
 
    * - Case
-     - stress
-     - stress with AC
-     - Other figures
+     - tt
+     - ``slow_hot``
+     - ``fast_cold``
    * - switching
-     - 1.2107
-     - 1.2106
-     - ``out`` 50.6 ps rise, 42.0 ps fall, VDDPA 0.95 mA, VDRV 1.90 mA, VMID -0.01 mA, VPARK 0.23 mA, mean ``sl`` 1.183 V
+     - 1.2000 (1.1233)
+     - 1.1400 (1.1289)
+     - 1.2000 (1.1409)
    * - parked8
-     - 1.2024
-     - 1.2024
-     - 82.9 Ω, ratio 0.896, ``sl`` 0.331 V
+     - 1.2000 (1.1233)
+     - 1.1400 (1.0361)
+     - 1.2000 (1.1409)
    * - parked32
-     - 1.2023
-     - 1.2023
-     - 84.3 Ω, ratio 0.910
+     - 1.2000 (1.1233)
+     - 1.1400 (1.0361)
+     - 1.2000 (1.1409)
    * - parked63
-     - 1.2022
-     - 1.2022
-     - 89.0 Ω, ratio 0.961, ``out`` 1.09 to 1.54 V, ``midn`` down to 1.179 V
-   * - window, EN at the LO fall
-     - 1.2353
-     - 1.2353
-     - disable 221 ps, enable 354 ps
+     - 1.2000 (1.1233)
+     - 1.1401 (1.0361)
+     - 1.2000 (1.1409)
+   * - window, EN at the LO rise
+     - 1.6850
+     - 2.0520
+     - 1.6357
    * - window, EN 34 ps later
-     - 1.2103
-     - 1.2103
-     - disable 223 ps, enable 353 ps
+     - 1.7530
+     - 2.0484
+     - 1.6357
    * - power-up, VDDD late
-     - 1.2096
-     - 1.2096
-     - ends with ``sh`` 2.400 V, ``out`` 1.350 V
+     - 1.2032
+     - 1.2770
+     - 1.2024
    * - power-up, no VDDD
-     - 1.2002
-     - 1.2002
-     - ends with ``sh`` 2.400 V, ``out`` 1.350 V
+     - 1.2020
+     - 1.2770
+     - 1.2005
 
-.. list-table:: slow_hot (2.28 V, 85 °C)
+.. list-table:: Other figures
    :header-rows: 1
 
-   * - Case
-     - stress
-     - stress with AC
-     - Other figures
-   * - switching
-     - 1.1491
-     - 1.1490
-     - ``out`` 104.1 ps rise, 60.4 ps fall, VDDPA 0.71 mA, VDRV 1.70 mA, VMID -0.10 mA, VPARK 0.16 mA, mean ``sl`` 1.121 V
-   * - parked8
-     - 1.1606
-     - 1.1426
-     - 109.3 Ω, ratio 0.907, ``sl`` 0.302 V
-   * - parked32
-     - 1.1606
-     - 1.1424
-     - 112.7 Ω, ratio 0.935
-   * - parked63
-     - 1.1606
-     - 1.1421
-     - 130.0 Ω, ratio 1.079, ``out`` 0.88 to 1.53 V, ``midn`` down to 1.103 V
-   * - window, EN at the LO fall
-     - 1.2210
-     - 1.2210
-     - disable 334 ps, enable 474 ps
-   * - window, EN 34 ps later
-     - 1.2417
-     - 1.2417
-     - disable 333 ps, enable 474 ps
-   * - power-up, VDDD late
-     - 1.2264
-     - 1.1634
-     - ends with ``sh`` 2.280 V, ``out`` 1.290 V
-   * - power-up, no VDDD
-     - 1.2264
-     - 1.1404
-     - ends with ``sh`` 2.280 V, ``out`` 1.290 V
+   * - Figure
+     - tt
+     - ``slow_hot``
+     - ``fast_cold``
+   * - ``out`` rise and fall (switching)
+     - 39.4 ps, 43.7 ps
+     - 85.5 ps, 64.0 ps
+     - 24.9 ps, 36.8 ps
+   * - VDDPA, VDRV, VPARK current (switching)
+     - 0.94, 2.09, 0.23 mA
+     - 0.64, 1.88, 0.16 mA
+     - 1.05, 2.18, 0.29 mA
+   * - parked ratio at codes 8, 32 and 63
+     - 0.886, 0.906, 0.957
+     - 0.901, 0.931, 1.076
+     - 0.879, 0.897, 0.926
+   * - ``sl`` at the code 0 operating point
+     - 0.330 V
+     - 0.301 V
+     - 0.361 V
+   * - ``out`` at code 63 (parked)
+     - 1.09 to 1.53 V
+     - 0.88 to 1.53 V
+     - 1.17 to 1.49 V
+   * - ``midn`` low at code 63 (parked)
+     - 1.198 V
+     - 1.135 V
+     - 1.199 V
+   * - disable and enable delay (window, EN at the LO rise)
+     - 398 ps, 1277 ps
+     - 749 ps, 2297 ps
+     - 292 ps, 962 ps
+   * - hold and release (window, EN at the LO rise)
+     - −48 ps, −842 ps
+     - −199 ps, −1787 ps
+     - −114 ps, −568 ps
+   * - ``en_h`` over the last period before the disable
+     - 2.4000 V
+     - 2.2800 V
+     - 2.4000 V
+   * - ``en_h`` within 0.05 V of VDRV after EN
+     - 1371 ps
+     - 2443 ps
+     - 1037 ps
 
-.. list-table:: fast_cold (2.4 V, −40 °C)
+Every steady case meets the stress limit at every corner, and ``en_h``
+reaches VDRV after an enable at every corner, but 1.0 to 2.4 ns after EN
+rather than within one period. The window runs and the
+power-up ramps miss it for the reasons of *Limits of the static shifter*
+above: the latch releases ``sh`` too late on the enable, MP1 fires once more
+on the disable, and the pulling cascode holds its node at the floor. At
+power-up without VDDD the cascode of the parked side carries the same level
+while the rails ramp (1.2770 V at ``slow_hot``). With VDDD late, the worst pair
+is in the row's high-side carrier chain when LO starts (1.2032 V at tt). Each
+miss is listed in ``signoff/pending``.
+
+Static nodes
+~~~~~~~~~~~~
+
+Every static node of a full-domain pair is held by an inverter or a switch in
+both directions. The table gives each node's DC offset from its rail and its
+rms ripple at tt from the bench (``benches/pa_unit/results.txt``). A positive
+offset is above the rail.
+
+.. list-table:: Static nodes at tt
    :header-rows: 1
 
-   * - Case
-     - stress
-     - stress with AC
-     - Other figures
+   * - State
+     - Node
+     - Rail
+     - Offset
+     - Ripple
    * - switching
-     - 1.2000
-     - 1.1954
-     - ``out`` 31.1 ps rise, 36.1 ps fall, VDDPA 1.07 mA, VDRV 1.99 mA, VMID -0.02 mA, VPARK 0.28 mA, mean ``sl`` 1.181 V
-   * - parked8
-     - 1.2024
-     - 1.2024
-     - 66.7 Ω, ratio 0.892, ``sl`` 0.362 V
-   * - parked32
-     - 1.2024
-     - 1.2024
-     - 67.4 Ω, ratio 0.902
-   * - parked63
-     - 1.2023
-     - 1.2023
-     - 69.4 Ω, ratio 0.929, ``out`` 1.17 to 1.49 V, ``midn`` down to 1.186 V
-   * - window, EN at the LO fall
-     - 1.5098
-     - 1.5098
-     - disable 174 ps, enable 316 ps
-   * - window, EN 34 ps later
-     - 1.4413
-     - 1.4413
-     - disable 176 ps, enable 315 ps
-   * - power-up, VDDD late
-     - 1.2079
-     - 1.2079
-     - ends with ``sh`` 2.399 V, ``out`` 1.350 V
-   * - power-up, no VDDD
-     - 1.2002
-     - 1.2002
-     - ends with ``sh`` 2.400 V, ``out`` 1.350 V
+     - ``en_h``
+     - VDRV
+     - −0.012 mV
+     - 2.81 mV
+   * - switching
+     - ``sh``
+     - VMID
+     - +0.010 mV
+     - 4.38 mV
+   * - switching
+     - ``shift_on``
+     - VDRV
+     - −0.002 mV
+     - 0.81 mV
+   * - switching
+     - ``shift_off``
+     - VMID
+     - −0.001 mV
+     - 0.07 mV
+   * - switching
+     - ``en_l``, ``gate_off``
+     - VMID, 0 V
+     - 0.000 mV
+     - 0.02 mV
+   * - parked (code 63)
+     - ``gp``
+     - VDRV
+     - −0.006 mV
+     - 4.85 mV
+   * - parked (code 63)
+     - NAND series node
+     - VDRV
+     - −0.041 mV
+     - 7.90 mV
+   * - parked (code 63)
+     - ``gn``
+     - 0 V
+     - −0.006 mV
+     - 2.48 mV
+   * - parked (code 63)
+     - ``midn``
+     - VMID
+     - +0.032 mV
+     - 1.80 mV
+   * - parked (code 63)
+     - ``sh``
+     - VDRV
+     - −0.001 mV
+     - 0.97 mV
+   * - parked (code 63)
+     - ``en_h``
+     - VMID
+     - +0.001 mV
+     - 0.73 mV
+   * - parked (code 63)
+     - ``shift_on``, ``shift_off``
+     - VMID, VDRV
+     - 0.000 mV, −0.001 mV
+     - 0.22 mV, 0.01 mV
 
-The parked ratio stays inside 0.859 to 1.148 at every corner and swing (0.892
-to 1.079), and every MP2 and CN pair at the code 0 operating point stays at or
-below 1.02 V. At ``slow_hot`` with the code 63 swing a parked ``out`` swings
-from 0.88 to 1.53 V and MN2 pulls ``midn`` down to 1.10 V, 40 mV below VMID,
-with 28 mV rms of ripple. The row in the bench drives the final gates of seven
-more units beside the unit under test, so its VDRV current is that of a full
-row, and the rail currents of the parked cases are those of the row's carrier
-buffers and of the reference.
-
-The stress limit is met at ``slow_hot`` in the steady cases and missed
-elsewhere. Most misses are static pairs across a full domain at exactly 1.2 V
-that carry 10 to 40 mV of coupled ripple, which puts them above 1.2 V rms:
-``en_h`` against VMID while switching, ``gn`` against VMID in the parked state.
-In the window runs MN1 is released before ``sh`` has fallen, and MP2 holds
-VPARK against a low ``out`` for a few periods (1.51 V at ``fast_cold``). At
-power-up ``en_h`` lags the 200 ns VDRV ramp behind its weak pull-up. Each miss
-is listed in ``signoff/pending`` with its figures.
+``sl`` (VMID while switching, 85 mV rms of ripple) and ``park`` (VREF while
+switching) are not full-domain nodes, because every device under them has a
+gate or a terminal on VREF. ``midn`` is the largest offset, 0.032 mV at code 63,
+against the 0.05 mV at which a static pair would print 1.2001 V.
 
 Ports
 -----
@@ -506,47 +720,39 @@ Ports
      -
      - top plate of the unit capacitor, joined to the other units in the array
 
-You must change EN only while LO is low, and you must keep LO running while EN
-is high. Park every unit before you stop LO, because a unit whose carrier stops
-with ``out`` at a rail holds its cascode above 1.2 V at fast_cold.
+Your code register must change EN at the LO rise, and each EN edge must arrive
+within 34 ps of it. You must keep LO running while EN is high. Park every unit
+before you stop LO, because a unit whose carrier stops with ``out`` at a rail
+holds its cascode above 1.2 V at fast_cold.
 
 Sequencing and power-up
 -----------------------
 
 Four rules govern how a unit changes state, where its parked levels come from
 and how it comes up. The unit bench checks the first, second and fourth on
-the schematic unit. The VPARK decoupling waits for the array.
+the schematic unit and on the merged extraction. The VPARK decoupling waits
+for the array.
 
 EN window
 ~~~~~~~~~
 
-A unit that is being parked keeps its last switching level until its state nets
-have settled. Take the LO fall as time zero, the EN change at :math:`t_{EN}`,
-and the sequence delay :math:`t_{seq}` from carrier gating to settled ``sl``
-and ``sh``. One cascode then carries :math:`V_{hold}` from drain to source
-until :math:`t_{EN} + t_{seq}` (MP2 when ``out`` is low, MN2 when it is high),
-about 1.6 V at 2.4 V. Its one-period rms stays within the 1.2 V stress limit
-only if
+LO reaches ``out`` late. In the switching runs ``out`` rises 235 ps after the
+LO rise and falls 265 ps after the LO fall at tt (276 ps and 357 ps at
+``slow_hot``, 199 ps and 221 ps at ``fast_cold``, ``out_delay_rise_ps`` and
+``out_delay_fall_ps`` in ``benches/pa_unit/results.txt``). Take the LO rise as
+time zero. ``out`` is then low from 57 ps to 235 ps at tt, from 149 ps to
+276 ps at ``slow_hot`` and from 13 ps to 199 ps at ``fast_cold``, and MP1 is
+off in that span. A disable that starts at the LO rise must therefore gate MN1
+after ``out`` has fallen, take ``en_h`` to the NAND before ``lo_h`` rises
+again, and engage the parked path within the 150 ps hold, all in a span of
+about 130 to 190 ps. An enable must release MN1 only after ``sh`` has fallen,
+and ``sh`` must have fallen before the next ``lo_h`` rise.
 
-.. math::
-
-   t_{EN} + t_{seq} \le T \left( \frac{1.2\ \mathrm{V}}{V_{hold}} \right)^2
-
-With T = 417 ps and 1.6 V, the bound is 234 ps, which is 26 ps after LO rises
-(hand calculation). EN must therefore change at least :math:`t_{seq}` less
-26 ps before LO rises.
-
-The unit bench measures :math:`t_{seq}` of the disable as 226 ps at tt,
-333 ps at ``slow_hot`` and 183 ps at ``fast_cold``. At the worst corner the
-rule asks EN to change 307 ps before LO rises, which is earlier than the LO
-fall, so **no EN time within the LO-low half meets the rule yet**. The state
-path (slice, ``park``, ``en_l``, shifter, ``sh``) must become faster before a
-window can be stated (``scope:review:en_window`` in ``signoff/pending``).
-Until then the unit bench runs EN at the LO fall and 34 ps after it, the
-window that a 200 ps sequence delay would give (``sizing.SEQUENCE_DELAY_S``).
-Both runs meet the stress limit at ``slow_hot`` and miss it at tt and
-``fast_cold`` (Results above), because the cascodes hold a level while the
-parked path takes over, rather than through the hold that this rule assumes.
+The unit bench runs EN at the LO rise and 34 ps after it. The static shifter
+takes 292 to 749 ps for the disable and releases MN1 0.6 to 1.8 ns before
+``sh`` falls on the enable, so the unit does not meet this window at any
+corner (Results, and *Limits of the static shifter*). The rows stand in
+``signoff/pending``.
 
 Parked gate level
 ~~~~~~~~~~~~~~~~~
@@ -568,16 +774,16 @@ of the parked runs is part of the stress measure at every corner.
      - VPARK − ``sl``
    * - tt
      - 1.35 V
-     - 0.331 V
-     - 1.019 V
+     - 0.330 V
+     - 1.020 V
    * - slow_hot
      - 1.29 V
-     - 0.302 V
-     - 0.988 V
+     - 0.301 V
+     - 0.990 V
    * - fast_cold
      - 1.35 V
-     - 0.362 V
-     - 0.988 V
+     - 0.361 V
+     - 0.989 V
 
 MP2's parked gate-to-drain stays below 1.05 V and 0.17 V or more above the
 level at which the review found MP2 overstressed.
@@ -603,45 +809,54 @@ Power-up without VDDD
 ~~~~~~~~~~~~~~~~~~~~~
 
 VDRV, VMID and VPARK track VDDPA at power-up, but nothing orders VDDD against
-them. Every code-driver output at 0 V means parked: with ``en_d`` at 0 V,
-``park`` is at VMID, ``en_l`` at VREF, and the shifter pulls ``en_h`` low, so
-MP1 is off, MN1 is off, ``sl`` is at VREF and CP is on. The unit bench ramps
-the PA rails over 200 ns with VDDD 5 ns after them and once with VDDD never
-applied, and the unit ends parked at every corner in both. The stress during
-these ramps is listed with the other misses. A regulator ramps in microseconds,
-so the bench's ramp is the harder case for the weak pull-up of ``en_h``.
+them. Every code-driver output at 0 V means parked: with ``en_d`` near 0 V,
+``park`` and ``gate_off`` are at VMID and ``en_l`` at 0 V, so the shifter's
+parking pull-down is on and its switching pull-down off, MP1 is off, MN1 is
+off, ``sl`` is at VREF and CP is on. Without VDDD, ``en_d`` is not driven and
+floats at about 0.3 V at the end of the ramp, which stays below the thresholds
+of ``park`` and ``gate_off``. The unit bench ramps the PA rails over 200 ns with
+VDDD 5 ns after them and once with VDDD never applied, and the unit ends
+parked at every corner in both. The NAND's series node is held at VDRV while
+parked, so it no longer lags the rails. The row's other units are parked in
+these runs too, as every EN is low at power-up. The stress during the ramps is
+still over the limit, 1.2005 to 1.2770 V, because the shifter's parked-side
+cascode holds its node at the floor over 0 V while the rails ramp and the
+latch resolves, and, with VDDD late, because the row's high-side carrier chain
+passes 1.2 V by up to 3.2 mV when LO starts.
 
 Cost of the array
 -----------------
 
 The study deck ``benches/study/array64.sp``, written by
 ``python -m embgrid.study deck``, holds 64 schematic units, their eight rows and
-one reference (2,004 sg13_lv devices), with the network on RF and the VPARK
+one reference (2,644 sg13_lv devices), with the network on RF and the VPARK
 decoupling behind a 1 nH feed. Every unit switches (code 64). You time it with
 ``python -m embgrid.study run``, which runs 10 ns at tt on one thread with a
 5 ps maximum step and schedules the runs of one CI from that speed.
 
-.. list-table:: Cost of 64 schematic units (``python -m embgrid.study run``, ngspice-45, 8-core machine otherwise idle)
+.. list-table:: Cost of 64 schematic units (``python -m embgrid.study run``, ngspice-45, 8-core machine with three to six other simulations running)
    :header-rows: 1
 
    * - Figure
      - Value
    * - simulation speed
-     - 28.3 s per simulated ns, 14.1 ms per device and ns
+     - 36.4 s per simulated ns, 13.8 ms per device and ns
    * - one CI (9 ``amam`` runs of 36 ns, 6 ``pa`` runs of 10 ns)
-     - 384 simulated ns, 181 CPU-minutes
+     - 384 simulated ns, 233 CPU-minutes
    * - simulation time on 8 cores
-     - 33.9 minutes (limit 45)
+     - 43.7 minutes (limit 45)
    * - on 4 cores
-     - 50.9 minutes (limit 60)
+     - 65.5 minutes (limit 60)
    * - on 2 cores
-     - 91.4 minutes (limit 60)
+     - 117.7 minutes (limit 60)
 
 DRC, LVS and the extractions (about 10 minutes on 8 cores) come on top. The
-schematic unit costs more per device than the extracted stacks of the review
-(9.3 ms), so the figures are measured again on the extracted unit. The
-two-core figure is over its limit and stands in ``signoff/pending`` as
-``ci:two_cores``.
+latch shifter raised the unit from 29 to 39 transistors, and the array's
+cost with it (28.3 s per ns for the 2,004 devices of the unit before this
+one). The figures of the finger-merged extraction, which the array will
+simulate, are on the Extraction views page; the four-core and two-core
+figures are over their limits and stand in ``signoff/pending`` as
+``ci:four_cores`` and ``ci:two_cores``.
 
 AM-AM before the array
 ----------------------
@@ -651,55 +866,48 @@ tt slow_hot`` runs 64 copies of the finger-merged unit with their eight rows,
 one reference, the network and the 1 nH VPARK feed with its decoupling (and
 once more with VPARK from an ideal source) through the codes 8, 16, 24, 32,
 40, 48, 56 and 63, eight periods for the first code and six for each later
-one, every EN edge at a LO fall. It takes the fundamental at the load in every
-period, fits the gain through the origin over the last period of each code,
-and splits the deviation into the feed's share and the rest. Its figures are
-in ``benches/study/staircase_results_merged.txt``.
+one. Each later code starts at an LO fall, and its EN edges come at the LO rise
+half a period later, the phase of the port table (Ports). It takes the
+fundamental at the load in every period and the mean of VREF over the last
+period of each code, fits the gain through the origin over the last period of
+each code, and splits the deviation into the feed's share and the rest. Its
+figures are in ``benches/study/staircase_results_merged.txt``, and those of 64
+schematic units (``python -m embgrid.study staircase``) in
+``benches/study/staircase_results.txt``.
 
-The array does not settle in these runs, so neither the fitted deviation nor
-its split is measured yet. At tt the level follows the code up to code 48 and
-then falls, and the last two periods of a code differ by up to 7.5 LSB. At
-``slow_hot`` the levels fall from code 32 on. The fits (15.9 LSB at tt and
-66.0 LSB at ``slow_hot`` with the feed) describe this fault and not the
-AM-AM curve, and the feed's share (0.61 and 0.48 LSB) comes from the same
-unsettled runs. The sizing module predicts 0.41 LSB for the feed on these
-codes.
+The array does not settle in these runs on either netlist, so neither the
+fitted deviation nor its split is measured. On the merged netlist at tt, the
+load level rises with the code up to 1.13 V at code 40 and then falls to
+0.24 V at code 63, and the last two periods of a code differ by up to 8.9
+LSB. The periods of each code (``levels.txt`` in the run folder) show why: the
+level of a newly enabled code rises for four to six periods, and at codes 48,
+56 and 63 it first drops, by up to 48 LSB, and recovers only part of the way
+before the next code. At ``slow_hot`` the level stays below 0.27 V at every
+code and falls from code 24 on, so the units enabled in the array hardly drive
+the load there. The schematic units do the same (at tt up to 1.18 V at code
+48 and 0.32 V at code 63, at ``slow_hot`` below 0.37 V). The fitted deviations (47 LSB at tt and 79 LSB at
+``slow_hot`` on the merged netlist) describe this fault and not the AM-AM
+curve.
 
-The study found two faults, which the unit bench with one unit did not show:
+VREF rises with the code at every corner and with either VPARK supply: on the
+merged netlist from 0.33 V at code 8 to 0.52 V at code 63 at tt and from
+0.30 V to 0.50 V at ``slow_hot``. At code 8 that is the level of the unit
+bench's parked runs, with one unit on the reference (``sl_op_v``, 0.3299 V at
+tt and 0.3005 V at ``slow_hot`` on the merged netlist). What drops the level at the higher codes has
+not been found. The unit bench's window runs show that an enabling unit
+releases MN1 0.6 to 1.8 ns before ``sh`` falls (Limits of the static
+shifter), and eight units enable at once at every code step, but the staircase
+keeps only ``out``, ``rf``, VPARK, VREF and the VDDPA current, which cannot
+tell that apart from the VREF rise or a fault in the rows. Both stand in
+``signoff/pending`` (``scope:study:amam``, ``scope:vref_load``).
 
-* The row's high-side latch drove the last carrier stage directly. Loaded by
-  eight units, that stage's Miller charge held the latch short of the rail,
-  ``lo_h`` never fell below 1.9 V at ``slow_hot`` and every MP1 of the row
-  stayed on. The carriers are now three tapered stages from ``lo_b`` (Drivers),
-  and the unit bench row drives the final gates of seven more units. In a deck
-  of one row of eight units, ``lo_h`` then swings over its full domain at tt
-  and ``slow_hot``, and MP1 and MN1 overlap for about 75 ps a period, as they
-  do in the unit bench.
-* A unit that is enabled while the array runs holds ``en_h`` about 0.5 V below
-  VDRV for many nanoseconds. The kick from ``en_l`` lifts ``en_h`` only part of
-  the way, and only the weak pull-up finishes the release, so ``gp`` does not
-  reach VMID and each later code falls short (1.80 V at full code in one row
-  of eight at tt, against the 2.27 V at the load of the unit bench's switching
-  run). The unit
-  bench now takes ``en_h`` over the last period before the disable in the
-  window runs (``en_h_on_v``, at least VDRV − 0.05 V), which every corner
-  misses at 1.86 to 1.91 V. A pull-up from VDRV gated by ``sh`` was tried in
-  the one-row deck at four sizes. Series pairs of 0.3 µm by 0.5 µm and
-  0.3 µm by 0.13 µm left ``en_h`` at 1.89 to 2.05 V six periods after the
-  enable, and pairs of 0.5 µm and 1 µm by 0.13 µm held parked units out of
-  their parked state (the 1 µm pair at tt and ``slow_hot``, the 0.5 µm pair at
-  ``slow_hot``) and pulled VREF up to 0.66 V. The
-  0.3 µm by 0.13 µm keeper, put into the schematic and run through the whole
-  unit bench, raised the window runs' stress to 1.69 to 2.01 V and the disable
-  delay to 346 to 442 ps, because the keeper fights the cascode pair when the
-  unit parks, and ``en_h`` still reached only 2.00 to 2.18 V, so it was taken
-  out again. These runs used scratch decks and a schematic change that are not
-  kept in the project.
-
-VREF also rose with the code in the first 64-unit runs (0.40 V at code 8 to
-0.67 V at code 63 at tt), which the reference, simulated with one unit, has
-not shown. Whether that rise outlives the ``en_h`` fault is not known yet. The
-speed of the study runs is on the Extraction views page.
+Two faults that the study found earlier, with one unit in the unit bench not
+showing them, are mended: the row's high-side latch no longer drives the last
+carrier stage directly (the carriers are three tapered stages from ``lo_b``,
+Drivers), and a unit enabled while the array runs now takes ``en_h`` to VDRV
+(``en_h_on_v`` is met at every corner on both netlists, 2.4000 V at tt over
+the last period before the disable), where the shifter before the latch held
+it about 0.5 V below VDRV.
 
 Status
 ------
@@ -707,10 +915,16 @@ Status
 ``pa_unit`` is laid out from its primitives at the array pitch, passes
 ``drc``, ``lvs`` and ``pex`` in ``signoff`` and the kit's KLayout LVS, and the
 benches simulate its finger-merged KLayout extraction (Extraction views page).
-The unit bench runs the schematic and the extraction at every corner. Neither
-meets the stress limit at tt and ``fast_cold`` and in the power-up ramps, and
-the sequence delay leaves no EN window. Each miss is listed in
-``signoff/pending``. A unit enabled while the array runs does not release its
-shifter fully (``en_h_on_v``), so the AM-AM study of 64 extracted units does
-not settle. ``pa_row`` and ``sl_reference`` have no layout yet, and the ``pa``
-and ``amam`` benches and the VPARK decoupling in the array do not exist yet.
+The unit bench runs the schematic and the extraction at every corner. Every
+switching and parked case meets the stress row on the schematic, and on the
+extraction all but one: MN1's drain to gate in the tt run with 63 parked units
+at 1.2001 V. ``en_h`` now reaches VDRV after an enable at every corner on both
+netlists, but only 1.0 to 2.5 ns after EN, and the window and power-up runs
+miss the stress row, the disable delay, the hold and the release at every
+corner, because the static shifter resolves slowly (Limits of the static
+shifter). Each miss is listed in ``signoff/pending`` with its figure. The unit
+has 39 transistors, 41.31 with its shares, against a budget of 36
+(``pa_unit:device_budget``). The AM-AM staircase of 64 units does not settle
+on either netlist. ``pa_row`` and ``sl_reference`` have no layout yet, and the
+``pa`` and ``amam`` benches and the VPARK decoupling in the array do not exist
+yet.

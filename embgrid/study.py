@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from embgrid import sizing, tech, views
+from embgrid import benches, sizing, tech, views
 from embgrid.measure.raw import OPERATING_POINT, TRANSIENT, read_raw
 from embgrid.measure.stress import netlist_devices, sliding_rms
 from embgrid.measure.unit import crossings, fundamental
@@ -66,6 +66,7 @@ STAIRCASE_CODES = (8, 16, 24, 32, 40, 48, 56, 63)
 STAIRCASE_CORNERS = ("tt", "slow_hot")
 FEEDS = ("feed", "ideal")
 LOAD_NODE = "v(out)"
+VREF_NODE = "v(vref)"
 STAIRCASE_RAW = "staircase.raw"
 RESULTS = STUDY / "staircase_results.txt"
 SETTLED_LSB = 0.05
@@ -574,7 +575,12 @@ def staircase_steps(codes=STAIRCASE_CODES, first=FIRST_PERIODS, dwell=CODE_PERIO
 
 
 def enable_line(unit, steps):
-    """The EN source of one unit: high from the first code that holds it, never low again."""
+    """The EN source of one unit: high from the first code that holds it, never low again.
+
+    A later code's EN edge comes at the LO rise half a period after the code's
+    start, the phase at which the code register changes EN (Power unit page,
+    Ports).
+    """
     holding = next((step for step in steps if step.code > unit), None)
     if holding is None:
         return f"ven{unit} en{unit} 0 0"
@@ -607,7 +613,7 @@ def staircase_deck(corner_name, feed="feed", unit=None, includes=None, command=N
     # The drawn decap is MIM, so it follows the capacitor corner as the units do
     mim_scale = sizing.CAP_CORNER_SCALE[entry.cap]
     values = _values(entry, path, feed=feed == "feed", mim_scale=mim_scale)
-    values.update({f"tcode{step.code}": step.start for step in steps[1:]})
+    values.update({f"tcode{step.code}": step.start + benches.EN_PHASE_S for step in steps[1:]})
     stop = steps[-1].stop + LO_EDGE_S
     codes = " ".join(str(step.code) for step in steps)
     supply = ("VPARK comes through the 1 nH, 1 ohm feed with an ideal decap of the figure that\n"
@@ -621,8 +627,9 @@ def staircase_deck(corner_name, feed="feed", unit=None, includes=None, command=N
         f"* matching network. {supply} Every unit has its own EN, and",
         f"* units 0 to n-1 switch at code n. The codes {codes} follow each other,",
         f"* the first for {steps[0].periods} carrier periods from the start and each later one for "
-        f"{steps[1].periods},",
-        "* with its EN edges at an LO fall. The kit paths are those of $PDK_ROOT. Run it in",
+        f"{steps[1].periods}",
+        "* from an LO fall, with its EN edges at the LO rise half a period later. The kit",
+        "* paths are those of $PDK_ROOT. Run it in",
         f"* its run folder, where it writes {STAIRCASE_RAW}.",
         "",
         *_kit_lines(entry, models),
@@ -630,14 +637,14 @@ def staircase_deck(corner_name, feed="feed", unit=None, includes=None, command=N
         *(f".include {name}" for name in includes),
         "",
         *_circuit([f"en{index}" for index in range(sizing.UNITS)], feed=feed == "feed"),
-        "* thermometer EN, each edge at an LO fall",
+        "* thermometer EN, each edge at an LO rise",
         *(enable_line(index, steps) for index in range(sizing.UNITS)),
         "vlo LO 0 pulse(0 'vddd' 'per/2' 'tlo' 'tlo' 'per/2-tlo' 'per')",
         "",
         ".control",
         f"pre_osdi {osdi}",
         "option num_threads=1",
-        f"save {LOAD_NODE} v(rf) v(VPARK) i(vddpa)",
+        f"save {LOAD_NODE} v(rf) v(VPARK) {VREF_NODE} i(vddpa)",
         f"tran {_time(STEP_S)} {_time(stop)} 0 {_time(MAX_STEP_S)}",
         f"write {STAIRCASE_RAW}",
         ".endc",
@@ -662,6 +669,7 @@ def write_staircase_decks(path=sizing.SPEC_PATH):
 class Level:
     code: int
     periods: tuple
+    vref: float = None  # mean of VREF over the last period, in V
 
     @property
     def last(self):
@@ -672,8 +680,9 @@ class Level:
         return self.periods[-2]
 
 
-def read_levels(raw, steps, node=LOAD_NODE):
-    """Fundamental amplitude at the load in every carrier period of every code, in V."""
+def read_levels(raw, steps, node=LOAD_NODE, vref=VREF_NODE):
+    """Fundamental amplitude at the load in every carrier period of every code, in V, with the mean
+    of VREF over the last period of each code."""
     try:
         plots = [plot for plot in read_raw(raw) if plot.name == TRANSIENT]
     except ValueError as error:
@@ -681,12 +690,7 @@ def read_levels(raw, steps, node=LOAD_NODE):
     if len(plots) != 1:
         raise StudyError(f"{raw} holds {len(plots)} transient plots, not one")
     plot = plots[0]
-    for name in ("time", node):
-        if name not in plot.vectors:
-            raise StudyError(f"{raw} has no vector {name}")
-        if not np.all(np.isfinite(plot.vectors[name])):
-            raise StudyError(f"{raw}: {name} holds NaN or infinite values")
-    time_s, values = plot.vectors["time"], plot.vectors[node]
+    time_s, values, vref_values = (_finite(plot, name, raw) for name in ("time", node, vref))
     if time_s[-1] < steps[-1].stop * (1 - 1e-9):
         raise StudyError(f"{raw} ends at {time_s[-1] * 1e9:.4g} ns, before code {steps[-1].code} "
                          f"ends at {steps[-1].stop * 1e9:.4g} ns")
@@ -696,8 +700,15 @@ def read_levels(raw, steps, node=LOAD_NODE):
         for index in range(step.periods):
             begin = (step.first_period + index) * PERIOD_S
             amplitudes.append(abs(fundamental(time_s, values, sizing.CARRIER_HZ, begin, begin + PERIOD_S)))
-        levels.append(Level(step.code, tuple(amplitudes)))
+        levels.append(Level(step.code, tuple(amplitudes),
+                            period_mean(time_s, vref_values, step.stop - PERIOD_S, step.stop)))
     return levels
+
+
+def period_mean(time_s, values, start, stop, points=512):
+    """Time average of a sampled waveform from start to stop, on a uniform grid."""
+    grid = np.linspace(start, stop, points, endpoint=False) + 0.5 * (stop - start) / points
+    return float(np.mean(np.interp(grid, time_s, values)))
 
 
 @dataclass(frozen=True)
@@ -975,8 +986,9 @@ def staircase_lines(unit, runs, command, path=sizing.SPEC_PATH):
         f"# AM-AM staircase of 64 units, generated by {command}",
         f"unit netlist: {unit.shown} ({unit.label})",
         f"codes: {' '.join(str(step.code) for step in steps)}, the first for {steps[0].periods} carrier periods "
-        f"from the start, each later one for {steps[1].periods} from an LO fall",
-        f"level: fundamental at the load ({LOAD_NODE}) over the last period of each code",
+        f"from the start, each later one for {steps[1].periods} from an LO fall, EN at the LO rise half a period later",
+        f"level: fundamental at the load ({LOAD_NODE}) over the last period of each code, and the mean of VREF "
+        "over that period",
         "settled: the last two periods of every code differ by less than "
         f"{SETTLED_LSB} LSB",
         f"runs: ngspice, one thread each, {MAX_STEP_S * 1e12:g} ps maximum step, at most {JOBS} at once, "
@@ -1003,11 +1015,12 @@ def staircase_lines(unit, runs, command, path=sizing.SPEC_PATH):
                 f"  {title}",
                 f"    run: {run.devices} sg13_lv devices, {timing.simulated_ns:.3f} simulated ns, "
                 f"{timing.wall_s:.0f} s wall, {timing.cpu_s:.0f} s CPU, {timing.cpu_per_ns:.2f} s per ns",
-                f"    {'code':>4}  {'load V':>8}  {'LSB':>7}  {'error LSB':>9}  {'last two LSB':>12}",
+                f"    {'code':>4}  {'load V':>8}  {'LSB':>7}  {'error LSB':>9}  {'last two LSB':>12}  {'VREF V':>7}",
             ]
             for level in staircase.levels:
+                vref = "not read" if level.vref is None else f"{level.vref:.4f}"
                 lines.append(f"    {level.code:>4}  {level.last:>8.5f}  {level.last / staircase.gain:>7.3f}  "
-                             f"{staircase.error(level):>9.3f}  {staircase.settle(level):>12.4f}")
+                             f"{staircase.error(level):>9.3f}  {staircase.settle(level):>12.4f}  {vref:>7}")
             lines += [
                 f"    gain {1000.0 * staircase.gain:.3f} mV a code, fitted deviation {staircase.deviation:.3f} LSB",
                 f"    settling: largest last-two-period difference {worst:.4f} LSB at code {worst_code}, "

@@ -315,21 +315,26 @@ def test_staircase_enable_sources():
 
 
 def test_staircase_code_sequence():
-    print("staircase deck: codes 8 to 63 in their periods, every EN edge at an LO fall")
+    print("staircase deck: codes 8 to 63 in their periods, every later EN edge at the LO rise half a period in")
     text = study.staircase_deck("slow_hot")
     values = params(text)
     period = values["per"]
     sources = [line for line in text.splitlines() if line.startswith("ven")]
     expected = [(8, 0, 8), (16, 8, 6), (24, 14, 6), (32, 20, 6), (40, 26, 6), (48, 32, 6), (56, 38, 6), (63, 44, 6)]
     assert [(step.code, step.first_period, step.periods) for step in study.staircase_steps()] == expected
+    previous = 0
     for code, first, count in expected:
-        # the LO pulse falls at every whole period after the first
+        # the LO pulse falls at every whole period after the first and rises half a period later
         if first:
-            assert values[f"tcode{code}"] == pytest.approx(first * period, rel=1e-5)
-        for offset in (0.5, count - 0.5):
+            assert values[f"tcode{code}"] == pytest.approx((first + 0.5) * period, rel=1e-5)
+            moment = (first + 0.45) * period
+            high = [enable_at(line, moment, values) > values["vddd"] / 2 for line in sources]
+            assert high == [unit < previous for unit in range(64)], (code, "before the LO rise")
+        for offset in (0.6, count - 0.5):
             moment = (first + offset) * period
             high = [enable_at(line, moment, values) > values["vddd"] / 2 for line in sources]
             assert high == [unit < code for unit in range(64)], (code, offset)
+        previous = code
     assert "vlo LO 0 pulse(0 'vddd' 'per/2' 'tlo' 'tlo' 'per/2-tlo' 'per')" in text
     assert f"tran 2p {study._time(50 * period + 20e-12)} 0 5p" in text
 
@@ -373,8 +378,9 @@ def test_staircase_steps_refuse(codes, first, dwell):
 PERIOD = 1.0 / sizing.CARRIER_HZ
 
 
-def staircase_raw(path, amplitudes, steps, node="v(out)", cut=0.0):
-    """A transient plot whose load carries each period's amplitude, on an uneven grid."""
+def staircase_raw(path, amplitudes, steps, node="v(out)", cut=0.0, vref_node="v(vref)"):
+    """A transient plot whose load carries each period's amplitude, on an uneven grid, and whose
+    VREF steps by 10 mV a period from 0.4 V."""
     rng = np.random.default_rng(7)
     stop = steps[-1].stop + 20e-12 - cut
     time = np.unique(np.concatenate([[0.0, stop], rng.uniform(0.0, stop, 40 * 256)]))
@@ -382,7 +388,8 @@ def staircase_raw(path, amplitudes, steps, node="v(out)", cut=0.0):
     index = np.minimum((time / PERIOD).astype(int), len(envelope) - 1)
     values = 1.2 + envelope[index] * np.cos(2 * np.pi * sizing.CARRIER_HZ * time + 0.3) \
         + 0.05 * np.cos(6 * np.pi * sizing.CARRIER_HZ * time)
-    write_raw(path, [("Transient Analysis", {"time": time, node: values, "v(rf)": values})])
+    vref = 0.4 + 0.01 * index
+    write_raw(path, [("Transient Analysis", {"time": time, node: values, "v(rf)": values, vref_node: vref})])
     return path
 
 
@@ -402,10 +409,14 @@ def test_levels_from_raw(tmp_path):
         assert level.periods == pytest.approx(expected, rel=2e-3)
     staircase = study.Staircase(tuple(levels))
     assert staircase.values == pytest.approx({8: 0.3, 16: 0.6, 32: 1.2}, rel=2e-3)
+    # VREF over the last period of each code: periods 2, 4 and 6 of the raw file
+    print(f"  VREF: {', '.join(f'{level.vref:.5f}' for level in levels)} V, against 0.42, 0.44 and 0.46 V")
+    assert [level.vref for level in levels] == pytest.approx([0.42, 0.44, 0.46], abs=5e-4)
 
 
 @pytest.mark.parametrize("change, message", [
     ("node", "no vector v\\(out\\)"),
+    ("vref", "no vector v\\(vref\\)"),
     ("nan", "NaN"),
     ("short", "before code 32 ends"),
     ("truncated", "truncated"),
@@ -418,6 +429,8 @@ def test_levels_refuse(tmp_path, change, message):
     raw = tmp_path / "staircase.raw"
     if change == "node":
         staircase_raw(raw, amplitudes, steps, node="v(top)")
+    elif change == "vref":
+        staircase_raw(raw, amplitudes, steps, vref_node="v(vpark)")
     elif change == "short":
         staircase_raw(raw, amplitudes, steps, cut=30e-12)
     elif change != "missing":
@@ -426,7 +439,7 @@ def test_levels_refuse(tmp_path, change, message):
         if change == "nan":
             header, _, values = data.partition(b"Binary:\n")
             table = np.frombuffer(values, dtype="<f8").copy()
-            table[100] = np.nan
+            table[4 * 25 + 1] = np.nan  # v(out) in row 25 of time, v(out), v(rf) and v(vref)
             data = header + b"Binary:\n" + table.tobytes()
         else:
             data = data[:-100]
@@ -531,6 +544,7 @@ def test_results_lines():
     assert "unit netlist: cells/pa_unit.spice (schematic)" in text
     assert "status: every code of every run settled" in text
     assert "27.60 s per ns" in text
+    assert "last two LSB   VREF V" in text and "not read" in text
     assert f"with the feed: {fed.deviation:.3f} LSB, over the 1 LSB limit" in text
     assert fed.deviation > 1.0
     assert "ideal VPARK (parked path and the rest): 0.000 LSB, within their 0.6 LSB" in text
