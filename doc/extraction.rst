@@ -359,8 +359,9 @@ per transistor but no capacitance. ``embgrid.extract`` (below) therefore
 merges the klayout-pex fingers into one device each and writes the schematic's
 port order and names. ``signoff/pa_array.toml`` gives its netlist of
 ``pa_unit`` to ``signoff`` as ``extracted = "build/merged/pa_unit.spice"``,
-which ``make merged`` writes, and ``signoff`` accepts it (``lvs`` matches 35
-devices and 12 ports, and ``pex`` reports its 323.7 fF).
+which ``make merged`` writes, and ``signoff`` accepts it (in
+``signoff run signoff/pa_array.toml`` on the latch-shifter layout, ``lvs``
+matches 42 devices and 12 ports, and ``pex`` reports its 474.1 fF).
 
 Merged netlist for the benches
 ------------------------------
