@@ -161,7 +161,7 @@ rules are given in full on the *Power unit* page (Sequencing and power-up).
      - EN changes no later than a stated time before LO rises, derived from
        the sequence delay and the 1.2 V limit. The bound is given on the
        *Power unit* page (EN window).
-     - Open. The unit's disable takes 292 to 749 ps over the corners on the
+     - Open. The unit's disable takes 300 to 762 ps over the corners on the
        schematic and 316 to 882 ps on the merged extraction (unit bench),
        which leaves no EN time by this rule (``scope:review:en_window``). The
        code register changes EN at the LO rise (*Power unit* page, Ports), and
@@ -374,7 +374,7 @@ duty.
      - The code register changes EN at the LO rise, which puts the change in
        the half period in which ``out`` is low at the stack, and the window
        runs put EN there and 34 ps later.
-     - Open. The static shifter takes 292 to 749 ps for the disable
+     - Open. The static shifter takes 300 to 762 ps for the disable
        (``pa_unit:bench:*:sequence_disable_ps``), and no shifter within the
        plan's rules meets the window (case S3 below).
    * - U3
@@ -453,7 +453,7 @@ then changed as the fix column says (the NAND's hold, the ``sh`` stage).
        With a static shifter the low side does not see the high-side state,
        so the shifter must resolve before the first ``lo_l`` fall after EN,
        or the NOR needs a state input that follows ``sh``.
-     - Open. ``release_ps`` in the window runs (−1788 to −568 ps,
+     - Open. ``release_ps`` in the window runs (−1837 to −574 ps,
        ``pa_unit:bench:*:release_ps``).
    * - S2
      - On the disable, ``en_h`` reaches the NAND after the next ``lo_h``
@@ -529,3 +529,20 @@ then changed as the fix column says (the NAND's hold, the ``sh`` stage).
      - Decide whether the rule applies to windows that hold a state change.
      - Open. The rule is applied as written, and the window misses of
        ``stress_dynamic_vrms`` are listed.
+   * - S11
+     - Found after the review, in the 64-unit AM-AM staircase at tt: VREF
+       rises with the code (0.33 V at code 8, 0.52 V at code 63), the NOR's
+       pull-down on ``park`` turns on, the high level of ``gn`` falls to
+       0.63 V and the load level falls from 1.13 V at code 40 to 0.24 V at
+       code 63. With VREF held at 0.3286 V by an ideal source the level rose
+       with every code to 2.15 V at code 63 (a scratch copy of the staircase
+       deck).
+     - high
+     - The NOR's input b is split: its pull-down takes ``gate_off`` (low
+       level VSSPA) and its series PMOS keeps ``park``, because ``gate_off``
+       on the PMOS put 1.1797 V of dynamic stress on it at tt and, with the
+       inputs swapped, 1.28 V on the parked runs (schematic unit bench runs
+       of those two forms, which are not kept).
+     - ``test_unit_vsspa_nmos_take_no_vref_net`` (with the NOR on ``park`` as
+       a planted case), the unit bench, and the staircases of
+       ``benches/study/staircase_results*.txt``.

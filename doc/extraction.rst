@@ -152,9 +152,9 @@ Results for pa_unit
 ``make merged`` runs the three extractions of ``build/gds/pa_unit.gds`` and the
 merge. The figures below come from
 ``.venv/bin/python -m embgrid.views --summary`` on each netlist, for the
-layout of the latch shifter (39 transistors and three ``cap_cmim``). The
-times are wall-clock times of one run on the 8-core machine while five
-simulations ran on other cores, as each command prints them (Magic's and the
+layout of the latch shifter with the split NOR (39 transistors and three
+``cap_cmim``). The times are wall-clock times of one run on the 8-core
+machine while four to eight simulations ran on other cores, as each command prints them (Magic's and the
 merge's from ``time``).
 
 .. list-table::
@@ -169,29 +169,29 @@ merge's from ``time``).
    * - Magic
      - ``signoff extract signoff/pa_array.toml pa_unit -D pa_unit_extracted=``
      - 166 (66 sg13_lv_nmos, 97 sg13_lv_pmos, 3 cap_cmim)
-     - 242
-     - 666.016 fF
-     - 3.6 s
+     - 245
+     - 670.313 fF
+     - 5.3 s
    * - kit LVS deck
      - ``.venv/bin/python -m embgrid.views pa_unit``
      - 42 (19 sg13_lv_nmos, 20 sg13_lv_pmos, 3 cap_cmim)
      - 0
      - 0
-     - 9.2 s
+     - 11.0 s
    * - klayout-pex 2.5D
      - ``.venv/bin/python -m embgrid.views pa_unit --pex``
      - 166
-     - 272
-     - 474.054 fF
-     - 82.8 s
+     - 276
+     - 476.694 fF
+     - 70.6 s
    * - merged
      - ``.venv/bin/python -m embgrid.extract pa_unit``
      - 42
-     - 250
-     - 474.054 fF
-     - 0.4 s
+     - 254
+     - 476.694 fF
+     - 1.1 s
 
-The merged netlist holds 71.2 % of Magic's capacitance. The deck's run is
+The merged netlist holds 71.1 % of Magic's capacitance. The deck's run is
 given a flat copy of the layout with the top cell's labels only, because in a
 hierarchical run the deck exports the p-well of the MN2 tub (``midn``) as an
 extra pin of ``cascode_stack`` once ``pa_stack`` sits inside another cell, and
@@ -205,8 +205,8 @@ final gates, into the network with the other 63 units' share, 6 ns, reltol
 1e-4, one thread). Each deck was written by
 ``python -m embgrid.benches tt switching`` (with ``--unit NETLIST --folder RUN``
 for the two extractions), run by ``ngspice -b deck.sp`` pinned to one core of
-the 8-core machine, one after another, while other simulations used five of
-the other cores, and measured by ``python -m embgrid.measure.unit RUN tt
+the 8-core machine, one after another, while four other simulations ran, and
+measured by ``python -m embgrid.measure.unit RUN tt
 switching``. The run time is the wall-clock time of ngspice.
 
 .. list-table:: Unit bench, switching at tt
@@ -219,46 +219,45 @@ switching``. The run time is the wall-clock time of ngspice.
      - Largest stress
      - Run time
    * - schematic
-     - 1.2520 V
-     - 0.9358 mA
-     - 39.4 ps, 43.7 ps
+     - 1.2577 V
+     - 0.9444 mA
+     - 38.7 ps, 42.5 ps
      - 1.2000 V
-     - 13.9 s
+     - 11.0 s
    * - Magic
-     - 1.2031 V
-     - 0.8950 mA
-     - 49.9 ps, 57.2 ps
+     - 1.2143 V
+     - 0.9070 mA
+     - 48.2 ps, 55.0 ps
      - 1.2000 V
-     - 35.4 s
+     - 22.6 s
    * - merged
-     - 1.2574 V (+4.5 % on Magic)
-     - 0.8774 mA (−2.0 %)
-     - 37.7 ps, 41.2 ps
+     - 1.2627 V (+4.0 % on Magic)
+     - 0.8844 mA (−2.5 %)
+     - 36.9 ps, 39.9 ps
      - 1.2000 V
-     - 9.9 s
+     - 10.5 s
 
 Every netlist meets the stress limit in this case, with a rail-to-rail pair of
 the state logic at exactly 1.2 V as the largest. The merged fundamental is
-4.5 % above Magic's and the VDDPA current 2.0 % below it: the merged netlist
+4.0 % above Magic's and the VDDPA current 2.5 % below it: the merged netlist
 has 71 % of Magic's wiring capacitance, and its transistors carry the kit's
 multi-finger fringe (cfrw divided by ng) where Magic's per-finger devices
-carry it once per finger, so ``out`` switches faster (38 ps rise against
-50 ps on Magic's netlist) and the stack loses less to its own charge. The
+carry it once per finger, so ``out`` switches faster (37 ps rise against
+48 ps on Magic's netlist) and the stack loses less to its own charge. The
 same fringe effect gives the 9.2 % on ``pa_stack`` alone (Check by
 simulation, above), where the stack's own devices are all of the charge.
 
 The unit bench runs on the merged netlist at every corner in ``make`` (the
 second bench run of the top-level Makefile, into ``build/pa_unit_merged``). Its
 figures are in ``benches/pa_unit/results_merged.txt``, and its misses stand in
-``signoff/pending`` under ``pa_unit:merged``. They are the schematic's misses,
-with a longer disable (440 to 443 ps at tt, 866 to 882 ps at ``slow_hot``
-and 316 to 318 ps at ``fast_cold``, against 398 to 400, 745 to 749 and 292 ps
-on the schematic), larger window and power-up stresses at tt (1.85 to 1.94 V
-and 1.2256 V against 1.69 to 1.75 V and 1.2020 to 1.2032 V), a hold that
-misses by 1 ps at tt in the early window where the schematic's misses by
-48 ps, and one steady miss of 0.1 mV: MN1's drain to gate in the tt run with
-63 parked units (1.2001 V), where the extracted ``midn`` sits 0.04 mV above
-VMID and ``gn`` carries its parked ripple.
+``signoff/pending`` under ``pa_unit:merged``. Every switching and parked case
+meets the stress row at every corner. The misses are the schematic's, with a
+longer disable (452 to 454 ps at tt, 885 to 895 ps at ``slow_hot`` and 326 to
+329 ps at ``fast_cold``, against 408 to 409, 761 to 762 and 300 to 301 ps on
+the schematic), larger window and power-up stresses at tt (1.93 to 2.00 V and
+1.2255 V against 1.74 to 1.84 V and 1.2018 to 1.2032 V), and a hold at tt that
+the early window run meets and the late one misses by 167 ps, where the
+schematic misses by 38 ps early and 1.5 ps late.
 
 Speed
 -----
@@ -270,11 +269,11 @@ rest on the merge. ``python -m embgrid.study speed --unit NETLIST --copies 1
 and the 1 nH VPARK feed with its decoupling), runs 10 ns of switching at tt on
 one thread with a 5 ps maximum step, and schedules the runs of one CI from
 that speed (nine ``amam`` runs of 36 ns and six ``pa`` runs of 10 ns, as the
-plan counts them). The figures below come from one run of each, for the unit
-with the latch shifter, on the 8-core machine while five to seven other
-simulations ran (the two speed commands with two runs at once each, a
-64-unit schematic run and the AM-AM staircases), so they are upper bounds
-for an idle machine.
+plan counts them). The figures below come from one run of each for the unit
+with the latch shifter, on the 8-core machine while four to seven other
+simulations ran, so they are upper bounds for an idle machine. The merged
+rows are of the layout with the split NOR. The Magic rows are of the layout
+before that change (666.016 fF of wiring), which has the same devices.
 
 .. list-table:: Speed of the unit netlists (``python -m embgrid.study speed``)
    :header-rows: 1
@@ -294,9 +293,9 @@ for an idle machine.
    * - merged (``--unit build/merged/pa_unit.spice``)
      - 1
      - 61
-     - 474.054 fF
-     - 0.887
-     - 0.843 mA
+     - 476.694 fF
+     - 0.702
+     - 0.849 mA
    * - Magic
      - 64
      - 10,580
@@ -306,14 +305,14 @@ for an idle machine.
    * - merged
      - 64
      - 2,644
-     - 474.054 fF
-     - 37.77
+     - 476.694 fF
+     - 39.16
      - 53.7 mA
 
-The merged netlist runs 2.1 times as fast as Magic's for one unit and 4.0
-times as fast for 64 units. Per device and simulated ns the two cost the same
-in the 64-unit decks (14.3 ms merged, 14.2 ms Magic), so the gain is the 4 to
-1 in device count that the finger merge gives.
+The merged netlist runs 2.7 times as fast as Magic's for one unit and 3.8
+times as fast for 64 units. Per device and simulated ns the two cost about the
+same in the 64-unit decks (14.8 ms merged, 14.2 ms Magic), so the gain is the
+4 to 1 in device count that the finger merge gives.
 
 .. list-table:: Simulation time of one CI from the 64-unit runs
    :header-rows: 1
@@ -324,25 +323,25 @@ in the 64-unit decks (14.3 ms merged, 14.2 ms Magic), so the gain is the 4 to
      - CI limit
    * - 8
      - 180.8 min
-     - 45.3 min
+     - 47.0 min
      - 45 min
    * - 4
      - 271.1 min
-     - 68.0 min
+     - 70.5 min
      - 60 min
    * - 2
      - 487.1 min
-     - 122.1 min
+     - 126.6 min
      - 60 min
 
 DRC, LVS and the extractions come on top. On the merged netlist the CI is
-over its limit on 8 cores by 0.3 minutes and over it on 4 and 2 cores, which
+over its limit on 8 cores by 2.0 minutes and over it on 4 and 2 cores, which
 ``ci:eight_cores``, ``ci:four_cores`` and ``ci:two_cores`` in
 ``signoff/pending`` state. The unit before the latch shifter (29 transistors,
 2,068 devices in 64 merged units) ran at 30.6 s per ns and fitted on 8 and 4
-cores. The 64 merged units now run at 37.8 s per ns, over the plan's 21 to
+cores. The 64 merged units now run at 39.2 s per ns, over the plan's 21 to
 25 s for the extracted array, with 2,644 devices against the plan's 2,300.
-Each device costs 14.3 ms per ns here, against the 9.3 ms that the review
+Each device costs 14.8 ms per ns here, against the 9.3 ms that the review
 measured on extracted stacks alone, from which the plan's budget was scaled.
 What in the unit makes its devices dearer (the drivers' small fast nodes, the
 parasitic capacitors or the reference and row circuits) has not been
@@ -360,8 +359,9 @@ merges the klayout-pex fingers into one device each and writes the schematic's
 port order and names. ``signoff/pa_array.toml`` gives its netlist of
 ``pa_unit`` to ``signoff`` as ``extracted = "build/merged/pa_unit.spice"``,
 which ``make merged`` writes, and ``signoff`` accepts it (in
-``signoff run signoff/pa_array.toml`` on the latch-shifter layout, ``lvs``
-matches 42 devices and 12 ports, and ``pex`` reports its 474.1 fF).
+``signoff run signoff/pa_array.toml`` on the latch-shifter layout with the
+split NOR, ``lvs`` matches 42 devices and 12 ports of ``pa_unit``, and
+``pex`` reports its 476.7 fF).
 
 Merged netlist for the benches
 ------------------------------

@@ -113,7 +113,7 @@ the decoupling of ``sl`` and ``sh`` to VMID touches a state net.
      - VREF
      - VMID
      - ``en_d``
-     - the ``sl`` inverter, the NOR into ``gn``
+     - the ``sl`` inverter, the NOR's series PMOS into ``gn``
    * - ``sl``
      - VMID
      - VREF
@@ -123,7 +123,8 @@ the decoupling of ``sl`` and ``sh`` to VMID touches a state net.
      - 0 V
      - VMID
      - ``en_d``
-     - the shifter's switching pull-down, ``en_l``
+     - the shifter's switching pull-down, ``en_l``, the NOR's pull-down into
+       ``gn``
    * - ``en_l``
      - VMID
      - 0 V
@@ -142,9 +143,14 @@ the decoupling of ``sl`` and ``sh`` to VMID touches a state net.
 
 ``sl`` and ``park`` stay on the VREF level, because ``sl`` carries about
 85 mV rms of ripple from MP2's switching drain and source, and a gate at 0 V
-under it would put a pair at 1.2 V with that ripple. The NOR takes ``park``
-for the same reason, so that its series PMOS node never sits a full domain
-from its gate while the unit switches.
+under it would put a pair at 1.2 V with that ripple. The NOR into ``gn`` has
+its park input split. Its series PMOS takes ``park``, so that the PMOS does not
+hold a full domain over the series node, whose ripple would then carry that
+pair over the limit (48 mV rms and 1.1797 V of dynamic stress at tt when the
+PMOS took ``gate_off``). Its pull-down takes ``gate_off``, whose low level is
+VSSPA. With the pull-down on ``park``, VREF rose with the code in 64-unit
+staircase runs, to 0.52 V at code 63, turned that pull-down on and held the
+high level of ``gn`` at 0.63 V (AM-AM before the array).
 
 The state shifter is a latch of two small inverters between VMID and VDRV on
 the nodes ``shift_on`` and ``shift_off``. A cascode pair (a PMOS with its gate
@@ -166,8 +172,8 @@ not wait for the latch. ``en_h`` is the inverse of ``sh``, so MP1 is gated
 one inverter after CP turns on and is released only after CP is off.
 
 The carrier is gated in the final stages. ``gp`` is the NAND of ``lo_h`` and
-``en_h`` and ``gn`` the NOR of ``lo_l`` and ``park``, each with the carrier
-input next to the output. While the unit is parked, a PMOS gated by ``en_h``
+``en_h`` and ``gn`` the NOR of ``lo_l`` and the park input, each with the
+carrier input next to the output. While the unit is parked, a PMOS gated by ``en_h``
 holds the NAND's series node at VDRV, because with ``en_h`` low and the
 carrier stopped (at power-up, or once LO stops after parking) that node has no
 other path and lags the rails by an NMOS threshold.
@@ -189,11 +195,11 @@ to 1.6 ns at ``slow_hot``, and a latch that is made
 weaker than the cascodes allow does not flip at all or holds the wrong state.
 Three things follow, and the unit bench shows each of them (Results):
 
-* On the enable, ``park`` releases MN1 one stage after EN, but ``sh`` falls
+* On the enable, the NOR releases MN1 one stage after EN, but ``sh`` falls
   only when the latch has resolved, 0.6 to 1.8 ns later. In between, ``out``
   is driven low in one half period and follows the top plate below ground in
   the other, and MP2 carries about 1.5 V rms.
-* On the disable, ``sl`` and ``sh`` reach half swing 292 to 749 ps after EN,
+* On the disable, ``sl`` and ``sh`` reach half swing 300 to 762 ps after EN,
   and ``en_h`` reaches the NAND after the next ``lo_h`` rise, so MP1 turns on
   once more after ``sl`` has fallen.
 * While the latch resolves, the PMOS of the pulling cascode holds its node at
@@ -237,7 +243,7 @@ units) and ``sl_reference`` (the parked-level reference, shared by the array).
    * - low side
      - VSSPA to VMID
      - ``gate_off`` (from ``en_d``), ``en_l`` (from ``gate_off``), the NOR of
-       ``lo_l`` and ``park`` into ``gn``, the row's low-side carrier
+       ``lo_l`` and the park input into ``gn``, the row's low-side carrier
    * - high side
      - VMID to VDRV
      - the state shifter (latch and cascodes), the ``sh`` and ``en_h``
@@ -253,7 +259,7 @@ within 0.05 mV of its rail and under 10 mV rms of ripple (Static nodes below).
 turns on. ``sl`` has a 16 µm NMOS and 152 fF to VMID, because CN's conductance
 follows ``sl`` and rectifies the ripple of ``midn`` (a 13.6 mV ``sl`` ripple
 put ``midn`` 83 µV above VMID), and CN is 16 µm for the same reason. The NOR's
-pull-down on ``park`` is 16 µm, so that the carrier input's 4 µm pull-down,
+pull-down on ``gate_off`` is 16 µm, so that the carrier input's 4 µm pull-down,
 which switches, changes ``gn``'s hold little.
 
 The carrier is buffered once per row and drives the final gates of the row's
@@ -331,8 +337,10 @@ with its subcircuit in ``cells/pa_unit.spice``, and ``signoff`` runs ``drc``,
      - one flat cell: the NMOS series devices in a tub whose ring's wide top
        is the PMOS well on ``vdd``, the two PMOS and the series-node hold
        stacked in that well, the series node on a Metal3 column of its own
-   * - NOR (``nor_*``)
-     - NMOS parallel pair on the substrate at VSSPA, PMOS series pair above
+   * - split NOR (``nors_*``)
+     - NMOS parallel pair on the substrate at VSSPA, PMOS series pair above;
+       the second input is two ports, ``bn`` on the NMOS pair and ``bp`` on
+       the PMOS pair
 
 Every body tap sits left of its device, and every port is a Metal3 column on
 the right of the primitive that runs over its full height. Blocks whose wells
@@ -511,7 +519,7 @@ rms over one period. The merged extraction is on the *Extraction views* page.
      - ``fast_cold``
    * - switching
      - 1.2000 (1.1233)
-     - 1.1400 (1.1289)
+     - 1.1400 (1.1169)
      - 1.2000 (1.1409)
    * - parked8
      - 1.2000 (1.1233)
@@ -523,23 +531,23 @@ rms over one period. The merged extraction is on the *Extraction views* page.
      - 1.2000 (1.1409)
    * - parked63
      - 1.2000 (1.1233)
-     - 1.1401 (1.0361)
+     - 1.1400 (1.0361)
      - 1.2000 (1.1409)
    * - window, EN at the LO rise
-     - 1.6850
-     - 2.0520
-     - 1.6357
+     - 1.7439
+     - 2.0548
+     - 1.6338
    * - window, EN 34 ps later
-     - 1.7530
-     - 2.0484
-     - 1.6357
+     - 1.8393
+     - 2.0530
+     - 1.6341
    * - power-up, VDDD late
      - 1.2032
-     - 1.2770
+     - 1.2794
      - 1.2024
    * - power-up, no VDDD
-     - 1.2020
-     - 1.2770
+     - 1.2018
+     - 1.2794
      - 1.2005
 
 .. list-table:: Other figures
@@ -550,54 +558,54 @@ rms over one period. The merged extraction is on the *Extraction views* page.
      - ``slow_hot``
      - ``fast_cold``
    * - ``out`` rise and fall (switching)
-     - 39.4 ps, 43.7 ps
-     - 85.5 ps, 64.0 ps
-     - 24.9 ps, 36.8 ps
+     - 38.7 ps, 42.5 ps
+     - 86.4 ps, 62.3 ps
+     - 24.9 ps, 35.8 ps
    * - VDDPA, VDRV, VPARK current (switching)
      - 0.94, 2.09, 0.23 mA
-     - 0.64, 1.88, 0.16 mA
-     - 1.05, 2.18, 0.29 mA
+     - 0.65, 1.88, 0.16 mA
+     - 1.06, 2.18, 0.28 mA
    * - parked ratio at codes 8, 32 and 63
-     - 0.886, 0.906, 0.957
-     - 0.901, 0.931, 1.076
-     - 0.879, 0.897, 0.926
+     - 0.898, 0.912, 0.964
+     - 0.908, 0.938, 1.095
+     - 0.894, 0.903, 0.929
    * - ``sl`` at the code 0 operating point
      - 0.330 V
-     - 0.301 V
+     - 0.300 V
      - 0.361 V
    * - ``out`` at code 63 (parked)
-     - 1.09 to 1.53 V
-     - 0.88 to 1.53 V
+     - 1.09 to 1.54 V
+     - 0.87 to 1.53 V
      - 1.17 to 1.49 V
    * - ``midn`` low at code 63 (parked)
      - 1.198 V
      - 1.135 V
      - 1.199 V
    * - disable and enable delay (window, EN at the LO rise)
-     - 398 ps, 1277 ps
-     - 749 ps, 2297 ps
-     - 292 ps, 962 ps
+     - 408 ps, 1284 ps
+     - 762 ps, 2307 ps
+     - 300 ps, 968 ps
    * - hold and release (window, EN at the LO rise)
-     - −48 ps, −842 ps
-     - −199 ps, −1787 ps
-     - −114 ps, −568 ps
+     - −38 ps, −848 ps
+     - −186 ps, −1798 ps
+     - −109 ps, −574 ps
    * - ``en_h`` over the last period before the disable
      - 2.4000 V
      - 2.2800 V
      - 2.4000 V
    * - ``en_h`` within 0.05 V of VDRV after EN
-     - 1371 ps
-     - 2443 ps
-     - 1037 ps
+     - 1378 ps
+     - 2453 ps
+     - 1043 ps
 
 Every steady case meets the stress limit at every corner, and ``en_h``
-reaches VDRV after an enable at every corner, but 1.0 to 2.4 ns after EN
+reaches VDRV after an enable at every corner, but 1.0 to 2.5 ns after EN
 rather than within one period. The window runs and the
 power-up ramps miss it for the reasons of *Limits of the static shifter*
 above: the latch releases ``sh`` too late on the enable, MP1 fires once more
 on the disable, and the pulling cascode holds its node at the floor. At
 power-up without VDDD the cascode of the parked side carries the same level
-while the rails ramp (1.2770 V at ``slow_hot``). With VDDD late, the worst pair
+while the rails ramp (1.2794 V at ``slow_hot``). With VDDD late, the worst pair
 is in the row's high-side carrier chain when LO starts (1.2032 V at tt). Each
 miss is listed in ``signoff/pending``.
 
@@ -621,12 +629,12 @@ offset is above the rail.
      - ``en_h``
      - VDRV
      - −0.012 mV
-     - 2.81 mV
+     - 2.82 mV
    * - switching
      - ``sh``
      - VMID
-     - +0.010 mV
-     - 4.38 mV
+     - +0.009 mV
+     - 4.37 mV
    * - switching
      - ``shift_on``
      - VDRV
@@ -636,12 +644,12 @@ offset is above the rail.
      - ``shift_off``
      - VMID
      - −0.001 mV
-     - 0.07 mV
+     - 0.28 mV
    * - switching
      - ``en_l``, ``gate_off``
      - VMID, 0 V
-     - 0.000 mV
-     - 0.02 mV
+     - 0.000 mV, +0.014 mV
+     - 0.29 mV, 4.48 mV
    * - parked (code 63)
      - ``gp``
      - VDRV
@@ -655,13 +663,13 @@ offset is above the rail.
    * - parked (code 63)
      - ``gn``
      - 0 V
-     - −0.006 mV
-     - 2.48 mV
+     - 0.000 mV
+     - 2.47 mV
    * - parked (code 63)
      - ``midn``
      - VMID
-     - +0.032 mV
-     - 1.80 mV
+     - +0.016 mV
+     - 1.79 mV
    * - parked (code 63)
      - ``sh``
      - VDRV
@@ -680,8 +688,9 @@ offset is above the rail.
 
 ``sl`` (VMID while switching, 85 mV rms of ripple) and ``park`` (VREF while
 switching) are not full-domain nodes, because every device under them has a
-gate or a terminal on VREF. ``midn`` is the largest offset, 0.032 mV at code 63,
-against the 0.05 mV at which a static pair would print 1.2001 V.
+gate or a terminal on VREF. The largest offsets are the NAND series node's
+−0.041 mV and ``midn``'s +0.016 mV at code 63, against the 0.05 mV at which a
+static pair would print 1.2001 V.
 
 Ports
 -----
@@ -749,7 +758,7 @@ about 130 to 190 ps. An enable must release MN1 only after ``sh`` has fallen,
 and ``sh`` must have fallen before the next ``lo_h`` rise.
 
 The unit bench runs EN at the LO rise and 34 ps after it. The static shifter
-takes 292 to 749 ps for the disable and releases MN1 0.6 to 1.8 ns before
+takes 300 to 762 ps for the disable and releases MN1 0.6 to 1.8 ns before
 ``sh`` falls on the enable, so the unit does not meet this window at any
 corner (Results, and *Limits of the static shifter*). The rows stand in
 ``signoff/pending``.
@@ -819,7 +828,7 @@ VDDD 5 ns after them and once with VDDD never applied, and the unit ends
 parked at every corner in both. The NAND's series node is held at VDRV while
 parked, so it no longer lags the rails. The row's other units are parked in
 these runs too, as every EN is low at power-up. The stress during the ramps is
-still over the limit, 1.2005 to 1.2770 V, because the shifter's parked-side
+still over the limit, 1.2005 to 1.2794 V, because the shifter's parked-side
 cascode holds its node at the floor over 0 V while the rails ramp and the
 latch resolves, and, with VDDD late, because the row's high-side carrier chain
 passes 1.2 V by up to 3.2 mV when LO starts.
@@ -876,30 +885,33 @@ schematic units (``python -m embgrid.study staircase``) in
 ``benches/study/staircase_results.txt``.
 
 The array does not settle in these runs on either netlist, so neither the
-fitted deviation nor its split is measured. On the merged netlist at tt, the
-load level rises with the code up to 1.13 V at code 40 and then falls to
-0.24 V at code 63, and the last two periods of a code differ by up to 8.9
-LSB. The periods of each code (``levels.txt`` in the run folder) show why: the
-level of a newly enabled code rises for four to six periods, and at codes 48,
-56 and 63 it first drops, by up to 48 LSB, and recovers only part of the way
-before the next code. At ``slow_hot`` the level stays below 0.27 V at every
-code and falls from code 24 on, so the units enabled in the array hardly drive
-the load there. The schematic units do the same (at tt up to 1.18 V at code
-48 and 0.32 V at code 63, at ``slow_hot`` below 0.37 V). The fitted deviations (47 LSB at tt and 79 LSB at
-``slow_hot`` on the merged netlist) describe this fault and not the AM-AM
-curve.
+fitted deviation nor its split is measured. On the merged netlist at tt the
+load level now rises with every code, from 0.29 V at code 8 to 1.80 V at code
+63 (3.98 LSB of fitted deviation with the feed), but the last two periods of a
+code still differ by 2.9 to 3.6 LSB. The periods of each code (``levels.txt``
+in the run folder) show why: after each code step the level holds for two
+periods, dips in the third while the new units' MN1 is released before their
+``sh`` falls (Limits of the static shifter), and then rises by about 3 LSB a
+period to the end of the code, because ``en_h`` reaches VDRV only 1.4 ns after
+EN. At ``slow_hot``, where that takes 2.5 ns, the level peaks at 0.43 V at code
+32 and falls at the higher codes (33.8 LSB of fitted deviation). The schematic
+units behave alike (at tt 1.88 V at code 63 and 3.26 LSB, at ``slow_hot`` a
+peak of 0.68 V at code 40 and 27.0 LSB).
 
-VREF rises with the code at every corner and with either VPARK supply: on the
-merged netlist from 0.33 V at code 8 to 0.52 V at code 63 at tt and from
-0.30 V to 0.50 V at ``slow_hot``. At code 8 that is the level of the unit
-bench's parked runs, with one unit on the reference (``sl_op_v``, 0.3299 V at
-tt and 0.3005 V at ``slow_hot`` on the merged netlist). What drops the level at the higher codes has
-not been found. The unit bench's window runs show that an enabling unit
-releases MN1 0.6 to 1.8 ns before ``sh`` falls (Limits of the static
-shifter), and eight units enable at once at every code step, but the staircase
-keeps only ``out``, ``rf``, VPARK, VREF and the VDDPA current, which cannot
-tell that apart from the VREF rise or a fault in the rows. Both stand in
-``signoff/pending`` (``scope:study:amam``, ``scope:vref_load``).
+An earlier form of the unit took the NOR's pull-down from ``park``. In its
+staircases the level collapsed at the higher codes (0.24 V at code 63 at tt on
+the merged netlist), because VREF rose with the code and turned that pull-down
+on, so that ``gn`` reached only 0.63 V. With VREF held at 0.3286 V by an ideal
+source in a copy of the deck, the level rose with every code to 2.15 V. The
+NOR's pull-down now takes ``gate_off`` (Drivers). VREF still rises with the code, on the merged netlist from 0.33 V
+at code 8 to 0.49 V at code 63 at tt and from 0.30 V to 0.47 V at
+``slow_hot``. At code 8 that is the level of the unit bench's parked runs,
+with one unit on the reference (``sl_op_v``, 0.3299 V at tt and 0.3005 V at
+``slow_hot``). What drives VREF up has not been found, and at ``slow_hot`` it
+weakens the NOR's series PMOS on ``park``, which may add to the fall of the
+level there. The staircase keeps only ``out``, ``rf``, VPARK, VREF and the
+VDDPA current. Both stand in ``signoff/pending`` (``scope:study:amam``,
+``scope:vref_load``).
 
 Two faults that the study found earlier, with one unit in the unit bench not
 showing them, are mended: the row's high-side latch no longer drives the last
@@ -916,9 +928,7 @@ Status
 ``drc``, ``lvs`` and ``pex`` in ``signoff`` and the kit's KLayout LVS, and the
 benches simulate its finger-merged KLayout extraction (Extraction views page).
 The unit bench runs the schematic and the extraction at every corner. Every
-switching and parked case meets the stress row on the schematic, and on the
-extraction all but one: MN1's drain to gate in the tt run with 63 parked units
-at 1.2001 V. ``en_h`` now reaches VDRV after an enable at every corner on both
+switching and parked case meets the stress row on both. ``en_h`` now reaches VDRV after an enable at every corner on both
 netlists, but only 1.0 to 2.5 ns after EN, and the window and power-up runs
 miss the stress row, the disable delay, the hold and the release at every
 corner, because the static shifter resolves slowly (Limits of the static

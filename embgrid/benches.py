@@ -120,12 +120,12 @@ def _params(values):
 def row_load(parked=False):
     """The final gates of the other units of the row, as loads on lo_h and lo_l, switching or parked."""
     parts = sizing.drivers()
-    nand, nor = netlist.held_nand(*parts["gp"], parts["gp_hold"])[0], netlist.nor(*parts["gn"])[0]
-    enable, park = ("VMID", "VMID") if parked else ("VDRV", "VREF")
+    nand, nor = netlist.held_nand(*parts["gp"], parts["gp_hold"])[0], netlist.split_nor(*parts["gn"])[0]
+    enable, gate_off, park = ("VMID", "VMID", "VMID") if parked else ("VDRV", "VSSPA", "VREF")
     lines = [f"* the final gates of the row's other units, {'parked' if parked else 'switching'}, load lo_h and lo_l"]
     for index in range(1, sizing.ROW_UNITS):
         lines.append(f"Xload_gp{index} lo_h {enable} load_gp{index} VDRV VMID {nand}")
-        lines.append(f"Xload_gn{index} lo_l {park} load_gn{index} VMID VSSPA {nor}")
+        lines.append(f"Xload_gn{index} lo_l {gate_off} {park} load_gn{index} VMID VSSPA {nor}")
     return lines
 
 

@@ -207,6 +207,22 @@ def nor(n, p):
     return _gate("nor", n, p)
 
 
+def split_nor(n, p):
+    """NOR whose input b drives its NMOS as bn and its PMOS as bp. Input a sits next to the output.
+
+    The two may then come from nets with different low levels.
+    """
+    _check_pair(n, p)
+    low, low_text = switch_pair(n, series=False)
+    high, high_text = switch_pair(p, series=True)
+    name = f"nors_n{_pair_tag(n)}_p{_pair_tag(p)}"
+    text = subckt(name, ["a", "bn", "bp", "y", "vdd", "vss"], [
+        instance("N", ["y", "vss", "a", "bn", "vss"], low),
+        instance("P", ["y", "vdd", "a", "bp", "vdd"], high),
+    ])
+    return name, [low_text, high_text, text]
+
+
 def cascode_pair(n, p):
     """The cascode core of a stacked switch: PMOS from hi and NMOS from lo, drains joined, gates on g.
 
@@ -282,7 +298,10 @@ def _pa_unit(library, parts=None):
 
         # final stages gate the row's carrier
         instance("gp", ["lo_h", "en_h", "gp", "VDRV", "VMID"], library.add(held_nand(*parts["gp"], parts["gp_hold"]))),
-        instance("gn", ["lo_l", "park", "gn", "VMID", "VSSPA"], library.add(nor(*parts["gn"]))),
+        # gn's NOR pull-down parks from gate_off, because VREF rises with the code in an
+        # array and park's VREF level would turn it on; its series PMOS keeps park, so
+        # that it does not hold a full domain over the rippling series node
+        instance("gn", ["lo_l", "gate_off", "park", "gn", "VMID", "VSSPA"], library.add(split_nor(*parts["gn"]))),
 
         instance("stack", ["VDDPA", "VPARK", "VMID", "VSSPA", "gp", "sl", "sh", "gn", "top"], "pa_stack"),
     ]

@@ -101,10 +101,11 @@ def test_flat_names_of_inner_nets():
 
 def test_row_load_is_parked_at_power_up():
     print("power-up decks hold the row's other final gates parked, switching decks hold them switching")
-    for case, enable, park in (("powerup_no_vddd", "VMID", "VMID"), ("switching", "VDRV", "VREF")):
+    for case, enable, gate_off, park in (("powerup_no_vddd", "VMID", "VMID", "VMID"),
+                                         ("switching", "VDRV", "VSSPA", "VREF")):
         lines = [line.split() for line in benches.deck("tt", case).splitlines() if line.startswith("Xload")]
         assert {words[2] for words in lines if words[0].startswith("Xload_gp")} == {enable}
-        assert {words[2] for words in lines if words[0].startswith("Xload_gn")} == {park}
+        assert {tuple(words[1:4]) for words in lines if words[0].startswith("Xload_gn")} == {("lo_l", gate_off, park)}
 
 
 def test_row_carries_seven_more_units():
@@ -112,4 +113,4 @@ def test_row_carries_seven_more_units():
     lines = [line for line in benches.deck("tt", "switching").splitlines() if line.startswith("Xload")]
     assert len(lines) == 2 * (sizing.ROW_UNITS - 1)
     assert sum(line.split()[1] == "lo_h" and line.split()[-1].startswith("nandh_") for line in lines) == 7
-    assert sum(line.split()[1] == "lo_l" and line.split()[-1].startswith("nor_") for line in lines) == 7
+    assert sum(line.split()[1] == "lo_l" and line.split()[-1].startswith("nors_") for line in lines) == 7

@@ -204,6 +204,57 @@ def test_device_count_refuses_an_unknown_cell():
         netlist.device_count("absent", text)
 
 
+def _flat_mos(text, cell, nets=None, prefix=""):
+    """Every kit MOS under `cell` as (name, model, drain, gate, source), on the cell's own nets."""
+    ports, bodies = {}, {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            ports[words[1]], bodies[words[1]] = words[2:], []
+        elif words[:1] == [".ends"]:
+            continue
+        elif words and words[0].startswith("X") and bodies:
+            bodies[list(bodies)[-1]].append(words)
+    nets = nets or {name: name for name in ports[cell]}
+    found = []
+    for words in bodies[cell]:
+        # an instance ends with its cell's name, then its parameters
+        cells = [index for index, word in enumerate(words) if index and "=" not in word]
+        model, pins = words[cells[-1]], words[1:cells[-1]]
+        local = [nets.get(pin, prefix + pin) for pin in pins]
+        if model.startswith("sg13_lv"):
+            found.append((prefix + words[0], model, *local[:3]))
+        elif model in ports:
+            found += _flat_mos(text, model, dict(zip(ports[model], local)), f"{prefix}{words[0]}.")
+        else:
+            assert model in ("pa_stack", "cap_cmim"), f"{words[0]}: no subcircuit {model}"
+    return found
+
+
+def _vref_fed_nmos(text):
+    """NMOS with its source on VSSPA whose gate net is pulled down only to VREF."""
+    devices = _flat_mos(text, "pa_unit")
+    low = {}
+    for _, model, drain, _, source in devices:
+        if model.endswith("nmos"):
+            low.setdefault(drain, set()).add(source)
+    assert low["park"] == {"VREF"} and low["gate_off"] == {"VSSPA"}
+    return [name for name, model, _, gate, source in devices
+            if model.endswith("nmos") and source == "VSSPA" and low.get(gate) == {"VREF"}]
+
+
+def test_unit_vsspa_nmos_take_no_vref_net():
+    print("pa_unit: no NMOS on VSSPA has its gate on a net whose low level is VREF")
+    text = netlist.pa_unit()
+    assert _vref_fed_nmos(text) == []
+
+    # the NOR's pull-down on park, as the unit had it before, is caught
+    planted = text.replace("Xgn lo_l gate_off park gn VMID VSSPA", "Xgn lo_l park park gn VMID VSSPA")
+    assert planted != text
+    print(f"  planted: {', '.join(_vref_fed_nmos(planted))}")
+    assert _vref_fed_nmos(planted) == ["Xgn.XN.XM2"]
+
+
 def test_unit_state_nets_and_rails():
     print("pa_unit: sl and park on VREF, the shifter's pull-downs on VSSPA, sh from the latch, en_h from sh")
     unit = _devices(netlist.pa_unit(), "pa_unit")
@@ -218,7 +269,7 @@ def test_unit_state_nets_and_rails():
     assert unit["Xsh"][1:5] == ["shift_on", "sh", "VDRV", "VMID"]
     assert unit["Xen_h"][1:5] == ["sh", "en_h", "VDRV", "VMID"]
     assert unit["Xgp"][1:6] == ["lo_h", "en_h", "gp", "VDRV", "VMID"]
-    assert unit["Xgn"][1:6] == ["lo_l", "park", "gn", "VMID", "VSSPA"]
+    assert unit["Xgn"][1:7] == ["lo_l", "gate_off", "park", "gn", "VMID", "VSSPA"]
     assert unit["Xslice_out"][3:5] == ["VDDD", "VSSD"]
     assert unit["Xstack"][-1] == "pa_stack"
     assert " m=" not in netlist.pa_unit()

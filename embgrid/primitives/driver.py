@@ -274,13 +274,16 @@ def held_nand(n, p, hold):
     return Block(canvas, found, outer, outer.y1, width)
 
 
-def gate(kind, n, p):
+def gate(kind, n, p, split=False):
     """NAND or NOR from two switch pairs: the NMOS pair below, the PMOS pair above on vdd.
 
     The NAND's NMOS pair has its body on vss, so it sits in a tub whose ring is the PMOS pair's NWell.
+    A split NOR leaves input b as two ports, bn on the NMOS pair and bp on the PMOS pair.
     """
     nand = kind == "nand"
-    name = (netlist.nand if nand else netlist.nor)(n, p)[0]
+    if split and nand:
+        raise ValueError("only a NOR is drawn with a split input")
+    name = (netlist.nand if nand else netlist.split_nor if split else netlist.nor)(n, p)[0]
     n_parts = n if isinstance(n, tuple) else (n, n)
     p_parts = p if isinstance(p, tuple) else (p, p)
     x = column_x([*n_parts, *p_parts])
@@ -310,10 +313,12 @@ def gate(kind, n, p):
 
     # join the output and the inputs, and each pair's body to its rail
     ports = {}
-    for own, net in (("y", "a"), ("a", "g1"), ("b", "g2")):
+    for own, net in (("y", "a"), ("a", "g1")) + ((("b", "g2"),) if not split else ()):
         bottom, upper = low.ports[net], high.ports[net]
         canvas.rect("Metal3", Box(bottom.x0, bottom.y1 - 100, bottom.x1, upper.y0 + 100))
         ports[own] = Box(bottom.x0, bottom.y0, bottom.x1, upper.y1)
+    if split:
+        ports["bn"], ports["bp"] = low.ports["g2"], high.ports["g2"]
     straps = []
     for own, block in (("vss", low), ("vdd", high)):
         rail, body = block.ports["b"], block.ports["body"]

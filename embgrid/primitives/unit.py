@@ -45,7 +45,7 @@ WIRING = {
     "sh": {"in": "shift_on", "out": "sh", "vdd": "VDRV", "vss": "VMID"},
     "en_h": {"in": "sh", "out": "en_h", "vdd": "VDRV", "vss": "VMID"},
     "gp": {"a": "lo_h", "b": "en_h", "y": "gp", "vdd": "VDRV", "vss": "VMID"},
-    "gn": {"a": "lo_l", "b": "park", "y": "gn", "vdd": "VMID", "vss": "VSSPA"},
+    "gn": {"a": "lo_l", "bn": "gate_off", "bp": "park", "y": "gn", "vdd": "VMID", "vss": "VSSPA"},
 }
 
 # channel columns left to right, after the room for the EN lines: nets of the left blocks first
@@ -79,7 +79,7 @@ def blocks():
     made["latch_on"] = made["latch_off"] = driver.inverter(*parts["latch"])
     made["shift_on"] = made["shift_off"] = driver.cascode(*parts["cascode"])
     made["gp"] = driver.held_nand(*parts["gp"], parts["gp_hold"])
-    made["gn"] = driver.gate("nor", *parts["gn"])
+    made["gn"] = driver.gate("nor", *parts["gn"], split=True)
     return made
 
 

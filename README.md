@@ -51,7 +51,7 @@ The kit's PCells load in a plain Python once `embgrid.tech.load_pcells()` has pu
 | `cap_unit` | one cap_cmim | top bottom |
 | `pa_stack` | `cascode_stack` with its `cap_unit` above the PMOS wells | VDDPA VPARK VMID VSSPA gp sl sh gn top |
 | `pa_unit` | `pa_stack` with its drivers, state shifter, code-driver slice and three cap_cmim devices, laid out from the primitives at the array pitch of 109.5 µm by 65.5 µm (`cells/pa_unit.spice` also holds `pa_row` and `sl_reference`, which have no layout yet, and the primitives) | VDDPA VDRV VMID VPARK VSSPA VDDD VSSD VREF lo_l lo_h EN top |
-| `inv_*`, `cascode_*`, `pair_*`, `nandh_*`, `nor_*` | the unit's primitives, each a cell with its subcircuit in `cells/pa_unit.spice` | as their subcircuits |
+| `inv_*`, `cascode_*`, `pair_*`, `nandh_*`, `nors_*` | the unit's primitives, each a cell with its subcircuit in `cells/pa_unit.spice` | as their subcircuits |
 
 MP2 sits in its own NWell on `midp`. MN2 sits in an isolated p-well on `midn` (nBuLay under a closed NWell ring on VMID, whose wide upper side also holds CN). CP sits in an isolated p-well on VPARK whose ring is the VDDPA NWell of MP1. The gate nets leave on the left edge, the supplies on the right.
 
