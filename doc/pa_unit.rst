@@ -894,7 +894,8 @@ periods, dips in the third while the new units' MN1 is released before their
 ``sh`` falls (Limits of the static shifter), and then rises by about 3 LSB a
 period to the end of the code, because ``en_h`` reaches VDRV only 1.4 ns after
 EN. At ``slow_hot``, where that takes 2.5 ns, the level peaks at 0.43 V at code
-32 and falls at the higher codes (33.8 LSB of fitted deviation). The schematic
+32 and falls at the higher codes (33.8 LSB of fitted deviation), which follows
+from the rise of VREF (below). The schematic
 units behave alike (at tt 1.88 V at code 63 and 3.26 LSB, at ``slow_hot`` a
 peak of 0.68 V at code 40 and 27.0 LSB).
 
@@ -907,9 +908,11 @@ NOR's pull-down now takes ``gate_off`` (Drivers). VREF still rises with the code
 at code 8 to 0.49 V at code 63 at tt and from 0.30 V to 0.47 V at
 ``slow_hot``. At code 8 that is the level of the unit bench's parked runs,
 with one unit on the reference (``sl_op_v``, 0.3299 V at tt and 0.3005 V at
-``slow_hot``). What drives VREF up has not been found, and at ``slow_hot`` it
-weakens the NOR's series PMOS on ``park``, which may add to the fall of the
-level there. The staircase keeps only ``out``, ``rf``, VPARK, VREF and the
+``slow_hot``). With VREF held at 0.3005 V by an ideal source in a copy of the
+``slow_hot`` deck, the level rose with every code to 1.47 V at code 63, so the
+fall at ``slow_hot`` follows from the VREF rise. Which devices VREF reaches
+there (the NOR's series PMOS on ``park``, or MP2 of the parked units through
+``sl``), and what drives VREF up, has not been found. The staircase keeps only ``out``, ``rf``, VPARK, VREF and the
 VDDPA current. Both stand in ``signoff/pending`` (``scope:study:amam``,
 ``scope:vref_load``).
 
