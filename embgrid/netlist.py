@@ -166,16 +166,20 @@ def switch_pair(part, series):
     return name, subckt(name, ["a", "b", "g1", "g2", "body"], lines)
 
 
-def _gate(kind, n, p):
-    """NAND or NOR from a series pair and a parallel pair. Input a sits next to the output."""
+def _gate(kind, n, p, split=False):
+    """NAND or NOR from a series pair and a parallel pair. Input a sits next to the output.
+
+    A split gate takes input b as bn on its NMOS pair and bp on its PMOS pair.
+    """
     _check_pair(n, p)
     nand = kind == "nand"
     low, low_text = switch_pair(n, series=nand)
     high, high_text = switch_pair(p, series=not nand)
-    name = f"{kind}_n{_pair_tag(n)}_p{_pair_tag(p)}"
-    text = subckt(name, ["a", "b", "y", "vdd", "vss"], [
-        instance("N", ["y", "vss", "a", "b", "vss"], low),
-        instance("P", ["y", "vdd", "a", "b", "vdd"], high),
+    name = f"{kind}{'s' if split else ''}_n{_pair_tag(n)}_p{_pair_tag(p)}"
+    b_low, b_high = ("bn", "bp") if split else ("b", "b")
+    text = subckt(name, ["a", *dict.fromkeys([b_low, b_high]), "y", "vdd", "vss"], [
+        instance("N", ["y", "vss", "a", b_low, "vss"], low),
+        instance("P", ["y", "vdd", "a", b_high, "vdd"], high),
     ])
     return name, [low_text, high_text, text]
 
@@ -208,19 +212,9 @@ def nor(n, p):
 
 
 def split_nor(n, p):
-    """NOR whose input b drives its NMOS as bn and its PMOS as bp. Input a sits next to the output.
-
-    The two may then come from nets with different low levels.
-    """
-    _check_pair(n, p)
-    low, low_text = switch_pair(n, series=False)
-    high, high_text = switch_pair(p, series=True)
-    name = f"nors_n{_pair_tag(n)}_p{_pair_tag(p)}"
-    text = subckt(name, ["a", "bn", "bp", "y", "vdd", "vss"], [
-        instance("N", ["y", "vss", "a", "bn", "vss"], low),
-        instance("P", ["y", "vdd", "a", "bp", "vdd"], high),
-    ])
-    return name, [low_text, high_text, text]
+    """NOR whose input b drives its NMOS as bn and its PMOS as bp, so that the two may come from
+    nets with different low levels."""
+    return _gate("nor", n, p, split=True)
 
 
 def cascode_pair(n, p):

@@ -214,9 +214,8 @@ def reference():
 
 
 # Sequence delay that the unit is designed for, from an EN change to sl and sh
-# at half swing. The late window runs of the unit bench change EN at the time
-# that this delay allows (Power unit page, EN window), and the bench misses a
-# corner whose measured delay is longer. The window ends this much after LO rises.
+# at half swing (Power unit page, EN window). The unit bench misses a window run
+# whose measured disable takes longer.
 SEQUENCE_DELAY_S = 200e-12
 
 # Longest time from the carrier's last turn-off of MP1 or MN1 to the parked path, while

@@ -17,6 +17,7 @@ import numpy as np
 from embgrid import benches, sizing, tech, views
 from embgrid.measure.raw import OPERATING_POINT, TRANSIENT, read_raw
 from embgrid.measure.stress import netlist_devices, sliding_rms
+from embgrid.measure.unit import _vector as read_vector
 from embgrid.measure.unit import crossings, fundamental
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -1384,12 +1385,10 @@ def _one_plot(plots, name, raw):
 
 
 def _finite(plot, name, raw):
-    if name not in plot.vectors:
-        raise StudyError(f"{raw} has no vector {name} in its {plot.name}")
-    values = plot.vectors[name]
-    if not np.all(np.isfinite(values)):
-        raise StudyError(f"{raw}: {name} holds NaN or infinite values")
-    return values
+    try:
+        return read_vector(plot, name)
+    except ValueError as error:
+        raise StudyError(f"{raw}: {error}") from error
 
 
 @dataclass(frozen=True)

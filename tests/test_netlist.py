@@ -138,6 +138,18 @@ def test_nand_and_nor_are_two_switch_pairs():
     assert nor["XN"][-1] == "pair_np_4" and nor["XP"][-1] == "pair_ps_16f4"
 
 
+def test_split_nor_takes_b_apart_on_its_two_pairs():
+    print("split NOR: bn on the parallel NMOS pair, bp on the series PMOS pair, a next to the output")
+    name, texts = netlist.split_nor((sizing.nmos(4.0), sizing.nmos(16.0, 4)), sizing.pmos(16.0, 4))
+    assert name == "nors_n4_16f4_p16f4"
+    assert texts[-1].splitlines()[0] == ".subckt nors_n4_16f4_p16f4 a bn bp y vdd vss"
+    nor = {words[0]: words for words in netlist._subckts("\n".join(texts))[name]}
+    assert nor["XN"][1:] == ["y", "vss", "a", "bn", "vss", "pair_np_4_16f4"]
+    assert nor["XP"][1:] == ["y", "vdd", "a", "bp", "vdd", "pair_ps_16f4"]
+    with pytest.raises(ValueError):
+        netlist.split_nor(sizing.pmos(4.0), sizing.pmos(16.0, 4))
+
+
 def test_held_nand_ties_its_series_node_to_vdd():
     print("held NAND: series NMOS from y through m to vss, parallel PMOS to vdd, and a PMOS on b from vdd to m")
     name, text = netlist.held_nand((sizing.nmos(8.0, 2), sizing.nmos(64.0, 16)),

@@ -208,6 +208,15 @@ def test_carrier_edges_refuse_gates_that_never_turn_off():
         unit.carrier_edges(time, gp, np.zeros_like(time), entry, 0.5e-9, 2.9e-9)
 
 
+def test_carrier_delays_refuse_an_out_without_edges():
+    print("carrier delays: an out that never crosses half swing after start is refused")
+    entry = sizing.corner("tt")
+    time = uneven_grid(5e-9, 2000)
+    lo = sample(trapezoid(0.0, entry.vddd, 20e-12, 20e-12, 12), time)
+    with pytest.raises(ValueError, match="no rising out edge"):
+        unit.carrier_delays(time, lo, np.full_like(time, 0.1), entry, 1e-9)
+
+
 # en_h after the enable
 
 @pytest.mark.parametrize("dip", [False, True], ids=["clean", "dips-back"])

@@ -23,12 +23,12 @@ GN = "v(xdut.gn)"
 
 # Static nodes of each state and the rail that each sits on
 STATIC_NODES = {
-    "switching": [("en_h", "v(xdut.en_h)", "vdd"), ("sh", "v(xdut.sh)", "vmid"),
+    "switching": [("en_h", EN_H, "vdd"), ("sh", SH, "vmid"),
                   ("shift_on", "v(xdut.shift_on)", "vdd"), ("shift_off", "v(xdut.shift_off)", "vmid"),
                   ("en_l", "v(xdut.en_l)", "vmid"), ("gate_off", "v(xdut.gate_off)", "0"),
                   ("park", "v(xdut.park)", "vref"), ("sl", SL, "vmid")],
-    "parked": [("gp", "v(xdut.gp)", "vdd"), ("gp_series", "v(xdut.xgp.m)", "vdd"), ("gn", "v(xdut.gn)", "0"),
-               ("midn", MIDN, "vmid"), ("sh", "v(xdut.sh)", "vdd"), ("en_h", "v(xdut.en_h)", "vmid"),
+    "parked": [("gp", GP, "vdd"), ("gp_series", "v(xdut.xgp.m)", "vdd"), ("gn", GN, "0"),
+               ("midn", MIDN, "vmid"), ("sh", SH, "vdd"), ("en_h", EN_H, "vmid"),
                ("shift_on", "v(xdut.shift_on)", "vmid"), ("shift_off", "v(xdut.shift_off)", "vdd"),
                ("en_l", "v(xdut.en_l)", "0"), ("gate_off", "v(xdut.gate_off)", "vmid"),
                ("park", "v(xdut.park)", "vmid"), ("sl", SL, "vref")],
