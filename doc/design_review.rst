@@ -481,7 +481,7 @@ then changed as the fix column says (the NAND's hold, the ``sh`` stage).
        36.
      - high
      - Decide the budget and the CI time together with the fixes of S1 to S3.
-     - Open. The unit now holds 39 devices, 41.31 with its shares
+     - Open. The unit now holds 39 devices, 41.47 with its shares
        (``test_unit_device_budget``, a listed miss, and
        ``pa_unit:device_budget``).
    * - S5
@@ -546,3 +546,24 @@ then changed as the fix column says (the NAND's hold, the ``sh`` stage).
      - ``test_unit_vsspa_nmos_take_no_vref_net`` (with the NOR on ``park`` as
        a planted case), the unit bench, and the staircases of
        ``benches/study/staircase_results*.txt``.
+   * - S12
+     - Found after S11, in the same staircases: with the NOR mended, VREF
+       still rises with the code on the merged netlist, from 0.33 V at code
+       8 to 0.49 V at code 63 at tt and from 0.30 V to 0.47 V at
+       ``slow_hot``, where the load level peaks at 0.43 V at code 32 and
+       falls. Every enable brings about 66 fC to VREF and every disable
+       about 226 fC (a scratch copy of the tt ``window_early`` deck with a
+       0 V source in the unit's VREF pin), which the diode-and-sink
+       reference removed over several ns. With VREF held at 0.3005 V by an
+       ideal source the ``slow_hot`` level rose with every code to 1.47 V
+       (a scratch copy of the staircase deck).
+     - high
+     - ``sl_reference`` becomes a flipped follower: the diode pair and its
+       sink set ``ref_set``, an NMOS diode pair lifts it to ``ref_bias``, an
+       equal follower pair holds VREF, and a shunt pair driven by the
+       follower's drain sinks the charge (14 devices for the array, the
+       Power unit page).
+     - ``test_reference_is_a_flipped_follower_on_a_diode_level``, the unit
+       bench (``sl_op_v`` and the parked ratios at every corner), and the
+       staircases of ``benches/study/staircase_results*.txt`` (VREF at
+       every code).

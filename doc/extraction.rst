@@ -254,8 +254,8 @@ figures are in ``benches/pa_unit/results_merged.txt``, and its misses stand in
 meets the stress row at every corner. The misses are the schematic's, with a
 longer disable (452 to 454 ps at tt, 885 to 895 ps at ``slow_hot`` and 326 to
 329 ps at ``fast_cold``, against 408 to 409, 761 to 762 and 300 to 301 ps on
-the schematic), larger window and power-up stresses at tt (1.93 to 2.00 V and
-1.2255 V against 1.74 to 1.84 V and 1.2018 to 1.2032 V), and a hold at tt that
+the schematic), larger window and power-up stresses at tt (1.95 to 2.02 V and
+1.2240 V against 1.76 to 1.86 V and 1.2018 to 1.2032 V), and a hold at tt that
 the early window run meets and the late one misses by 167 ps, where the
 schematic misses by 38 ps early and 1.5 ps late.
 
@@ -274,6 +274,8 @@ with the latch shifter, on the 8-core machine while four to seven other
 simulations ran, so they are upper bounds for an idle machine. The merged
 rows are of the layout with the split NOR. The Magic rows are of the layout
 before that change (666.016 fF of wiring), which has the same devices.
+These runs had the four-device ``sl_reference``. Its flipped follower adds ten
+devices to a 64-unit deck (2,654 in all), 0.4 % more, which has not been timed.
 
 .. list-table:: Speed of the unit netlists (``python -m embgrid.study speed``)
    :header-rows: 1

@@ -272,12 +272,37 @@ drives only the first of them, because a latch that drives the last stage
 directly is held short of the rail by that stage's Miller charge once eight
 units load it. The latch finds its phase within a few periods from any state.
 
-The parked ``sl`` level is held by ``sl_reference``, a diode-connected PMOS
-pair from VPARK with an NMOS pair to VSSPA as its bias current (0.23 mA at
-tt, the VPARK current of the parked runs) and 5.4 pF of cap_cmim. VREF sits a
-PMOS threshold and an overdrive below VPARK, so MP2's parked overdrive follows
-the PMOS threshold, and the parked-path ratio stays between 0.88 and 1.08 at
-every corner (Results).
+The parked ``sl`` level is held by ``sl_reference``, which the array shares.
+A diode-connected PMOS pair from VPARK with an NMOS pair to VSSPA as its bias
+current sets the node ``ref_set`` a PMOS threshold and an overdrive below
+VPARK, so MP2's parked overdrive follows the PMOS threshold, and the
+parked-path ratio stays between 0.87 and 1.12 at every corner (Results). An
+NMOS diode pair fed from VMID lifts ``ref_set`` to ``ref_bias``, and an equal
+follower pair from ``ref_bias``, fed alike, holds VREF near ``ref_set``. VREF
+has 5.4 pF of cap_cmim to VSSPA.
+
+Every state change of a unit brings charge to VREF. An enable pulls ``park``
+from VMID to VREF: 6.2 um² of gates (the ``sl`` inverter and the NOR's series
+PMOS) at 10 to 14 fF/um², 62 to 87 fF over 0.87 V, 54 to 76 fC. A disable
+pulls ``sl`` from VMID to VREF: the 152 fF of Csl and 7.3 um² of MP2 and CN
+gates, 225 to 254 fF over 0.87 V, 196 to 221 fC before the junctions of the
+``sl`` inverter (hand calculation). A copy of the tt ``window_early`` deck with a
+0 V source in the unit's VREF pin (a scratch run, not committed) integrated
+66 fC after the enable and 226 fC after the disable, and under 1.4 fC over
+three quiet periods. Eight enables at a code step thus bring about 0.5 pC, and
+eight disables about 1.8 pC. The reference before this one was the diode pair
+and its sink alone, which sinks little more than its bias current. In the
+64-unit staircase it let VREF climb with the code, from 0.33 V at code 8 to 0.49 V at code 63 at
+tt and from 0.30 V to 0.47 V at ``slow_hot`` on the merged netlist, and at
+``slow_hot`` the load level fell from code 32 on (finding S12 on the Design
+review page). Now charge at VREF cuts the follower off, its drain
+``ref_shunt`` rises, and a shunt pair from VREF to VSSPA sinks the charge: a
+flipped follower, whose shunt current grows with the charge while it idles at
+the feed current.
+The reference draws about 0.14 mA from VPARK and 0.19 mA from VMID at tt
+(a scratch run of the cell alone). In the staircase VREF now rises by about
+30 mV at each code step and is back within 10 mV of its level before the step
+within about six periods (AM-AM before the array).
 
 .. list-table:: Devices (one device line, whatever its fingers)
    :header-rows: 1
@@ -300,12 +325,12 @@ every corner (Results).
      - 39
    * - share of ``pa_row`` (18 devices for 8 units)
      - 2.25
-   * - share of ``sl_reference`` (4 devices for 64 units)
-     - 0.06
+   * - share of ``sl_reference`` (14 devices for 64 units)
+     - 0.22
    * - a unit with its shares
-     - 41.31
+     - 41.47
 
-``python -m embgrid.netlist cells`` prints the count. The unit is 5.31
+``python -m embgrid.netlist cells`` prints the count. The unit is 5.47
 devices over the budget of 36, which ``test_unit_device_budget`` keeps as a
 listed miss (``pa_unit:device_budget`` in ``signoff/pending``).
 
@@ -519,7 +544,7 @@ rms over one period. The merged extraction is on the *Extraction views* page.
      - ``fast_cold``
    * - switching
      - 1.2000 (1.1233)
-     - 1.1400 (1.1169)
+     - 1.1400 (1.1214)
      - 1.2000 (1.1409)
    * - parked8
      - 1.2000 (1.1233)
@@ -534,20 +559,20 @@ rms over one period. The merged extraction is on the *Extraction views* page.
      - 1.1400 (1.0361)
      - 1.2000 (1.1409)
    * - window, EN at the LO rise
-     - 1.7439
-     - 2.0548
+     - 1.7589
+     - 2.0560
      - 1.6338
    * - window, EN 34 ps later
-     - 1.8393
-     - 2.0530
+     - 1.8569
+     - 2.0542
      - 1.6341
    * - power-up, VDDD late
      - 1.2032
-     - 1.2794
+     - 1.2795
      - 1.2024
    * - power-up, no VDDD
      - 1.2018
-     - 1.2794
+     - 1.2795
      - 1.2005
 
 .. list-table:: Other figures
@@ -558,37 +583,37 @@ rms over one period. The merged extraction is on the *Extraction views* page.
      - ``slow_hot``
      - ``fast_cold``
    * - ``out`` rise and fall (switching)
-     - 38.7 ps, 42.5 ps
-     - 86.4 ps, 62.3 ps
-     - 24.9 ps, 35.8 ps
+     - 38.6 ps, 42.2 ps
+     - 86.0 ps, 62.6 ps
+     - 24.8 ps, 35.3 ps
    * - VDDPA, VDRV, VPARK current (switching)
-     - 0.94, 2.09, 0.23 mA
-     - 0.65, 1.88, 0.16 mA
-     - 1.06, 2.18, 0.28 mA
+     - 0.95, 2.09, 0.14 mA
+     - 0.65, 1.88, 0.10 mA
+     - 1.07, 2.18, 0.17 mA
    * - parked ratio at codes 8, 32 and 63
-     - 0.898, 0.912, 0.964
-     - 0.908, 0.938, 1.095
-     - 0.894, 0.903, 0.929
+     - 0.891, 0.903, 0.953
+     - 0.915, 0.946, 1.113
+     - 0.870, 0.877, 0.899
    * - ``sl`` at the code 0 operating point
-     - 0.330 V
-     - 0.300 V
-     - 0.361 V
+     - 0.322 V
+     - 0.306 V
+     - 0.336 V
    * - ``out`` at code 63 (parked)
-     - 1.09 to 1.54 V
-     - 0.87 to 1.53 V
-     - 1.17 to 1.49 V
+     - 1.09 to 1.53 V
+     - 0.86 to 1.53 V
+     - 1.18 to 1.49 V
    * - ``midn`` low at code 63 (parked)
      - 1.198 V
      - 1.135 V
      - 1.199 V
    * - disable and enable delay (window, EN at the LO rise)
-     - 408 ps, 1284 ps
-     - 762 ps, 2307 ps
+     - 407 ps, 1284 ps
+     - 762 ps, 2306 ps
      - 300 ps, 968 ps
    * - hold and release (window, EN at the LO rise)
-     - −38 ps, −848 ps
+     - −38 ps, −849 ps
      - −186 ps, −1798 ps
-     - −109 ps, −574 ps
+     - −109 ps, −577 ps
    * - ``en_h`` over the last period before the disable
      - 2.4000 V
      - 2.2800 V
@@ -605,7 +630,7 @@ power-up ramps miss it for the reasons of *Limits of the static shifter*
 above: the latch releases ``sh`` too late on the enable, MP1 fires once more
 on the disable, and the pulling cascode holds its node at the floor. At
 power-up without VDDD the cascode of the parked side carries the same level
-while the rails ramp (1.2794 V at ``slow_hot``). With VDDD late, the worst pair
+while the rails ramp (1.2795 V at ``slow_hot``). With VDDD late, the worst pair
 is in the row's high-side carrier chain when LO starts (1.2032 V at tt). Each
 miss is listed in ``signoff/pending``.
 
@@ -634,7 +659,7 @@ offset is above the rail.
      - ``sh``
      - VMID
      - +0.009 mV
-     - 4.37 mV
+     - 4.36 mV
    * - switching
      - ``shift_on``
      - VDRV
@@ -649,7 +674,7 @@ offset is above the rail.
      - ``en_l``, ``gate_off``
      - VMID, 0 V
      - 0.000 mV, +0.014 mV
-     - 0.29 mV, 4.48 mV
+     - 0.29 mV, 4.49 mV
    * - parked (code 63)
      - ``gp``
      - VDRV
@@ -668,8 +693,8 @@ offset is above the rail.
    * - parked (code 63)
      - ``midn``
      - VMID
-     - +0.016 mV
-     - 1.79 mV
+     - +0.015 mV
+     - 1.74 mV
    * - parked (code 63)
      - ``sh``
      - VDRV
@@ -783,16 +808,16 @@ of the parked runs is part of the stress measure at every corner.
      - VPARK − ``sl``
    * - tt
      - 1.35 V
-     - 0.330 V
-     - 1.020 V
+     - 0.322 V
+     - 1.028 V
    * - slow_hot
      - 1.29 V
-     - 0.301 V
-     - 0.990 V
+     - 0.306 V
+     - 0.984 V
    * - fast_cold
      - 1.35 V
-     - 0.361 V
-     - 0.989 V
+     - 0.336 V
+     - 1.014 V
 
 MP2's parked gate-to-drain stays below 1.05 V and 0.17 V or more above the
 level at which the review found MP2 overstressed.
@@ -828,7 +853,7 @@ VDDD 5 ns after them and once with VDDD never applied, and the unit ends
 parked at every corner in both. The NAND's series node is held at VDRV while
 parked, so it no longer lags the rails. The row's other units are parked in
 these runs too, as every EN is low at power-up. The stress during the ramps is
-still over the limit, 1.2005 to 1.2794 V, because the shifter's parked-side
+still over the limit, 1.2005 to 1.2795 V, because the shifter's parked-side
 cascode holds its node at the floor over 0 V while the rails ramp and the
 latch resolves, and, with VDDD late, because the row's high-side carrier chain
 passes 1.2 V by up to 3.2 mV when LO starts.
@@ -838,7 +863,8 @@ Cost of the array
 
 The study deck ``benches/study/array64.sp``, written by
 ``python -m embgrid.study deck``, holds 64 schematic units, their eight rows and
-one reference (2,644 sg13_lv devices), with the network on RF and the VPARK
+one reference (2,654 sg13_lv devices, 2,644 with the four-device reference of
+the runs below), with the network on RF and the VPARK
 decoupling behind a 1 nH feed. Every unit switches (code 64). You time it with
 ``python -m embgrid.study run``, which runs 10 ns at tt on one thread with a
 5 ps maximum step and schedules the runs of one CI from that speed.
@@ -936,7 +962,7 @@ netlists, but only 1.0 to 2.5 ns after EN, and the window and power-up runs
 miss the stress row, the disable delay, the hold and the release at every
 corner, because the static shifter resolves slowly (Limits of the static
 shifter). Each miss is listed in ``signoff/pending`` with its figure. The unit
-has 39 transistors, 41.31 with its shares, against a budget of 36
+has 39 transistors, 41.47 with its shares, against a budget of 36
 (``pa_unit:device_budget``). The AM-AM staircase of 64 units does not settle
 on either netlist. ``pa_row`` and ``sl_reference`` have no layout yet, and the
 ``pa`` and ``amam`` benches and the VPARK decoupling in the array do not exist

@@ -330,15 +330,26 @@ def _pa_row(library, parts=None):
 
 
 def _sl_reference(library, parts=None):
-    sink, diode = (parts or sizing.reference())["reference"]
+    parts = parts or sizing.reference()
     count, side = sizing.REFERENCE_DECAP
     sizing.check_mim(side, side)
 
-    # A diode-connected PMOS pair from VPARK with a sink current puts VREF a PMOS
-    # threshold plus a fixed overdrive below VPARK.
+    def pair(role, series=True):
+        return library.add(switch_pair(parts[role], series=series))
+
+    # A diode-connected PMOS pair from VPARK with a sink current puts ref_set a PMOS
+    # threshold plus a fixed overdrive below VPARK. An NMOS diode pair lifts it to
+    # ref_bias, and an equal follower pair from ref_bias holds VREF at ref_set. Charge
+    # brought to VREF cuts the follower off, its drain ref_shunt rises and the shunt
+    # pair sinks the charge, so VREF returns within a few ns instead of tens.
     lines = [
-        instance("diode", ["VPARK", "VREF", "VREF", "VREF", "VPARK"], library.add(switch_pair(diode, series=True))),
-        instance("sink", ["VREF", "VSSPA", "VMID", "VMID", "VSSPA"], library.add(switch_pair(sink, series=True))),
+        instance("diode", ["VPARK", "ref_set", "ref_set", "ref_set", "VPARK"], pair("diode")),
+        instance("sink", ["ref_set", "VSSPA", "VMID", "VMID", "VSSPA"], pair("sink")),
+        instance("feed_bias", ["VMID", "ref_bias", "ref_set", "ref_set", "VMID"], pair("feed")),
+        instance("lift", ["ref_bias", "ref_set", "ref_bias", "ref_bias", "VSSPA"], pair("follower")),
+        instance("feed_shunt", ["VMID", "ref_shunt", "ref_set", "ref_set", "VMID"], pair("feed")),
+        instance("follower", ["ref_shunt", "VREF", "ref_bias", "ref_bias", "VSSPA"], pair("follower")),
+        instance("shunt", ["VREF", "VSSPA", "ref_shunt", "ref_shunt", "VSSPA"], pair("shunt", series=False)),
     ]
     lines += [device(f"Cdecap{index}", ("VREF", "VSSPA"), "cap_cmim", w=side, l=side) for index in range(count)]
     return subckt("sl_reference", REFERENCE_PORTS, lines)

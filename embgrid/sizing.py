@@ -209,8 +209,21 @@ SH_DECAP_UM = 10.0
 
 
 def reference():
-    """Devices of the parked-level reference, as (sink NMOS, diode PMOS), each a series pair."""
-    return {"reference": (nmos(1.4), pmos(4.0))}
+    """Devices of the parked-level reference, each a switch pair.
+
+    The diode PMOS pair from VPARK and its sink NMOS pair set the level at node
+    ref_set. A PMOS pair from VMID feeds the NMOS diode pair that lifts ref_set
+    to ref_bias, and a second feeds the follower pair from ref_bias into VREF,
+    whose drain drives the shunt pair from VREF to VSSPA: a flipped follower,
+    which sinks the charge that every sl and park edge brings to VREF.
+    """
+    return {
+        "diode": pmos(4.0),
+        "sink": nmos(1.1),
+        "feed": pmos(8.0),
+        "follower": nmos(4.0, 1, 0.26),
+        "shunt": nmos(4.0, 1, 0.26),
+    }
 
 
 # Sequence delay that the unit is designed for, from an EN change to sl and sh

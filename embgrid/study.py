@@ -72,9 +72,13 @@ STAIRCASE_RAW = "staircase.raw"
 RESULTS = STUDY / "staircase_results.txt"
 SETTLED_LSB = 0.05
 
-# Carrier periods of the first code, which starts the carrier, and of every later code
-FIRST_PERIODS = 8
-CODE_PERIODS = 6
+# Carrier periods of the first code, which starts the carrier, and of every later code.
+# A later code needs about 7 periods at slow_hot before its new units' en_h reaches VDRV
+# and the level steps, and VREF then returns to its level with a time constant of about
+# 2 ns; with 16 periods the slow_hot codes still moved 0.05 to 0.11 LSB between their
+# last two periods.
+FIRST_PERIODS = 16
+CODE_PERIODS = 24
 
 
 class StudyError(RuntimeError):

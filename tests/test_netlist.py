@@ -178,16 +178,16 @@ def test_cascode_pair_bodies_on_their_sources():
 
 
 def test_unit_device_count():
-    print("pa_unit: 39 sg13_lv devices, 41.31 a unit with its share of the row and the reference")
+    print("pa_unit: 39 sg13_lv devices, 41.47 a unit with its share of the row and the reference")
     unit = netlist.device_count("pa_unit")
     share = netlist.unit_share()
     print(f"  pa_unit {unit}, pa_row {netlist.device_count('pa_row')}, "
           f"sl_reference {netlist.device_count('sl_reference')}, {share:.2f} a unit")
     assert unit == 39
-    assert share == pytest.approx(39 + 18 / 8 + 4 / 64)
+    assert share == pytest.approx(39 + 18 / 8 + 14 / 64)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the unit with its shares holds 41.31 sg13_lv devices against "
+@pytest.mark.xfail(strict=True, reason="listed miss: the unit with its shares holds 41.47 sg13_lv devices against "
                    "the budget of 36 (signoff/pending, pa_unit:device_budget)")
 def test_unit_device_budget():
     print("pa_unit within 36 sg13_lv devices with its share of the row and the reference")
@@ -294,9 +294,20 @@ def test_only_decoupling_capacitors_in_the_unit():
     assert capacitors == {"XCsl": ["sl", "VMID"], "XCsh": ["sh", "VMID"]}
 
 
-def test_reference_is_a_diode_with_a_sink():
-    print("sl_reference: diode-connected PMOS pair from VPARK and an NMOS pair to VSSPA with VMID on its gates")
+def test_reference_is_a_flipped_follower_on_a_diode_level():
+    print("sl_reference: diode PMOS pair from VPARK with its sink sets ref_set, an NMOS diode pair lifts it to "
+          "ref_bias, an equal follower pair from ref_bias into VREF drives the shunt pair from VREF to VSSPA")
     reference = _devices(netlist.pa_unit(), "sl_reference")
-    assert reference["Xdiode"][1:6] == ["VPARK", "VREF", "VREF", "VREF", "VPARK"]
-    assert reference["Xsink"][1:6] == ["VREF", "VSSPA", "VMID", "VMID", "VSSPA"]
+    assert reference["Xdiode"][1:6] == ["VPARK", "ref_set", "ref_set", "ref_set", "VPARK"]
+    assert reference["Xsink"][1:6] == ["ref_set", "VSSPA", "VMID", "VMID", "VSSPA"]
+    assert reference["Xfeed_bias"][1:6] == ["VMID", "ref_bias", "ref_set", "ref_set", "VMID"]
+    assert reference["Xfeed_shunt"][1:6] == ["VMID", "ref_shunt", "ref_set", "ref_set", "VMID"]
+    assert reference["Xlift"][1:6] == ["ref_bias", "ref_set", "ref_bias", "ref_bias", "VSSPA"]
+    assert reference["Xfollower"][1:6] == ["ref_shunt", "VREF", "ref_bias", "ref_bias", "VSSPA"]
+    assert reference["Xshunt"][1:6] == ["VREF", "VSSPA", "ref_shunt", "ref_shunt", "VSSPA"]
+    # the follower copies the lift and both are fed alike, so that VREF sits at ref_set
+    assert reference["Xlift"][-1] == reference["Xfollower"][-1]
+    assert reference["Xfeed_bias"][-1] == reference["Xfeed_shunt"][-1]
     assert sum(1 for key in reference if key.startswith("XCdecap")) == sizing.REFERENCE_DECAP[0]
+
+

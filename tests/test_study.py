@@ -320,7 +320,8 @@ def test_staircase_code_sequence():
     values = params(text)
     period = values["per"]
     sources = [line for line in text.splitlines() if line.startswith("ven")]
-    expected = [(8, 0, 8), (16, 8, 6), (24, 14, 6), (32, 20, 6), (40, 26, 6), (48, 32, 6), (56, 38, 6), (63, 44, 6)]
+    expected = [(8, 0, 16), (16, 16, 24), (24, 40, 24), (32, 64, 24), (40, 88, 24), (48, 112, 24), (56, 136, 24),
+                (63, 160, 24)]
     assert [(step.code, step.first_period, step.periods) for step in study.staircase_steps()] == expected
     previous = 0
     for code, first, count in expected:
@@ -336,7 +337,7 @@ def test_staircase_code_sequence():
             assert high == [unit < code for unit in range(64)], (code, offset)
         previous = code
     assert "vlo LO 0 pulse(0 'vddd' 'per/2' 'tlo' 'tlo' 'per/2-tlo' 'per')" in text
-    assert f"tran 2p {study._time(50 * period + 20e-12)} 0 5p" in text
+    assert f"tran 2p {study._time(184 * study.PERIOD_S + 20e-12)} 0 5p" in text
 
 
 def test_staircase_corners_and_feed():
