@@ -225,7 +225,8 @@ def test_write_results(runs, tmp_path):
     assert len(lines) == 2 + RUN_COUNT + 3
     assert lines[2 + RUN_COUNT:] == ["", "# static nodes: DC offset from the rail and rms ripple, mV",
                                      "run node offset_mv ripple_mv"]
-    assert "tt-switching 1.1500 1.1200 none none none none none none none none none 41.9977 43.4690 none none" in lines
+    assert ("tt-switching 1.1500 1.1200 none none none none none none none none none 41.9977 43.4690 none none "
+            "50.6000 48.2000 47.4000") in lines
     assert unit.check(runs, pending, results)[0] == []
 
 

@@ -1,6 +1,7 @@
 # Tests of the unit bench figures
 import cmath
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -136,6 +137,77 @@ def test_edge_times_ignore_a_dip_on_the_plateau():
     print(f"  rise {rise * 1e12:.3f} ps, fall {fall * 1e12:.3f} ps")
     assert rise == pytest.approx(30e-12, rel=1e-6)
     assert fall == pytest.approx(50e-12, rel=1e-6)
+
+
+# duty
+
+def pulse(low, high, up, top, down, periods, period):
+    """Breakpoints of a pulse train whose edges take up and down from end to end, high for top between them."""
+    points = []
+    for index in range(periods):
+        begin = index * period
+        points += [(begin, low), (begin + up, high), (begin + up + top, high), (begin + up + top + down, low)]
+    points.append((periods * period, low))
+    return points
+
+
+def test_duty_of_a_trapezoid():
+    print("1 ns period, 100 ps edges, 400 ps on top: 500 ps above half swing (0.5), 550 ps above a quarter (0.55)")
+    points = pulse(0.0, 1.2, 100e-12, 400e-12, 100e-12, 6, 1e-9)
+    time = uneven_grid(6e-9, 3000, [moment for moment, _ in points])
+    values = sample(points, time)
+    assert unit.duty(time, values, 0.6, 1.3e-9, 4.3e-9) == pytest.approx(0.5, abs=1e-9)
+    assert unit.duty(time, values, 0.3, 1.3e-9, 4.3e-9) == pytest.approx(0.55, abs=1e-9)
+
+
+@pytest.mark.parametrize("share, inside", [(0.479, False), (0.481, True), (0.519, True), (0.521, False)])
+def test_duty_around_a_window(share, inside):
+    print(f"a pulse train of {100 * share:g} % duty reads {share:g}, {'inside' if inside else 'outside'} 0.48 to 0.52")
+    up, down = 30e-12, 50e-12
+    points = pulse(0.0, 2.4, up, share * PERIOD - (up + down) / 2, down, 10, PERIOD)
+    time = uneven_grid(10 * PERIOD, 3000, [moment for moment, _ in points])
+    start, stop = unit._span(time, 2e-9, time[-1], PERIOD)
+    found = unit.duty(time, sample(points, time), 1.2, start, stop)
+    print(f"  duty {found:.7f}")
+    assert found == pytest.approx(share, abs=1e-6)
+    assert (0.48 <= found <= 0.52) == inside
+
+
+@pytest.mark.parametrize("rise, fall, above", [(30e-12, 90e-12, 59.0), (90e-12, 30e-12, 41.0)],
+                         ids=["fast-rise", "slow-rise"])
+def test_switching_duties_with_unequal_edges(rise, fall, above):
+    print(f"{rise * 1e12:g} ps rise, {fall * 1e12:g} ps fall, falling from half a period: {above:g} % above mid swing; "
+          f"out_duty and gn_on read {above:g} %, gp_on the rest")
+    entry = sizing.corner("tt")
+    shapes = [trapezoid(0.0, entry.vdd, rise, fall, 12), trapezoid(entry.vmid, entry.vdd, rise, fall, 12),
+              trapezoid(0.0, entry.vmid, rise, fall, 12)]
+    time = uneven_grid(12 * PERIOD, 4000, [moment for points in shapes for moment, _ in points])
+    out, gp, gn = (sample(points, time) for points in shapes)
+    start, stop = unit._span(time, 2e-9, time[-1], PERIOD)
+    found = dict(unit.switching_duties(time, out, gp, gn, entry, start, stop))
+    print("  " + ", ".join(f"{name} {value:.6f}" for name, value in found.items()))
+    assert found["out_duty_pct"] == pytest.approx(above, abs=1e-6)
+    assert found["gp_on_pct"] == pytest.approx(100.0 - above, abs=1e-6)
+    assert found["gn_on_pct"] == pytest.approx(above, abs=1e-6)
+
+
+@pytest.mark.parametrize("shape, start, stop, message", [
+    ([(0.0, 1.2), (4e-9, 1.2)], 1e-9, 3e-9, "does not cross"),
+    ([(0.0, 0.0), (4e-9, 0.0)], 1e-9, 3e-9, "does not cross"),
+    ([(0.0, 0.0), (2e-9, 0.0), (2.1e-9, 1.2), (4e-9, 1.2)], 1e-9, 3e-9, "does not cross"),
+    ([(0.0, 0.0), (1.5e-9, float("nan")), (4e-9, 0.0)], 1e-9, 3e-9, "NaN"),
+    (None, -0.5e-9, 1.5e-9, "outside the run"),
+    (None, 3e-9, 5e-9, "outside the run"),
+    (None, 2e-9, 2e-9, "does not end after"),
+    (None, 3e-9, 1e-9, "does not end after"),
+], ids=["stuck-high", "stuck-low", "one-step", "nan", "before", "after", "empty", "reversed"])
+def test_duty_refuses_a_garbled_input(shape, start, stop, message):
+    print(f"duty from {start * 1e9:g} ns to {stop * 1e9:g} ns of a 4 ns run is refused: {message}")
+    shape = shape or pulse(0.0, 1.2, 20e-12, 200e-12, 20e-12, 10, 0.4e-9)
+    time = uneven_grid(4e-9, 500, [moment for moment, _ in shape])
+    values = sample(shape, time)
+    with pytest.raises(ValueError, match=message):
+        unit.duty(time, values, 0.6, start, stop)
 
 
 # settle time
@@ -274,13 +346,19 @@ def switching_run(run_dir, stop=6e-9, drop=()):
     """Writes a synthetic switching run: deck.sp and tran.raw with a 30/50 ps trapezoid on the output."""
     run_dir.mkdir(exist_ok=True)
     shutil.copy(CASES / "unit_stub.sp", run_dir / "deck.sp")
-    vdd = sizing.corner("tt").vdd
-    points = trapezoid(0.0, vdd, 30e-12, 50e-12, math.ceil(stop / PERIOD))
-    time = uneven_grid(stop, 8000, [moment for moment, _ in points])
+    entry = sizing.corner("tt")
+    vdd = entry.vdd
+    periods = math.ceil(stop / PERIOD)
+    points = trapezoid(0.0, vdd, 30e-12, 50e-12, periods)
+    # drive gp and gn against out with their own unequal edges
+    gp_points = trapezoid(vdd, entry.vmid, 20e-12, 60e-12, periods)
+    gn_points = trapezoid(entry.vmid, 0.0, 30e-12, 50e-12, periods)
+    time = uneven_grid(stop, 8000, [moment for moment, _ in points + gp_points + gn_points])
     # LO leads out by LO_LEAD_S with 20 ps edges
     lo = sample(trapezoid(0.0, sizing.corner("tt").vddd, 20e-12, 20e-12, math.ceil(stop / PERIOD) + 1), time + LO_LEAD_S)
     vectors = {"time": time, "v(d)": 0.5 + 0.3 * np.sin(2 * math.pi * FREQUENCY * time), "v(lo)": lo,
-               "v(g)": np.full_like(time, 0.4), unit.OUT: sample(points, time), unit.SL: np.full_like(time, 0.61)}
+               "v(g)": np.full_like(time, 0.4), unit.OUT: sample(points, time), unit.SL: np.full_like(time, 0.61),
+               unit.GP: sample(gp_points, time), unit.GN: sample(gn_points, time)}
     vectors.update({f"i({rail})": np.full_like(time, -1e-3 * value) for rail, value in RAIL_MA.items()})
     vectors.update(static_vectors(time, "switching", vdd, taken=vectors))
     for name in drop:
@@ -309,7 +387,8 @@ def static_vectors(time, source, vdd, taken=()):
 
 
 def test_figures_of_a_switching_run(tmp_path):
-    print("figures of a synthetic switching run give the rail currents, 30/50 ps edges and 0.61 V on SL")
+    print("figures of a synthetic switching run give the rail currents, 30/50 ps edges, 0.61 V on SL "
+          "and duties of 53 % on out, 56 % for MP1 and 47 % for MN1")
     found, measured = unit.figures(switching_run(tmp_path / "run"), "tt", "switching")
     found = dict(found)
     for rail, value in RAIL_MA.items():
@@ -321,6 +400,11 @@ def test_figures_of_a_switching_run(tmp_path):
     # half swing is reached half-way along each edge: 30 / 0.8 / 2 against 20 / 0.8 / 2 on the rise
     assert found["out_delay_rise_ps"] == pytest.approx(100.0 + 18.75 - 12.5, abs=1e-6)
     assert found["out_delay_fall_ps"] == pytest.approx(100.0 + 31.25 - 12.5, abs=1e-6)
+    # every net leaves its mid level half-way along its first edge and returns half-way along the second
+    assert all(0.0 <= found[name] <= 100.0 for name in ("out_duty_pct", "gp_on_pct", "gn_on_pct"))
+    assert found["out_duty_pct"] == pytest.approx(100 * (0.5 + (62.5 - 37.5) / 2 / (PERIOD * 1e12)), abs=1e-6)
+    assert found["gp_on_pct"] == pytest.approx(100 * (0.5 + (75.0 - 25.0) / 2 / (PERIOD * 1e12)), abs=1e-6)
+    assert found["gn_on_pct"] == pytest.approx(100 * (0.5 - (62.5 - 37.5) / 2 / (PERIOD * 1e12)), abs=1e-6)
 
 
 def test_static_nodes_against_hand_calculation(tmp_path):
@@ -377,6 +461,24 @@ def test_figures_without_sl(tmp_path):
     print("figures of a switching run whose raw file lacks v(xdut.sl) are refused")
     run_dir = switching_run(tmp_path / "run", drop=[unit.SL])
     with pytest.raises(ValueError, match=r"no vector v\(xdut\.sl\)"):
+        unit.figures(run_dir, "tt", "switching")
+
+
+@pytest.mark.parametrize("vector", [unit.GP, unit.GN])
+def test_figures_without_a_gate(tmp_path, vector):
+    print(f"figures of a switching run whose raw file lacks {vector} are refused")
+    run_dir = switching_run(tmp_path / "run", drop=[vector])
+    with pytest.raises(ValueError, match=f"no vector {re.escape(vector)}"):
+        unit.figures(run_dir, "tt", "switching")
+
+
+def test_figures_of_a_stuck_gate(tmp_path):
+    print("a switching run whose gn stays at 0 V is refused, not read as MN1 never on")
+    run_dir = switching_run(tmp_path / "run")
+    plot = read_raw(run_dir / "tran.raw")[0]
+    vectors = dict(plot.vectors, **{unit.GN: np.zeros_like(plot.vectors["time"])})
+    write_raw(run_dir / "tran.raw", [("Transient Analysis", vectors)])
+    with pytest.raises(ValueError, match="does not cross 0.6 V"):
         unit.figures(run_dir, "tt", "switching")
 
 

@@ -106,6 +106,43 @@ def crossings(time, values, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def duty(time, values, level, start, stop):
+    """Share of [start, stop] during which piecewise-linear values are above level.
+
+    Give a span of whole periods, as _span returns, so that the share is the
+    duty. The net must cross the level both ways inside the span, because a
+    net that stays on one side is a broken run, not a duty of 0 or 1.
+    """
+    if not stop > start:
+        raise ValueError(f"duty from {start:g} s to {stop:g} s does not end after it starts")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError("duty of samples that hold NaN or infinite values")
+    if not time[0] <= start < stop <= time[-1] * (1 + 1e-12):
+        raise ValueError(f"duty from {start:g} s to {stop:g} s is outside the run")
+
+    # resample on the span, keeping every breakpoint inside it
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    samples = np.interp(grid, time, values)
+    rises = crossings(grid, samples, level, rising=True)
+    falls = crossings(grid, samples, level, rising=False)
+    if not rises.size or not falls.size:
+        raise ValueError(f"the net does not cross {level:.4g} V both ways between {start:g} s and {stop:g} s")
+
+    # pair every rise with the fall after it, closing at the span ends
+    begins = np.concatenate([[start] if samples[0] > level else [], rises])
+    ends = np.concatenate([falls, [stop] if samples[-1] > level else []])
+    return float(np.sum(ends - begins) / (stop - start))
+
+
+def switching_duties(time, out, gp, gn, entry, start, stop):
+    """Duty of out and the on shares of MP1 and MN1 over [start, stop], in percent."""
+    gp_mid = 0.5 * (entry.vmid + entry.vdd)
+    gn_mid = 0.5 * entry.vmid
+    return [("out_duty_pct", 100.0 * duty(time, out, entry.vdd / 2, start, stop)),
+            ("gp_on_pct", 100.0 - 100.0 * duty(time, gp, gp_mid, start, stop)),
+            ("gn_on_pct", 100.0 * duty(time, gn, gn_mid, start, stop))]
+
+
 def edge_times(time, values, low, high, start):
     """Mean 10 to 90 % rise and fall times of the whole edges after start, in s.
 
@@ -259,6 +296,7 @@ def figures(run_dir, corner_name, case_name, path=sizing.SPEC_PATH):
                    ("out_rise_ps", rise * 1e12), ("out_fall_ps", fall * 1e12),
                    ("out_delay_rise_ps", delay_rise * 1e12), ("out_delay_fall_ps", delay_fall * 1e12),
                    ("sl_mean_v", average(time, _vector(transient, SL), start, stop))]
+        result += switching_duties(time, out, _vector(transient, GP), _vector(transient, GN), entry, start, stop)
 
     if run.source == "parked":
         park = park_resistance(transient, sizing.CARRIER_HZ, start, stop)
@@ -382,7 +420,8 @@ def read_pending(path, key=BENCH_KEY):
 
 RESULT_FIGURES = ["stress_vrms", "stress_dynamic_vrms", "park_ratio", "sl_op_v", "midn_min_v",
                   "sequence_disable_ps", "sequence_enable_ps", "hold_ps", "release_ps", "en_h_on_v", "en_h_rise_ps",
-                  "out_rise_ps", "out_fall_ps", "out_delay_rise_ps", "out_delay_fall_ps"]
+                  "out_rise_ps", "out_fall_ps", "out_delay_rise_ps", "out_delay_fall_ps",
+                  "out_duty_pct", "gp_on_pct", "gn_on_pct"]
 
 
 def results_text(table, command="python -m embgrid.measure.unit check build/pa_unit --write"):
