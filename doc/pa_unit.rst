@@ -586,6 +586,10 @@ rms over one period. The merged extraction is on the *Extraction views* page.
      - 38.6 ps, 42.2 ps
      - 86.0 ps, 62.6 ps
      - 24.8 ps, 35.3 ps
+   * - ``out`` duty, MP1 and MN1 on (switching)
+     - 56.5 %, 57.9 %, 50.3 %
+     - 68.6 %, 61.9 %, 45.4 %
+     - 54.2 %, 56.4 %, 51.6 %
    * - VDDPA, VDRV, VPARK current (switching)
      - 0.95, 2.09, 0.14 mA
      - 0.65, 1.88, 0.10 mA
@@ -622,6 +626,13 @@ rms over one period. The merged extraction is on the *Extraction views* page.
      - 1378 ps
      - 2453 ps
      - 1043 ps
+
+The duty of ``out`` is taken at half swing, and MP1 and MN1 count as on
+while ``gp`` and ``gn`` are past the middle of their domains. MP1 is on for
+55 to 62 % of the period, because the NAND pulls ``gp`` down through 8 and
+64 um NMOS but up through an 8 um PMOS, so ``out`` falls only after MP1 turns
+off and the two overlap by 7.3 to 8.2 % of the period on the schematic. These
+misses belong to the carrier-duty work and stand in ``signoff/pending``.
 
 Every steady case meets the stress limit at every corner, and ``en_h``
 reaches VDRV after an enable at every corner, but 1.0 to 2.5 ns after EN
@@ -900,8 +911,8 @@ AM-AM before the array
 tt slow_hot`` runs 64 copies of the finger-merged unit with their eight rows,
 one reference, the network and the 1 nH VPARK feed with its decoupling (and
 once more with VPARK from an ideal source) through the codes 8, 16, 24, 32,
-40, 48, 56 and 63, eight periods for the first code and six for each later
-one. Each later code starts at an LO fall, and its EN edges come at the LO rise
+40, 48, 56 and 63, 16 periods for the first code and 24 for each later one.
+Each later code starts at an LO fall, and its EN edges come at the LO rise
 half a period later, the phase of the port table (Ports). It takes the
 fundamental at the load in every period and the mean of VREF over the last
 period of each code, fits the gain through the origin over the last period of
@@ -910,37 +921,52 @@ figures are in ``benches/study/staircase_results_merged.txt``, and those of 64
 schematic units (``python -m embgrid.study staircase``) in
 ``benches/study/staircase_results.txt``.
 
-The array does not settle in these runs on either netlist, so neither the
-fitted deviation nor its split is measured. On the merged netlist at tt the
-load level now rises with every code, from 0.29 V at code 8 to 1.80 V at code
-63 (3.98 LSB of fitted deviation with the feed), but the last two periods of a
-code still differ by 2.9 to 3.6 LSB. The periods of each code (``levels.txt``
-in the run folder) show why: after each code step the level holds for two
-periods, dips in the third while the new units' MN1 is released before their
-``sh`` falls (Limits of the static shifter), and then rises by about 3 LSB a
-period to the end of the code, because ``en_h`` reaches VDRV only 1.4 ns after
-EN. At ``slow_hot``, where that takes 2.5 ns, the level peaks at 0.43 V at code
-32 and falls at the higher codes (33.8 LSB of fitted deviation), which follows
-from the rise of VREF (below). The schematic
-units behave alike (at tt 1.88 V at code 63 and 3.26 LSB, at ``slow_hot`` a
-peak of 0.68 V at code 40 and 27.0 LSB).
+A code needs that long because a new unit's ``en_h`` reaches VDRV only 1.4 ns
+(tt) to 2.5 ns (``slow_hot``) after EN, so the level steps about seven periods
+into a code at ``slow_hot``, and VREF then returns to its level with a time
+constant of about 2 ns. With six periods a code no run settled, and with 16
+only the tt runs did.
 
-An earlier form of the unit took the NOR's pull-down from ``park``. In its
-staircases the level collapsed at the higher codes (0.24 V at code 63 at tt on
-the merged netlist), because VREF rose with the code and turned that pull-down
-on, so that ``gn`` reached only 0.63 V. With VREF held at 0.3286 V by an ideal
-source in a copy of the deck, the level rose with every code to 2.15 V. The
-NOR's pull-down now takes ``gate_off`` (Drivers). VREF still rises with the code, on the merged netlist from 0.33 V
-at code 8 to 0.49 V at code 63 at tt and from 0.30 V to 0.47 V at
-``slow_hot``. At code 8 that is the level of the unit bench's parked runs,
-with one unit on the reference (``sl_op_v``, 0.3299 V at tt and 0.3005 V at
-``slow_hot``). With VREF held at 0.3005 V by an ideal source in a copy of the
-``slow_hot`` deck, the level rose with every code to 1.47 V at code 63, so the
-fall at ``slow_hot`` follows from the VREF rise. Which devices VREF reaches
-there (the NOR's series PMOS on ``park``, or MP2 of the parked units through
-``sl``), and what drives VREF up, has not been found. The staircase keeps only ``out``, ``rf``, VPARK, VREF and the
-VDDPA current. Both stand in ``signoff/pending`` (``scope:study:amam``,
-``scope:vref_load``).
+.. list-table:: Staircase of 64 units, 24 periods a code
+   :header-rows: 1
+
+   * - Netlist, corner
+     - Fitted deviation, VPARK feed
+     - Ideal VPARK
+     - Largest last-two-period difference
+     - Level at code 63
+   * - merged, tt
+     - 0.590 LSB
+     - 0.257 LSB
+     - 0.008 LSB (settled)
+     - 2.20 V
+   * - merged, ``slow_hot``
+     - 2.237 LSB
+     - 1.951 LSB
+     - 0.066 LSB (not settled)
+     - 1.57 V
+   * - schematic, tt
+     - 0.522 LSB
+     - 0.215 LSB
+     - 0.007 LSB (settled)
+     - 2.22 V
+   * - schematic, ``slow_hot``
+     - 2.479 LSB
+     - 2.199 LSB
+     - 0.032 LSB (settled)
+     - 1.64 V
+
+The level now rises with every code at both corners on both netlists. VREF
+stays between 0.306 and 0.314 V at the end of every code at ``slow_hot``, and
+between 0.322 and 0.329 V at tt (merged netlist). The merged ``slow_hot`` runs miss the
+settling limit by 0.016 LSB with the feed (code 56) and by 0.001 LSB with an
+ideal VPARK (code 63), where the level still creeps up by about 0.05 LSB a
+period as VREF comes back, so their deviations are not yet measurements of the
+AM-AM curve. At tt the feed's share is 0.446 LSB against its 0.4 LSB. The
+``slow_hot`` compression at the high codes is that of the duty of ``out``
+(Results: 68.6 % on the schematic, 70.0 % on the merged netlist), which the
+carrier-duty work mends. Both stand in ``signoff/pending``
+(``scope:study:amam``).
 
 Two faults that the study found earlier, with one unit in the unit bench not
 showing them, are mended: the row's high-side latch no longer drives the last
@@ -963,7 +989,10 @@ miss the stress row, the disable delay, the hold and the release at every
 corner, because the static shifter resolves slowly (Limits of the static
 shifter). Each miss is listed in ``signoff/pending`` with its figure. The unit
 has 39 transistors, 41.47 with its shares, against a budget of 36
-(``pa_unit:device_budget``). The AM-AM staircase of 64 units does not settle
-on either netlist. ``pa_row`` and ``sl_reference`` have no layout yet, and the
+(``pa_unit:device_budget``). The AM-AM staircase of 64 units settles at tt on
+both netlists and at ``slow_hot`` on the schematic, and misses the settling
+limit by 0.016 LSB at ``slow_hot`` on the merged netlist. The duty of ``out``
+is 54 to 70 % against 50 ± 2 %, and MP1 and MN1 overlap at every corner
+(Results). ``pa_row`` and ``sl_reference`` have no layout yet, and the
 ``pa`` and ``amam`` benches and the VPARK decoupling in the array do not exist
 yet.

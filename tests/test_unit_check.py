@@ -70,6 +70,12 @@ def pending_check(runs, *rows, prefix=unit.BENCH_KEY):
 # Limits
 
 LIMITS = [
+    pytest.param("switching", "out_duty_pct", lambda entry: 52.0001, True, id="duty-high"),
+    pytest.param("switching", "out_duty_pct", lambda entry: 51.9999, False, id="duty-under-high"),
+    pytest.param("switching", "out_duty_pct", lambda entry: 47.9999, True, id="duty-low"),
+    pytest.param("switching", "out_duty_pct", lambda entry: 48.0001, False, id="duty-over-low"),
+    pytest.param("switching", "gate_overlap_pct", lambda entry: 0.0001, True, id="gates-overlap"),
+    pytest.param("switching", "gate_overlap_pct", lambda entry: -0.0001, False, id="gates-apart"),
     pytest.param("switching", "stress_vrms", lambda entry: 1.20006, True, id="stress-above"),
     pytest.param("switching", "stress_vrms", lambda entry: 1.19994, False, id="stress-below"),
     pytest.param("switching", "stress_vrms", lambda entry: 1.2, False, id="stress-on-limit"),
@@ -226,7 +232,7 @@ def test_write_results(runs, tmp_path):
     assert lines[2 + RUN_COUNT:] == ["", "# static nodes: DC offset from the rail and rms ripple, mV",
                                      "run node offset_mv ripple_mv"]
     assert ("tt-switching 1.1500 1.1200 none none none none none none none none none 41.9977 43.4690 none none "
-            "50.6000 48.2000 47.4000") in lines
+            "50.6000 48.2000 47.4000 -4.4000") in lines
     assert unit.check(runs, pending, results)[0] == []
 
 

@@ -189,6 +189,8 @@ def test_switching_duties_with_unequal_edges(rise, fall, above):
     assert found["out_duty_pct"] == pytest.approx(above, abs=1e-6)
     assert found["gp_on_pct"] == pytest.approx(100.0 - above, abs=1e-6)
     assert found["gn_on_pct"] == pytest.approx(above, abs=1e-6)
+    # gp on for 100 - above and gn on for above: the two shares add to exactly one period
+    assert found["gate_overlap_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("shape, start, stop, message", [
@@ -405,6 +407,8 @@ def test_figures_of_a_switching_run(tmp_path):
     assert found["out_duty_pct"] == pytest.approx(100 * (0.5 + (62.5 - 37.5) / 2 / (PERIOD * 1e12)), abs=1e-6)
     assert found["gp_on_pct"] == pytest.approx(100 * (0.5 + (75.0 - 25.0) / 2 / (PERIOD * 1e12)), abs=1e-6)
     assert found["gn_on_pct"] == pytest.approx(100 * (0.5 - (62.5 - 37.5) / 2 / (PERIOD * 1e12)), abs=1e-6)
+    # gp on for 56 % and gn on for 47 % of the period overlap by 3 %
+    assert found["gate_overlap_pct"] == pytest.approx(3.0, abs=1e-5)
 
 
 def test_static_nodes_against_hand_calculation(tmp_path):

@@ -44,6 +44,10 @@ DYNAMIC_LIMIT_V = 1.15
 PARK_GATE_LIMIT_V = 1.1
 MP2_PARKED_GATE_DRAIN_V = 1.05
 POWERUP_TOLERANCE_V = 0.05
+
+# Duty of out in percent, and the largest share of a period in which both final gates are past half swing
+OUT_DUTY_PCT = (48.0, 52.0)
+GATE_OVERLAP_PCT = 0.0
 BENCH_KEY = "pa_unit:bench"
 
 # Figures are printed and judged at this many decimals (0.1 mV, 0.1 fs of a ps figure)
@@ -138,9 +142,10 @@ def switching_duties(time, out, gp, gn, entry, start, stop):
     """Duty of out and the on shares of MP1 and MN1 over [start, stop], in percent."""
     gp_mid = 0.5 * (entry.vmid + entry.vdd)
     gn_mid = 0.5 * entry.vmid
+    gp_on = 100.0 - 100.0 * duty(time, gp, gp_mid, start, stop)
+    gn_on = 100.0 * duty(time, gn, gn_mid, start, stop)
     return [("out_duty_pct", 100.0 * duty(time, out, entry.vdd / 2, start, stop)),
-            ("gp_on_pct", 100.0 - 100.0 * duty(time, gp, gp_mid, start, stop)),
-            ("gn_on_pct", 100.0 * duty(time, gn, gn_mid, start, stop))]
+            ("gp_on_pct", gp_on), ("gn_on_pct", gn_on), ("gate_overlap_pct", gp_on + gn_on - 100.0)]
 
 
 def edge_times(time, values, low, high, start):
@@ -384,6 +389,9 @@ def misses(corner_name, case_name, values, path=sizing.SPEC_PATH):
     period = 1.0 / sizing.CARRIER_HZ
     checks = [("stress_vrms", lambda value: value <= stress.LIMIT_VRMS),
               ("stress_dynamic_vrms", lambda value: value <= DYNAMIC_LIMIT_V)]
+    if run.source == "switching":
+        checks += [("out_duty_pct", lambda value: OUT_DUTY_PCT[0] <= value <= OUT_DUTY_PCT[1]),
+                   ("gate_overlap_pct", lambda value: value <= GATE_OVERLAP_PCT)]
     if run.source == "parked":
         low, high = sizing.park_ratio_window(path=path)
         checks += [("park_ratio", lambda value: low <= value <= high),
@@ -421,7 +429,7 @@ def read_pending(path, key=BENCH_KEY):
 RESULT_FIGURES = ["stress_vrms", "stress_dynamic_vrms", "park_ratio", "sl_op_v", "midn_min_v",
                   "sequence_disable_ps", "sequence_enable_ps", "hold_ps", "release_ps", "en_h_on_v", "en_h_rise_ps",
                   "out_rise_ps", "out_fall_ps", "out_delay_rise_ps", "out_delay_fall_ps",
-                  "out_duty_pct", "gp_on_pct", "gn_on_pct"]
+                  "out_duty_pct", "gp_on_pct", "gn_on_pct", "gate_overlap_pct"]
 
 
 def results_text(table, command="python -m embgrid.measure.unit check build/pa_unit --write"):
