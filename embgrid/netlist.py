@@ -292,8 +292,8 @@ def _pa_unit(library, parts=None):
 
         # final stages gate the row's carrier
         instance("gp", ["lo_h", "en_h", "gp", "VDRV", "VMID"], library.add(held_nand(*parts["gp"], parts["gp_hold"]))),
-        # gn's NOR pull-down parks from gate_off, because VREF rises with the code in an
-        # array and park's VREF level would turn it on; its series PMOS keeps park, so
+        # gn's NOR pull-down parks from gate_off, because VREF moves at each code step in an
+        # array and park's VREF level could turn it on; its series PMOS keeps park, so
         # that it does not hold a full domain over the rippling series node
         instance("gn", ["lo_l", "gate_off", "park", "gn", "VMID", "VSSPA"], library.add(split_nor(*parts["gn"]))),
 

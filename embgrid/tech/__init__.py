@@ -1,6 +1,7 @@
 # SG13G2 technology
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -93,7 +94,17 @@ def load_pcells():
 
     # The kit's PCell code imports pya, which klayout.db serves in a plain Python.
     sys.modules.setdefault("pya", db)
-    import sg13g2_pycell_lib  # noqa: F401
+
+    # The kit writes each preprocessed PCell module to a fixed name in the temp folder and
+    # removes it after the import, so two processes that load at once delete each other's
+    # file. Load into a private folder instead.
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="embgrid_pcells_") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = shared
     library = db.Library.library_by_name(LIBRARY)
     if library is None:
         raise RuntimeError(f"the kit's {LIBRARY} PCell library did not register")
