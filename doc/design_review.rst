@@ -413,17 +413,23 @@ duty.
      - The window runs drive the top plate with the other 63 units of the
        array, and the hold from the last carrier edge to the parked path is
        held to 150 ps.
-     - Open. ``hold_ps`` is −199 to −11 ps (MP1 fires once more after the
-       parked path has moved) and ``release_ps`` is −1.8 to −0.6 ns
-       (``pa_unit:bench:*``).
+     - Open. ``hold_ps`` is −204 to −141 ps in the late window runs on the
+       schematic, and the early runs meet it at every corner (MP1 fires once
+       more after the parked path has moved), and ``release_ps`` is −1.9 to
+       −0.6 ns (``pa_unit:bench:*``).
    * - U8
      - The carrier duty of ``out`` climbs to 66 % at ``slow_hot``, which
        costs AM-AM and power.
      - high
      - Duty held within 50 ± 2 %.
-     - Not built yet. The unit bench reports the delays from LO to ``out``
-       (``out_delay_rise_ps``, ``out_delay_fall_ps``); the duty figures come
-       with the carrier-duty work.
+     - Open. The unit bench holds ``out_duty_pct`` and
+       ``gate_overlap_pct``. With the row's carrier chains rebuilt equal and
+       tapered and the final gates resized, the duty is 48.8 % at tt, 54.3 %
+       at ``slow_hot`` and 47.7 % at ``fast_cold`` on the schematic (47.8 to
+       54.2 % on the merged extraction), against 54 to 69 % before; eight
+       sizings are in ``benches/study/duty_results.txt``
+       (``python -m embgrid.study duty``) and the misses in
+       ``signoff/pending``.
 
 Review of the state logic
 -------------------------
@@ -567,3 +573,30 @@ then changed as the fix column says (the NAND's hold, the ``sh`` stage).
        bench (``sl_op_v`` and the parked ratios at every corner), and the
        staircases of ``benches/study/staircase_results*.txt`` (VREF at
        every code).
+   * - S13
+     - Found in the duty mend of U8: the row's faster carrier (edges of 25 to
+       50 ps from 144 µm final stages) couples more charge into the static
+       nodes of a parked unit and into the NAND. With the NAND's 32 µm hold
+       PMOS a parked unit printed 1.2001 to 1.2002 V (attempt
+       matched_chains); with a 64 µm hold PMOS and a 64 µm ``en_h`` pull-up
+       the NAND's series NMOS carried 12.2 mV rms of AC (a bench run of that
+       sizing, not kept) and printed 1.1968 V against the 1.15 V dynamic
+       limit at tt (parked_holds); with a 128 µm
+       pull-up, a 16 µm ``en_h`` pull-down and a 16 µm NOR pull-down on
+       ``gate_off``, the parked ``en_h`` and then ``gn`` (0.027 mV below
+       VSSPA, 5.7 mV of ripple) put 1.2001 V on the ``en_h`` PMOS and on MN1
+       on the merged extraction at tt (runs of that layout's extraction,
+       not kept); and with the 32 µm NOR pull-down the ``enable`` inverter
+       carried 10.7 mV of AC from ``gate_off`` and printed 1.2000 V against
+       the dynamic limit at tt and ``fast_cold`` (nor_hold). The attempts are
+       schematic runs in ``benches/study/duty_results.txt``.
+     - high
+     - Each static node takes a hold in proportion to what the carrier now
+       couples into it: a 64 µm NAND hold PMOS, a 128 µm ``en_h`` pull-up
+       with a 24 µm pull-down, a 32 µm NOR pull-down on ``gate_off``, a
+       16 µm ``gate_off`` pull-down and a 16 µm ``park`` pull-up (Power unit
+       page, Drivers). The unit widens by 8 µm.
+     - The unit bench on both netlists (every switching and parked case
+       meets the stress row and the dynamic limit at every corner), and the
+       attempts of ``benches/study/duty_results.txt``, where the intermediate
+       sizings show the misses (schematic runs).

@@ -250,14 +250,19 @@ simulation, above), where the stack's own devices are all of the charge.
 The unit bench runs on the merged netlist at every corner in ``make`` (the
 second bench run of the top-level Makefile, into ``build/pa_unit_merged``). Its
 figures are in ``benches/pa_unit/results_merged.txt``, and its misses stand in
-``signoff/pending`` under ``pa_unit:merged``. Every switching and parked case
-meets the stress row at every corner. The misses are the schematic's, with a
-longer disable (452 to 454 ps at tt, 885 to 895 ps at ``slow_hot`` and 326 to
-329 ps at ``fast_cold``, against 408 to 409, 761 to 762 and 300 to 301 ps on
-the schematic), larger window and power-up stresses at tt (1.95 to 2.02 V and
-1.2240 V against 1.76 to 1.86 V and 1.2018 to 1.2032 V), and a hold at tt that
-the early window run meets and the late one misses by 167 ps, where the
-schematic misses by 38 ps early and 1.5 ps late.
+``signoff/pending`` under ``pa_unit:merged``. After the duty mend (the layout of
+117.5 µm by 65.5 µm, whose merged netlist holds 42 devices and 494.6 fF, 70.9 %
+of Magic's 698.1 fF, from ``make merged``), every switching and parked case
+meets the stress row and the 1.15 V dynamic limit at every corner. The duty of
+``out`` is 48.8 % at tt, 54.2 % at ``slow_hot`` and 47.8 % at ``fast_cold``,
+and MP1 and MN1 overlap by 1.3 % of the period at ``slow_hot`` and keep 2.9 to
+3.2 % of dead time at tt and ``fast_cold``. The other misses are the
+schematic's, with a longer disable (526 to 527 ps at tt, 1001 to 1004 ps at
+``slow_hot`` and 386 to 388 ps at ``fast_cold``, against 479, 881 and 361 ps
+on the schematic), larger window and power-up stresses at tt (2.06 to 2.07 V
+and 1.2398 V), and a hold that misses by 141 to 146 ps at tt and 234 to
+244 ps at ``slow_hot`` and is met at ``fast_cold``. The figures above this
+paragraph are of the layout before the duty mend.
 
 Speed
 -----

@@ -253,24 +253,52 @@ units) and ``sl_reference`` (the parked-level reference, shared by the array).
 The holds are sized so that every static node of a full-domain pair stays
 within 0.05 mV of its rail and under 10 mV rms of ripple (Static nodes below).
 ``sh`` has a 16 µm NMOS and 152 fF to VMID against CP's gate coupling from
-``midp``. ``en_h`` has a 64 µm PMOS against the kick of the NAND's 32 µm
-``en_h`` PMOS, which holds ``gp`` while parked. The NAND's series NMOS on
-``en_h`` is 64 µm, so that the series node stays within 10 mV rms while MP1
+``midp``. ``en_h`` has a 128 µm PMOS and a 24 µm NMOS against the kick of
+the NAND's 64 µm ``en_h`` PMOS, which holds ``gp`` while parked against the
+coupling of the 16 µm ``lo_h`` PMOS. With a 32 µm hold PMOS a parked unit
+printed 1.2001 to 1.2002 V, and with a 64 µm ``en_h`` pull-up the NAND's
+series NMOS carried more than 10 mV rms of AC and printed 1.1968 V against the
+1.15 V dynamic limit at tt (attempts matched_chains and parked_holds of
+``python -m embgrid.study duty``, ``benches/study/duty_results.txt``; finding
+S13 on the Design review page). The NAND's series NMOS on ``en_h`` is 64 µm,
+so that the series node stays within 10 mV rms while MP1
 turns on. ``sl`` has a 16 µm NMOS and 152 fF to VMID, because CN's conductance
 follows ``sl`` and rectifies the ripple of ``midn`` (a 13.6 mV ``sl`` ripple
 put ``midn`` 83 µV above VMID), and CN is 16 µm for the same reason. The NOR's
-pull-down on ``gate_off`` is 16 µm, so that the carrier input's 4 µm pull-down,
-which switches, changes ``gn``'s hold little.
+pull-down on ``gate_off`` is 32 µm, so that the carrier input's 12 µm pull-down,
+which switches, and the 32 µm series PMOS on ``lo_l`` change ``gn``'s hold
+little: with 16 µm the parked ``gn`` sat 0.027 mV below VSSPA with 5.7 mV of
+ripple and MN1 printed 1.2001 V at code 63 on the merged extraction at tt (a
+run of that layout's extraction, not kept). The ``gate_off`` inverter's NMOS
+is 16 µm against that 32 µm NMOS's coupling, which with 8 µm put 10.7 mV of AC
+on the ``enable`` inverter (attempt nor_hold), and the ``park`` inverter's
+PMOS is 16 µm against the coupling of the NOR's series PMOS.
 
 The carrier is buffered once per row and drives the final gates of the row's
 eight units. ``lo_l`` for the NORs comes three tapered inverters after
 ``lo_b``, the inverted carrier. The high-side carrier ``lo_h`` comes from a
 latch between VMID and VDRV that ``lo_b`` and the first inverter of the low
-chain flip through two cap_cmim devices, followed by three tapered inverters,
-so that ``lo_h`` and ``lo_l`` stay within about 20 ps of each other. The latch
-drives only the first of them, because a latch that drives the last stage
-directly is held short of the rail by that stage's Miller charge once eight
-units load it. The latch finds its phase within a few periods from any state.
+chain flip through two 14 µm cap_cmim devices, followed by three tapered
+inverters. The two chains are equal: 6 and 8 µm, then 16 and 26 µm, then 48
+and 96 µm, each stage about three times the next one's load, so that the
+edges of ``lo_l`` and ``lo_h`` take 25 to 50 ps and the two carriers stay in
+step at every corner. The latch drives only the first stage, because a latch
+that drives a large stage is held short of the rail by that stage's Miller
+charge. The latch finds its phase within a few periods from any state.
+
+The final gates set the duty of ``out``. MP1 turns off on the NAND's 16 µm
+``lo_h`` PMOS and turns on through its 6 µm and 64 µm series NMOS; MN1 turns
+on through the NOR's two 32 µm series PMOS and turns off on its 12 µm ``lo_l``
+NMOS, so that each switch turns off faster than the other turns on. Before
+this sizing the row's final stages were 36 µm for eight units, the carrier
+edges took 60 to 125 ps, and the NAND's 8 µm pull-up held MP1 on for 58 to
+62 % of the period. The duty of ``out`` then moved from 54 % at ``fast_cold``
+to 69 % at ``slow_hot``. Now it is 47.8 to 54.2 % on the merged extraction
+(*Extraction views* page): the PMOS edges of both chains and of the NAND
+slow more than the NMOS edges at ``slow_hot``, so the spread between the
+corners stays at about six points against the four of the 48 to 52 % window.
+Eight sizings are on record in ``benches/study/duty_results.txt``
+(``python -m embgrid.study duty``).
 
 The parked ``sl`` level is held by ``sl_reference``, which the array shares.
 A diode-connected PMOS pair from VPARK with an NMOS pair to VSSPA as its bias
@@ -399,8 +427,9 @@ reaches its net's column through a Metal4 hook at a height that no other hook
 or strap uses. The stack's gate lines ``gn``, ``gp`` and ``sh`` leave the stack
 on Metal2 at its left edge and rise on Metal3 to their hooks.
 
-The unit is stepped in the array at a pitch of 109.5 µm by 65.5 µm, which its
-prBoundary marks, so the 8 × 8 array is 876 µm by 524 µm. The pitch leaves
+The unit is stepped in the array at a pitch of 117.5 µm by 65.5 µm, which its
+prBoundary marks, so the 8 × 8 array is 940 µm by 524 µm. The 128 µm ``en_h``
+PMOS widened the unit by 8 µm. The pitch leaves
 room for the array's wiring:
 
 * Eight channel columns (VDDD, VSSD, VREF, VMID, VDRV, VSSPA, ``lo_l`` and
@@ -543,37 +572,37 @@ rms over one period. The merged extraction is on the *Extraction views* page.
      - ``slow_hot``
      - ``fast_cold``
    * - switching
-     - 1.2000 (1.1233)
-     - 1.1400 (1.1214)
-     - 1.2000 (1.1409)
+     - 1.2000 (1.1017)
+     - 1.1401 (1.0171)
+     - 1.2000 (1.1192)
    * - parked8
-     - 1.2000 (1.1233)
-     - 1.1400 (1.0361)
-     - 1.2000 (1.1409)
+     - 1.2000 (1.1018)
+     - 1.1437 (1.1437)
+     - 1.2000 (1.1194)
    * - parked32
-     - 1.2000 (1.1233)
-     - 1.1400 (1.0361)
-     - 1.2000 (1.1409)
+     - 1.2000 (1.1018)
+     - 1.1437 (1.1437)
+     - 1.2000 (1.1194)
    * - parked63
-     - 1.2000 (1.1233)
-     - 1.1400 (1.0361)
-     - 1.2000 (1.1409)
+     - 1.2000 (1.1018)
+     - 1.1437 (1.1437)
+     - 1.2000 (1.1194)
    * - window, EN at the LO rise
-     - 1.7589
-     - 2.0560
-     - 1.6338
+     - 2.0536
+     - 1.9696
+     - 1.6621
    * - window, EN 34 ps later
-     - 1.8569
-     - 2.0542
-     - 1.6341
+     - 2.0624
+     - 1.9656
+     - 1.8007
    * - power-up, VDDD late
-     - 1.2032
-     - 1.2795
-     - 1.2024
+     - 1.2031
+     - 1.2765
+     - 1.2020
    * - power-up, no VDDD
-     - 1.2018
-     - 1.2795
-     - 1.2005
+     - 1.2031
+     - 1.2765
+     - 1.2014
 
 .. list-table:: Other figures
    :header-rows: 1
@@ -583,66 +612,70 @@ rms over one period. The merged extraction is on the *Extraction views* page.
      - ``slow_hot``
      - ``fast_cold``
    * - ``out`` rise and fall (switching)
-     - 38.6 ps, 42.2 ps
-     - 86.0 ps, 62.6 ps
-     - 24.8 ps, 35.3 ps
+     - 50.4 ps, 34.0 ps
+     - 64.8 ps, 56.9 ps
+     - 29.4 ps, 28.2 ps
    * - ``out`` duty, MP1 and MN1 on (switching)
-     - 56.5 %, 57.9 %, 50.3 %
-     - 68.6 %, 61.9 %, 45.4 %
-     - 54.2 %, 56.4 %, 51.6 %
+     - 48.8 %, 48.5 %, 49.4 %
+     - 54.3 %, 53.7 %, 48.8 %
+     - 47.7 %, 47.4 %, 49.9 %
    * - VDDPA, VDRV, VPARK current (switching)
-     - 0.95, 2.09, 0.14 mA
-     - 0.65, 1.88, 0.10 mA
-     - 1.07, 2.18, 0.17 mA
+     - 0.90, 3.70, 0.14 mA
+     - 0.72, 3.39, 0.10 mA
+     - 1.01, 3.82, 0.17 mA
    * - parked ratio at codes 8, 32 and 63
-     - 0.891, 0.903, 0.953
-     - 0.915, 0.946, 1.113
-     - 0.870, 0.877, 0.899
+     - 0.889, 0.903, 0.951
+     - 0.914, 0.945, 1.109
+     - 0.869, 0.877, 0.899
    * - ``sl`` at the code 0 operating point
      - 0.322 V
      - 0.306 V
      - 0.336 V
    * - ``out`` at code 63 (parked)
-     - 1.09 to 1.53 V
+     - 1.10 to 1.53 V
      - 0.86 to 1.53 V
      - 1.18 to 1.49 V
    * - ``midn`` low at code 63 (parked)
      - 1.198 V
      - 1.135 V
-     - 1.199 V
+     - 1.198 V
    * - disable and enable delay (window, EN at the LO rise)
-     - 407 ps, 1284 ps
-     - 762 ps, 2306 ps
-     - 300 ps, 968 ps
+     - 479 ps, 1303 ps
+     - 881 ps, 2333 ps
+     - 361 ps, 985 ps
    * - hold and release (window, EN at the LO rise)
-     - −38 ps, −849 ps
-     - −186 ps, −1798 ps
-     - −109 ps, −577 ps
+     - 92 ps, −913 ps
+     - 13 ps, −1854 ps
+     - 8 ps, −630 ps
    * - ``en_h`` over the last period before the disable
      - 2.4000 V
      - 2.2800 V
      - 2.4000 V
    * - ``en_h`` within 0.05 V of VDRV after EN
-     - 1378 ps
-     - 2453 ps
-     - 1043 ps
+     - 1389 ps
+     - 2465 ps
+     - 1053 ps
 
 The duty of ``out`` is taken at half swing, and MP1 and MN1 count as on
-while ``gp`` and ``gn`` are past the middle of their domains. MP1 is on for
-55 to 62 % of the period, because the NAND pulls ``gp`` down through 8 and
-64 um NMOS but up through an 8 um PMOS, so ``out`` falls only after MP1 turns
-off and the two overlap by 7.3 to 8.2 % of the period on the schematic. These
-misses belong to the carrier-duty work and stand in ``signoff/pending``.
+while ``gp`` and ``gn`` are past the middle of their domains. The duty meets
+its 48 to 52 % at tt (48.8 %) and misses it at ``slow_hot`` (54.3 %) and by
+0.3 points at ``fast_cold`` (47.7 %), and MP1 and MN1 overlap by 2.5 % of the
+period at ``slow_hot`` while tt and ``fast_cold`` keep 2.2 to 2.7 % of dead
+time (Drivers above, and the attempts in ``benches/study/duty_results.txt``).
+Before the duty mend the duty was 54 to 69 % with 7 to 8 % of overlap at
+every corner. The misses stand in ``signoff/pending``.
 
 Every steady case meets the stress limit at every corner, and ``en_h``
-reaches VDRV after an enable at every corner, but 1.0 to 2.5 ns after EN
-rather than within one period. The window runs and the
+reaches VDRV after an enable at every corner, but 1.1 to 2.5 ns after EN
+rather than within one period. The window runs are worse than before the duty
+mend at tt (2.05 V against 1.76 to 1.86 V): the faster carrier fires MP1 and
+MN1 harder in the same out-of-order state. The window runs and the
 power-up ramps miss it for the reasons of *Limits of the static shifter*
 above: the latch releases ``sh`` too late on the enable, MP1 fires once more
 on the disable, and the pulling cascode holds its node at the floor. At
 power-up without VDDD the cascode of the parked side carries the same level
-while the rails ramp (1.2795 V at ``slow_hot``). With VDDD late, the worst pair
-is in the row's high-side carrier chain when LO starts (1.2032 V at tt). Each
+while the rails ramp (1.2772 V at ``slow_hot``). With VDDD late, the worst pair
+at tt is the same cascode, 134 ns into the ramp (1.2025 V). Each
 miss is listed in ``signoff/pending``.
 
 Static nodes
@@ -664,68 +697,68 @@ offset is above the rail.
    * - switching
      - ``en_h``
      - VDRV
-     - −0.012 mV
-     - 2.82 mV
+     - −0.006 mV
+     - 3.27 mV
    * - switching
      - ``sh``
      - VMID
-     - +0.009 mV
-     - 4.36 mV
+     - +0.010 mV
+     - 4.27 mV
    * - switching
      - ``shift_on``
      - VDRV
-     - −0.002 mV
-     - 0.81 mV
+     - −0.001 mV
+     - 0.80 mV
    * - switching
      - ``shift_off``
      - VMID
      - −0.001 mV
-     - 0.28 mV
+     - 0.57 mV
    * - switching
      - ``en_l``, ``gate_off``
      - VMID, 0 V
-     - 0.000 mV, +0.014 mV
-     - 0.29 mV, 4.49 mV
+     - +0.001 mV, +0.018 mV
+     - 0.64 mV, 5.74 mV
    * - parked (code 63)
      - ``gp``
      - VDRV
-     - −0.006 mV
-     - 4.85 mV
+     - +0.010 mV
+     - 4.41 mV
    * - parked (code 63)
      - NAND series node
      - VDRV
-     - −0.041 mV
-     - 7.90 mV
+     - −0.036 mV
+     - 7.35 mV
    * - parked (code 63)
      - ``gn``
      - 0 V
-     - 0.000 mV
-     - 2.47 mV
+     - −0.002 mV
+     - 3.54 mV
    * - parked (code 63)
      - ``midn``
      - VMID
-     - +0.015 mV
-     - 1.74 mV
+     - +0.017 mV
+     - 1.75 mV
    * - parked (code 63)
      - ``sh``
      - VDRV
      - −0.001 mV
-     - 0.97 mV
+     - 0.95 mV
    * - parked (code 63)
      - ``en_h``
      - VMID
      - +0.001 mV
-     - 0.73 mV
+     - 0.44 mV
    * - parked (code 63)
      - ``shift_on``, ``shift_off``
      - VMID, VDRV
      - 0.000 mV, −0.001 mV
-     - 0.22 mV, 0.01 mV
+     - 0.21 mV, 0.02 mV
 
-``sl`` (VMID while switching, 85 mV rms of ripple) and ``park`` (VREF while
+``sl`` (VMID while switching, 84 mV rms of ripple) and ``park`` (VREF while
 switching) are not full-domain nodes, because every device under them has a
 gate or a terminal on VREF. The largest offsets are the NAND series node's
-−0.041 mV and ``midn``'s +0.016 mV at code 63, against the 0.05 mV at which a
+−0.036 mV and ``midn``'s +0.017 mV at code 63, against the 0.05 mV at which a
 static pair would print 1.2001 V.
 
 Ports
@@ -781,20 +814,20 @@ for the array.
 EN window
 ~~~~~~~~~
 
-LO reaches ``out`` late. In the switching runs ``out`` rises 235 ps after the
-LO rise and falls 265 ps after the LO fall at tt (276 ps and 357 ps at
-``slow_hot``, 199 ps and 221 ps at ``fast_cold``, ``out_delay_rise_ps`` and
+LO reaches ``out`` late. In the switching runs ``out`` rises 216 ps after the
+LO rise and falls 211 ps after the LO fall at tt (269 ps and 287 ps at
+``slow_hot``, 185 ps and 175 ps at ``fast_cold``, ``out_delay_rise_ps`` and
 ``out_delay_fall_ps`` in ``benches/pa_unit/results.txt``). Take the LO rise as
-time zero. ``out`` is then low from 57 ps to 235 ps at tt, from 149 ps to
-276 ps at ``slow_hot`` and from 13 ps to 199 ps at ``fast_cold``, and MP1 is
+time zero. ``out`` is then low from 3 ps to 216 ps at tt, from 79 ps to
+269 ps at ``slow_hot`` and from −33 ps to 185 ps at ``fast_cold``, and MP1 is
 off in that span. A disable that starts at the LO rise must therefore gate MN1
 after ``out`` has fallen, take ``en_h`` to the NAND before ``lo_h`` rises
 again, and engage the parked path within the 150 ps hold, all in a span of
-about 130 to 190 ps. An enable must release MN1 only after ``sh`` has fallen,
+about 190 to 215 ps. An enable must release MN1 only after ``sh`` has fallen,
 and ``sh`` must have fallen before the next ``lo_h`` rise.
 
 The unit bench runs EN at the LO rise and 34 ps after it. The static shifter
-takes 300 to 762 ps for the disable and releases MN1 0.6 to 1.8 ns before
+takes 361 to 881 ps for the disable and releases MN1 0.6 to 1.9 ns before
 ``sh`` falls on the enable, so the unit does not meet this window at any
 corner (Results, and *Limits of the static shifter*). The rows stand in
 ``signoff/pending``.
@@ -840,8 +873,9 @@ Every parked unit returns the AC current of its capacitor through VPARK, about
 40 mA peak at code 32 (*embgrid architecture*, Supplies and ports). An
 impedance in the VPARK feed sits in series with the parked half of the array
 and pulls the open-circuit output away from n/N. ``embgrid.sizing.vpark_decap``
-sizes the on-chip decoupling for a 1 nH feed and 0.4 LSB of ``amam_dev`` and
-splits it into cap_cmim devices within the kit's largest MIM area. Its value,
+sizes the on-chip decoupling for a 1 nH feed and 0.8 of the 0.4 LSB share of
+``amam_dev`` in its open-circuit model and splits it into cap_cmim devices
+within the kit's largest MIM area. Its value,
 device count and area are on the *Sizing* page (VPARK decoupling). The area is
 close to that of the 64 units, so it is reserved before the array layout is
 drawn. Note that a capacitor that resonates with the feed inductance near the

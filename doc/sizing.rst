@@ -326,9 +326,16 @@ The decap is therefore sized on the ``amam_dev`` figure itself, the largest
 deviation from the gain line through the origin over codes 8 to 63. The VPARK
 feed is given 0.4 LSB of the 1 LSB limit, the parked path 0.3 LSB (see
 below), and the rest is left for capacitor mismatch, the switches and the
-devices. ``design_vpark_decap()`` returns the smallest decap in 1 pF steps
-that meets 0.4 LSB with 1 nH, which is **86 pF**. 85 pF gives more than
-0.4 LSB.
+devices. The open-circuit model alone would need 86 pF for 0.4 LSB with
+1 nH. The 64-unit staircase of the merged unit measured a feed share of
+0.446 LSB at tt and 0.460 LSB at ``slow_hot`` with those 86 pF (staircase
+results of the merged netlist at 24 periods a code, before the duty mend),
+12 to 16 % above the model, because the loaded array and the switch
+resistances are not in it. ``design_vpark_decap()`` therefore returns the
+smallest decap in 1 pF steps that meets 0.8 of the share
+(``VPARK_MODEL_FRACTION``), 0.32 LSB with 1 nH, which is **107 pF**. 106 pF
+gives more than 0.32 LSB. The static-code runs of 64 merged units on the
+*Extraction* page measure the share that these 107 pF leave.
 
 .. list-table:: Open-circuit output with 1 nH in the VPARK feed
    :header-rows: 1
@@ -349,10 +356,14 @@ that meets 0.4 LSB with 1 nH, which is **86 pF**. 85 pF gives more than
      - 32.43
      - 0.51
      - 0.40
+   * - 107 pF
+     - 32.34
+     - 0.40
+     - 0.32
 
 With the network loaded on RF and the corner resistances, the fitted deviation
-with the 86 pF decap is 0.38 LSB at tt, 0.33 LSB at ``slow_hot`` and 0.33 LSB
-at ``fast_cold``.
+with the 107 pF decap is 0.30 LSB at tt, 0.24 LSB at ``slow_hot`` and 0.27 LSB
+at ``fast_cold`` (``loaded_deviation()``).
 
 The study deck ``benches/study/vpark_feed.sp`` checks the formula with the
 shortest simulation that shows it. It drives lumped halves of the array from
@@ -376,12 +387,12 @@ with::
    * - code 32, 35 pF
      - 33.1137
      - 33.1145
-   * - code 32, 86 pF
-     - 32.4271
-     - 32.4279
-   * - code 21, 86 pF
-     - 21.5070
-     - 21.5075
+   * - code 32, 107 pF
+     - 32.3407
+     - 32.3414
+   * - code 21, 107 pF
+     - 21.4042
+     - 21.4047
 
 The simulation confirms the loss of
 about 11 LSB at code 32 without decoupling. It also shows that 35 pF leaves
@@ -391,8 +402,8 @@ of 1.04 LSB at 35 pF would use the whole AM-AM limit.
 One cap_cmim may not exceed 5,625 µm² of MIM (MIM.g in the kit's DRC deck),
 so ``vpark_decap()`` returns the decap as a bank of equal square devices, the
 fewest that hold it. The largest device (75 µm square) holds 8.45 pF, so
-86 pF needs **eleven devices of 72.15 µm square**, 86.02 pF and 57,262 µm² of
-MIM in all. ``check_mim()`` refuses a device past 5,625 µm² or with a side
+107 pF needs **thirteen devices of 74.03 µm square**, 107.02 pF and 71,246 µm²
+of MIM in all (86 pF took eleven devices and 57,262 µm²). ``check_mim()`` refuses a device past 5,625 µm² or with a side
 below the PCell's 1.14 µm. A thin-oxide MOS capacitor from VPARK to VSSPA would hold 1.35 V, above the
 1.2 V device limit, so the decap is drawn as MIM unless it is returned to a
 rail within 1.2 V of VPARK.

@@ -117,9 +117,9 @@ def _params(values):
     return "\n".join(f".param {key}={value:.6g}" for key, value in values.items())
 
 
-def row_load(parked=False):
+def row_load(parked=False, parts=None):
     """The final gates of the other units of the row, as loads on lo_h and lo_l, switching or parked."""
-    parts = sizing.drivers()
+    parts = parts or sizing.drivers()
     nand, nor = netlist.held_nand(*parts["gp"], parts["gp_hold"])[0], netlist.split_nor(*parts["gn"])[0]
     enable, gate_off, park = ("VMID", "VMID", "VMID") if parked else ("VDRV", "VSSPA", "VREF")
     lines = [f"* the final gates of the row's other units, {'parked' if parked else 'switching'}, load lo_h and lo_l"]
@@ -141,8 +141,12 @@ def without_unit(target):
     return target
 
 
-def deck(corner_name, case_name, path=sizing.SPEC_PATH, unit=None, folder=None):
-    """The run deck. With a unit netlist, pa_unit comes from it and the rest of the cells from a copy in folder."""
+def deck(corner_name, case_name, path=sizing.SPEC_PATH, unit=None, folder=None, cells=None, parts=None):
+    """The run deck. With a unit netlist, pa_unit comes from it and the rest of the cells from a copy in folder.
+
+    cells, a list of cell files, stands in for the schematic's, and parts for the drivers of
+    the row's other units, for a study of other sizes.
+    """
     entry = sizing.corner(corner_name, path)
     run = case(case_name)
     osdi, models = sizing._kit_paths()
@@ -164,7 +168,12 @@ def deck(corner_name, case_name, path=sizing.SPEC_PATH, unit=None, folder=None):
         values["tddd"] = run.vddd_at
         values["tdddramp"] = DIGITAL_RAMP_S
 
+    if cells is not None and unit is not None:
+        raise ValueError("a deck takes either cell files or a unit netlist")
+    load_parts = parts
     parts = [f"{ROOT / 'cells' / name}.spice" for name in CELL_FILES] + [BENCH / "unit.cir"]
+    if cells is not None:
+        parts = [*cells, BENCH / "unit.cir"]
     if unit is not None:
         if not Path(unit).is_file():
             raise ValueError(f"unit netlist {unit} not found")
@@ -188,7 +197,7 @@ def deck(corner_name, case_name, path=sizing.SPEC_PATH, unit=None, folder=None):
         ".options reltol=1e-4",
         _params(values),
         *(f".include {part}" for part in parts),
-        *row_load(run.row_parked),
+        *row_load(run.row_parked, load_parts),
         control.rstrip(),
         ".end",
     ]

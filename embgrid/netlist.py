@@ -302,9 +302,9 @@ def _pa_unit(library, parts=None):
     return subckt("pa_unit", UNIT_PORTS, lines)
 
 
-def _pa_row(library, parts=None):
+def _pa_row(library, parts=None, coupling_um=None):
     parts = parts or sizing.row_drivers()
-    side = sizing.CARRIER_COUPLING_UM
+    side = coupling_um or sizing.CARRIER_COUPLING_UM
     sizing.check_mim(side, side)
 
     def inv(role):
@@ -355,10 +355,13 @@ def _sl_reference(library, parts=None):
     return subckt("sl_reference", REFERENCE_PORTS, lines)
 
 
-def pa_unit():
-    """The unit, its row's carrier buffers and the parked-level reference, with every primitive they use."""
+def pa_unit(drivers=None, row=None, coupling_um=None):
+    """The unit, its row's carrier buffers and the parked-level reference, with every primitive they use.
+
+    drivers, row and coupling_um stand in for the sizing module's, for a study of other sizes.
+    """
     library = Library()
-    cells = [_pa_unit(library), _pa_row(library), _sl_reference(library)]
+    cells = [_pa_unit(library, drivers), _pa_row(library, row, coupling_um), _sl_reference(library)]
     return library.text() + "\n" + "\n".join(cells)
 
 

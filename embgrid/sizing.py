@@ -54,6 +54,12 @@ VPARK_DEV_SHARE = 0.4
 PARK_DEV_SHARE = 0.3
 PARK_SIZING_CORNER = "slow_hot"
 VPARK_FEED_HENRY = 1.0e-9
+# The decap is sized for this fraction of the feed's share in the open-circuit, lossless
+# model, because the 64-unit staircase of the merged unit measured 0.446 LSB at tt and
+# 0.460 LSB at slow_hot with the 86 pF that the model gave 0.398 LSB (the staircase
+# results of the merged netlist at 24 periods a code, as committed in d816b74, before the
+# duty mend): the loaded array reads 12 to 16 % more.
+VPARK_MODEL_FRACTION = 0.8
 AMAM_CODES = range(8, 64)
 
 # Unit stack on-resistance in ohm from ngspice-45 with the kit PSP models,
@@ -160,46 +166,51 @@ def drivers():
 
     Each entry is (NMOS, PMOS) of one inverter, NAND, NOR or cascode pair.
     Where the two devices of a switch pair differ, the entry holds a tuple
-    (at a, at b).
+    (at a, at b). The final gates set the duty of out (each switch turns off
+    faster than the other turns on), and the holds of en_h, park, gate_off and
+    the NAND's en_h PMOS are sized against what the row's fast carrier couples
+    into a parked unit (Power unit page, Drivers; the sizes tried are in
+    benches/study/duty_results.txt).
     """
     return {
         "slice_in": (nmos(2.0), pmos(4.0)),
         "slice_out": (nmos(4.0), pmos(8.0, 2)),
-        "park": (nmos(4.0), pmos(8.0, 2)),
+        "park": (nmos(4.0), pmos(16.0, 4)),
         "sl": (nmos(16.0, 4), pmos(16.0, 4)),
-        "gate_off": (nmos(8.0, 2), pmos(16.0, 4)),
+        "gate_off": (nmos(16.0, 4), pmos(16.0, 4)),
         "enable": (nmos(8.0, 2), pmos(8.0, 2)),
         "latch": (nmos(1.0), pmos(2.0)),
         "cascode": (nmos(16.0, 4), pmos(32.0, 8)),
         "sh": (nmos(16.0, 4), pmos(32.0, 8)),
-        "en_h": (nmos(8.0, 2), pmos(64.0, 16)),
-        "gp": ((nmos(8.0, 2), nmos(64.0, 16)), (pmos(8.0, 2), pmos(32.0, 8))),
+        "en_h": (nmos(24.0, 6), pmos(128.0, 32)),
+        "gp": ((nmos(6.0, 2), nmos(64.0, 16)), (pmos(16.0, 4), pmos(64.0, 16))),
         "gp_hold": pmos(8.0, 2),
-        "gn": ((nmos(4.0), nmos(16.0, 4)), pmos(16.0, 4)),
+        "gn": ((nmos(12.0, 3), nmos(32.0, 8)), pmos(32.0, 8)),
     }
 
 
 def row_drivers():
     """Devices of one row's carrier buffers, as (NMOS, PMOS) of each inverter.
 
-    Both carriers are three stages from lo_b, tapered to the gates of the row's
-    eight units, so that lo_l and lo_h stay in step and the latch drives one
-    small inverter.
+    Both carriers are three equal stages from lo_b, each about three times the
+    next one's load and tapered to the gates of the row's eight units, so that
+    their edges take 25 to 50 ps, lo_l and lo_h stay in step at every corner,
+    and the latch drives one small inverter.
     """
     return {
         "carrier_in": (nmos(8.0, 2), pmos(16.0, 4)),
-        "low_first": (nmos(8.0, 2), pmos(16.0, 4)),
-        "low_second": (nmos(2.0), pmos(4.0)),
-        "carrier_low": (nmos(12.0, 4), pmos(24.0, 8)),
+        "low_first": (nmos(6.0, 2), pmos(8.0, 2)),
+        "low_second": (nmos(16.0, 4), pmos(26.0, 13)),
+        "carrier_low": (nmos(48.0, 12), pmos(96.0, 24)),
         "carrier_latch": (nmos(1.0), pmos(2.0)),
-        "high_first": (nmos(2.0), pmos(4.0)),
-        "high_second": (nmos(8.0, 2), pmos(16.0, 4)),
-        "carrier_high": (nmos(12.0, 4), pmos(24.0, 8)),
+        "high_first": (nmos(6.0, 2), pmos(8.0, 2)),
+        "high_second": (nmos(16.0, 4), pmos(26.0, 13)),
+        "carrier_high": (nmos(48.0, 12), pmos(96.0, 24)),
     }
 
 
 # Side in um of the cap_cmim devices that couple the row's carrier into its high-side latch
-CARRIER_COUPLING_UM = 10.0
+CARRIER_COUPLING_UM = 14.0
 
 # Decoupling of sl and sh to VMID, in um of cap_cmim side. MP2's and CP's
 # gates couple to their switching drains, and a static gate net with ripple
@@ -723,7 +734,7 @@ def vpark_decap(unit_cap, limit_lsb, inductance=VPARK_FEED_HENRY, resistance=0.0
 
 
 def design_vpark_decap(path=SPEC_PATH):
-    limit = VPARK_DEV_SHARE * spec_limit("amam_dev", "max", path)
+    limit = VPARK_MODEL_FRACTION * VPARK_DEV_SHARE * spec_limit("amam_dev", "max", path)
     return vpark_decap(unit_capacitance(path), limit)
 
 
@@ -927,7 +938,9 @@ def report(path=SPEC_PATH):
     bank = design_vpark_decap(path)
     decap = bank.capacitance
     lines.append(f"VPARK decap     {decap * 1e12:.0f} pF for "
-                 f"{VPARK_DEV_SHARE * spec_limit('amam_dev', 'max', path):.2f} LSB "
+                 f"{VPARK_MODEL_FRACTION * VPARK_DEV_SHARE * spec_limit('amam_dev', 'max', path):.2f} LSB "
+                 f"in the open-circuit model ({VPARK_MODEL_FRACTION:g} of the "
+                 f"{VPARK_DEV_SHARE * spec_limit('amam_dev', 'max', path):.2f} LSB share) "
                  f"with {VPARK_FEED_HENRY * 1e9:g} nH")
     lines.append(f"  drawn as {bank.devices} cap_cmim of {bank.side_um:.2f} um square, "
                  f"{bank.drawn * 1e12:.2f} pF, {bank.area_um2:,.0f} um2 of MIM")

@@ -209,8 +209,8 @@ def test_formula_ratio_at_full_code():
 def test_report_runs():
     text = sizing.report()
     print(text)
-    assert "VPARK decap     86 pF" in text
-    assert "drawn as 11 cap_cmim of 72.15 um square" in text
+    assert "VPARK decap     107 pF for 0.32 LSB in the open-circuit model (0.8 of the 0.40 LSB share)" in text
+    assert "drawn as 13 cap_cmim of 74.03 um square" in text
     assert "unit capacitor  6.73 um square" in text
 
 
@@ -304,24 +304,27 @@ def test_feed_impedance_with_decap():
 
 
 def test_vpark_decap_is_smallest_within_limit():
-    print("decap for 0.4 LSB, and 1 pF less must exceed it")
+    print("decap for 0.8 of the 0.4 LSB share in the open-circuit model, and 1 pF less must exceed it")
     unit = sizing.unit_capacitance()
     decap = sizing.design_vpark_decap().capacitance
-    assert decap == pytest.approx(86e-12, rel=1e-9, abs=0)
-    assert sizing.vpark_deviation(decap, unit) <= 0.4
-    assert sizing.vpark_deviation(decap - 1e-12, unit) > 0.4
+    assert sizing.VPARK_MODEL_FRACTION == 0.8
+    assert decap == pytest.approx(107e-12, rel=1e-9, abs=0)
+    assert sizing.vpark_deviation(decap, unit) <= 0.32
+    assert sizing.vpark_deviation(decap - 1e-12, unit) > 0.32
+    # the share alone would take 86 pF, as the model gave before the margin
+    assert sizing.vpark_decap(unit, 0.4).capacitance == pytest.approx(86e-12, rel=1e-9, abs=0)
 
 
 def test_vpark_decap_is_drawn_as_devices_within_mim_g():
-    print("86 pF against 8.45 pF for the largest 75 um square: eleven devices of 72.15 um")
+    print("107 pF against 8.45 pF for the largest 75 um square: thirteen devices of 74.03 um")
     bank = sizing.design_vpark_decap()
     largest = 1.5e-15 * 75.0 ** 2 + 40e-18 * 4 * 75.0
-    assert bank.devices == math.ceil(86e-12 / largest) == 11
-    assert bank.side_um == pytest.approx(72.15)
+    assert bank.devices == math.ceil(107e-12 / largest) == 13
+    assert bank.side_um == pytest.approx(74.03)
     assert bank.side_um ** 2 <= 5625.0
     assert bank.drawn >= bank.capacitance
-    assert 11 * sizing.cmim_capacitance(72.14, 72.14) < bank.capacitance
-    assert bank.area_um2 == pytest.approx(11 * 72.15 ** 2)
+    assert 13 * sizing.cmim_capacitance(74.02, 74.02) < bank.capacitance
+    assert bank.area_um2 == pytest.approx(13 * 74.03 ** 2)
 
 
 def test_amam_shares_add_up_to_the_limit():

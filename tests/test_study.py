@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from embgrid import sizing, study, views
+from embgrid import netlist, sizing, study, views
 from embgrid.measure.stress import netlist_devices
 from rawfiles import write_raw
 
@@ -917,3 +917,288 @@ def test_shifter_lines():
     assert any(line.strip().startswith("tt") and "mos_tt, cap_typ, 27 C, VDRV 2.4 V, VMID 1.2 V" in line
                for line in lines)
     assert not any(line.strip().startswith("slow_hot") for line in lines)
+
+
+# AM-AM at static codes
+
+def test_static_runs_cover_every_corner_and_feed():
+    print("static runs: both feeds on the fitted codes at three corners, code 64 with the feed only")
+    runs = study.static_runs()
+    assert len(runs) == 3 * (9 + 8)
+    assert ("slow_hot", "feed", 64) in runs and ("slow_hot", "ideal", 64) not in runs
+    assert study.FIT_CODES == (8, 16, 24, 32, 40, 48, 56, 63)
+
+
+def test_static_deck_enables_at_dc():
+    print("static deck: units 0 to 23 have EN at vddd from t = 0, the rest at 0, and the supplies are saved")
+    text = study.static_deck("slow_hot", 24, "ideal")
+    sources = [line for line in text.splitlines() if line.startswith("ven")]
+    assert len(sources) == 64
+    assert sources[0] == "ven0 en0 0 'vddd'" and sources[23] == "ven23 en23 0 'vddd'"
+    assert sources[24] == "ven24 en24 0 0" and sources[63] == "ven63 en63 0 0"
+    assert "mos_ss" in text and ".temp 85" in text
+    assert "vpark VPARK 0 'vpark'" in text and "lvpark" not in text
+    assert "save v(out) v(vref) i(vddpa) i(vdrv) i(vmid) i(vpark) i(vddd)" in text
+    assert "tran 2p 10n 0 5p" in text
+    fed = study.static_deck("tt", 64, "feed")
+    assert "lvpark pk pkl 'lfeed'" in fed and fed.count("'vddd'\n") >= 64
+
+
+@pytest.mark.parametrize("code, feed, periods, message", [
+    (0, "feed", 24, "code"), (65, "feed", 24, "code"), (8, "none", 24, "feed"), (8, "feed", 1, "two whole periods"),
+])
+def test_static_deck_refuses(code, feed, periods, message):
+    print(f"static deck: code {code}, feed {feed}, {periods} periods is refused")
+    with pytest.raises(ValueError, match=message):
+        study.static_deck("tt", code, feed, periods=periods)
+
+
+def static_raw(path, amplitudes, phase_deg=30.0, currents=None, node="v(out)", cut=0.0):
+    """A transient plot whose load carries each period's amplitude as cos(wt + phase) and whose
+    supplies draw constant currents."""
+    rng = np.random.default_rng(11)
+    stop = len(amplitudes) * PERIOD - cut
+    time = np.unique(np.concatenate([[0.0, stop], rng.uniform(0.0, stop, 30 * 256 * len(amplitudes))]))
+    index = np.minimum((time / PERIOD).astype(int), len(amplitudes) - 1)
+    values = np.asarray(amplitudes)[index] * np.cos(2 * np.pi * sizing.CARRIER_HZ * time + math.radians(phase_deg))
+    vectors = {"time": time, node: values, "v(vref)": 0.31 + 0 * time}
+    for name, amps in (currents or {}).items():
+        vectors[f"i({name})"] = amps + 0 * time
+    write_raw(path, [("Transient Analysis", vectors)])
+    return path
+
+
+SUPPLY_VOLTS = {"vddpa": 2.4, "vdrv": 2.4, "vmid": 1.2, "vpark": 1.35, "vddd": 1.2}
+SUPPLY_AMPS = {"vddpa": -0.02, "vdrv": -0.004, "vmid": 0.001, "vpark": -0.0002, "vddd": -0.0001}
+
+
+def test_static_level_from_raw(tmp_path):
+    print("static level: every period's fundamental, the last period's phase, VREF and -V I of every supply")
+    raw = static_raw(tmp_path / "static.raw", [0.5, 0.9, 1.0, 1.0], phase_deg=30.0, currents=SUPPLY_AMPS)
+    level = study.read_static(raw, 40, 4, SUPPLY_VOLTS)
+    print(f"  periods {level.periods}, phase {level.phase_deg:.3f} deg, powers {level.supply_watt}")
+    assert level.code == 40 and level.last == pytest.approx(1.0, rel=2e-3)
+    assert level.periods[0] == pytest.approx(0.5, rel=2e-3)
+    assert level.phase_deg == pytest.approx(30.0, abs=0.2)
+    assert level.vref == pytest.approx(0.31)
+    powers = dict(level.supply_watt)
+    assert powers["vddpa"] == pytest.approx(0.048) and powers["vmid"] == pytest.approx(-0.0012)
+    assert [name for name, _ in level.supply_watt] == ["vddpa", "vdrv", "vmid", "vpark", "vddd"]
+
+
+def test_static_phase_follows_the_sign(tmp_path):
+    print("static level: a load that lags by 50 degrees reads -50 degrees")
+    raw = static_raw(tmp_path / "static.raw", [1.0, 1.0], phase_deg=-50.0, currents=SUPPLY_AMPS)
+    assert study.read_static(raw, 8, 2, SUPPLY_VOLTS).phase_deg == pytest.approx(-50.0, abs=0.2)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("node", "no vector v\\(out\\)"), ("supply", "no vector i\\(vddd\\)"), ("short", "before"),
+    ("missing", "does not exist"), ("truncated", "truncated"),
+])
+def test_static_level_refuses(tmp_path, change, message):
+    print(f"static level: a raw file with {change} is refused")
+    raw = tmp_path / "static.raw"
+    currents = dict(SUPPLY_AMPS)
+    if change == "supply":
+        del currents["vddd"]
+    if change != "missing":
+        static_raw(raw, [1.0, 1.0, 1.0], currents=currents, node="v(top)" if change == "node" else "v(out)",
+                   cut=30e-12 if change == "short" else 0.0)
+    if change == "truncated":
+        raw.write_bytes(raw.read_bytes()[:-100])
+    with pytest.raises(study.StudyError, match=message):
+        study.read_static(raw, 8, 3, SUPPLY_VOLTS)
+
+
+def static_level(code, volts, powers=None, phase=0.0, previous=None):
+    powers = powers or {"vddpa": 0.02, "vdrv": 0.004, "vmid": 0.0, "vpark": 0.0, "vddd": 0.0}
+    return study.StaticLevel(code, (volts if previous is None else previous, volts), phase, 0.31,
+                             tuple(powers.items()))
+
+
+def test_efficiencies_against_hand_calculation():
+    print("efficiency: 1 V peak into 50 ohm is 10 mW; 20 mW on VDDPA is 50 % drain, 25 mW in all 40 % total")
+    level = static_level(64, 1.0, {"vddpa": 0.02, "vdrv": 0.004, "vmid": 0.0005, "vpark": 0.0003, "vddd": 0.0002})
+    pout, drain, total = study.efficiencies(level, 50.0)
+    assert pout == pytest.approx(0.01) and drain == pytest.approx(0.5) and total == pytest.approx(0.4)
+    assert sizing.watt_to_dbm(pout) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("vddpa, others", [(0.0, 0.01), (-0.001, 0.01), (0.01, -0.02)])
+def test_efficiencies_refuse_no_power(vddpa, others):
+    print(f"efficiency: {vddpa} W on VDDPA and {others} W elsewhere give no efficiency")
+    level = static_level(64, 1.0, {"vddpa": vddpa, "vdrv": others, "vmid": 0.0, "vpark": 0.0, "vddd": 0.0})
+    with pytest.raises(study.StudyError, match="no efficiency"):
+        study.efficiencies(level, 50.0)
+
+
+@pytest.mark.parametrize("phases, swing", [
+    ((10.0, 30.0, 20.0), 20.0), ((30.0, 10.0, 20.0), 20.0), ((179.0, -179.0, -170.0), 11.0), ((-170.0, 179.0), 11.0),
+])
+def test_phase_swing_in_both_orders(phases, swing):
+    print(f"phase swing: {phases} in code order move {swing} degrees")
+    levels = [static_level(8 * (index + 1), 1.0, phase=phase) for index, phase in enumerate(phases)]
+    assert study.phase_swing(levels) == pytest.approx(swing)
+    assert study.phase_swing(list(reversed(levels))) == pytest.approx(swing)
+
+
+def static_runs_of(corner_name="tt", gain=0.035, offset=None, settle=None):
+    offset, settle = offset or {}, settle or {}
+    timing = study.Timing(10.0, 350.0, 340.0)
+    runs = []
+    for feed in study.FEEDS:
+        for code in study.STATIC_CODES:
+            if feed == "ideal" and code not in study.FIT_CODES:
+                continue
+            volts = gain * (code + (offset.get(code, 0.0) if feed == "feed" else 0.0))
+            level = static_level(code, volts, phase=-float(code) / 4, previous=volts - gain * settle.get(code, 0.0))
+            runs.append(study.StaticRun(corner_name, feed, 2700, level, timing))
+    return runs
+
+
+def test_static_lines():
+    print("static results: codes, fit, settling, phase, code 64 power and the split against the limits")
+    runs = static_runs_of(offset={32: 0.5, 64: -1.0})
+    stair = study.StaircaseRun("tt", "feed", 0, ideal_levels(codes=(8, 16, 24, 32), gain=0.035,
+                                                              offset={16: 0.2, 32: 0.5}), None)
+    lines = study.static_lines(study.Unit(study.SCHEMATIC_UNIT), runs, "python -m embgrid.study static", [stair])
+    text = "\n".join(lines)
+    print(text)
+    assert lines[0] == "# AM-AM of 64 units at static codes, generated by python -m embgrid.study static"
+    assert "status: every code of every run settled" in text
+    assert "34.00 s per ns" in text
+    assert "load phase moves 13.75 degrees over codes 8 to 63" in text
+    assert "staircase against static: largest difference" in text and "at code 16" in text
+    pout = sizing.watt_to_dbm((0.035 * 63) ** 2 / 100.0)
+    assert f"code 64: Pout {pout:.2f} dBm, drain efficiency" in text
+    model = sizing.design_budget(64, "tt")
+    assert f"sizing model (design_budget): Pout {model.pout_dbm:.2f} dBm" in text
+    assert f"simulated against model: Pout {pout - model.pout_dbm:+.2f} dB, VDDPA {0.02 / model.drain_watt:.3f} times" in text
+    assert "feed share (fitted deviation of n times the ratio of the two levels)" in text
+    assert "ideal VPARK (parked path and the rest, not split further): 0.000 LSB, within their 0.6 LSB" in text
+
+
+def test_static_lines_say_when_not_settled():
+    print("static results: a code whose last two periods differ by 0.06 LSB is named as not settled")
+    runs = static_runs_of(settle={48: 0.06})
+    text = "\n".join(study.static_lines(study.Unit(study.SCHEMATIC_UNIT), runs, "static"))
+    assert "status: not settled at tt with VPARK feed, tt with VPARK ideal" in text
+    staircase = study.static_staircase(runs, "tt", "feed")
+    with pytest.raises(study.StudyError, match="code 48"):
+        study.check_settled(staircase)
+
+
+def test_static_staircase_refuses_a_missing_code():
+    print("static results: a corner without code 40 is refused")
+    runs = [run for run in static_runs_of() if run.level.code != 40]
+    with pytest.raises(study.StudyError, match="code 40"):
+        study.static_staircase(runs, "tt", "feed")
+
+
+def test_static_run_reads_its_figures_only_for_the_same_deck(tmp_path, monkeypatch):
+    print("static run: figures of an earlier run are read for the same deck and refused for another")
+    unit = study.Unit(study.SCHEMATIC_UNIT)
+    calls = []
+
+    def fake_simulate(deck, folder, simulated_ns, **_):
+        calls.append(deck)
+        static_raw(Path(folder) / study.STATIC_RAW, [1.0, 1.0], currents=SUPPLY_AMPS)
+        return study.Timing(simulated_ns, 1.0, 1.0), ""
+
+    monkeypatch.setattr(study, "simulate", fake_simulate)
+    first = study.static_run(unit, "tt", "feed", 8, "static", periods=2, folder=tmp_path)
+    again = study.static_run(unit, "tt", "feed", 8, "static", periods=2, folder=tmp_path)
+    assert len(calls) == 1 and again == first
+    study.static_run(unit, "tt", "feed", 16, "static", periods=2, folder=tmp_path)
+    assert len(calls) == 2
+
+
+# Carrier duty attempts
+
+def test_duty_attempts_end_with_the_landed_design():
+    print("duty attempts: eight, in the order tried, the last one the sizing module's own")
+    attempts = study.duty_attempts()
+    assert [attempt.name for attempt in attempts] == ["before", "final_gates", "tapered_row", "matched_chains",
+                                                      "parked_holds", "en_h_pullup", "nor_hold", "landed"]
+    assert attempts[-1].parts() == (sizing.drivers(), sizing.row_drivers())
+    assert attempts[-1].cells() == netlist.pa_unit()
+    before = attempts[0].cells()
+    assert "nandh_n8f2_64f16_p8f2_32f8_h8f2" in before and "XCphase_a high_a lo_b cap_cmim w=10u l=10u" in before
+
+
+def test_duty_attempt_refuses_an_unknown_role():
+    print("duty attempt: a role that the unit or the row does not have is refused")
+    with pytest.raises(ValueError, match="no driver gq"):
+        study.DutyAttempt("bad", "", drivers=(("gq", None),)).parts()
+    with pytest.raises(ValueError, match="no buffer carrier_mid"):
+        study.DutyAttempt("bad", "", row=(("carrier_mid", None),)).parts()
+
+
+def test_duty_deck_takes_the_attempts_cells(tmp_path):
+    print("duty deck: the attempt's pa_unit file and the row's other gates at its sizes")
+    attempt = study.duty_attempts()[0]
+    deck = study.duty_deck(attempt, "slow_hot", "switching", tmp_path).read_text()
+    assert f".include {tmp_path / 'pa_unit.spice'}" in deck
+    assert "cells/pa_unit.spice" not in deck
+    assert "Xload_gp1 lo_h VDRV load_gp1 VDRV VMID nandh_n8f2_64f16_p8f2_32f8_h8f2" in deck
+    assert "mos_ss" in deck
+    assert (tmp_path / "pa_unit.spice").read_text().startswith("* pa_unit cells of the duty attempt before")
+
+
+def duty_values(duty=50.0, overlap=-1.0, stress=1.2, dynamic=1.1):
+    return {"out_duty_pct": duty, "gp_on_pct": 49.0, "gn_on_pct": 50.0, "gate_overlap_pct": overlap,
+            "stress_vrms": stress, "stress_dynamic_vrms": dynamic}
+
+
+@pytest.fixture
+def park_window(monkeypatch):
+    """The parked-ratio window of the unit bench at its committed figures, without its bisection in every call."""
+    window = sizing.park_ratio_window()
+    monkeypatch.setattr(sizing, "park_ratio_window", lambda **_: window)
+    return window
+
+
+def parked_values(corner_name):
+    return {"stress_vrms": 1.2, "stress_dynamic_vrms": 1.1, "park_ratio": 1.0, "mp2_cn_op_v": 1.0,
+            "sl_op_v": sizing.corner(corner_name).vpark - 1.0}
+
+
+@pytest.mark.parametrize("values, missed", [
+    (duty_values(), "none"), (duty_values(duty=47.99994), "switching out_duty_pct"),
+    (duty_values(duty=52.00006), "switching out_duty_pct"), (duty_values(duty=47.99996), "none"),
+    (duty_values(overlap=0.00006), "switching gate_overlap_pct"),
+    (duty_values(stress=1.20005), "switching stress_vrms"), (duty_values(stress=1.20004), "none"),
+    (duty_values(dynamic=1.15006), "switching stress_dynamic_vrms"),
+])
+def test_duty_lines_judge_as_printed(values, missed, park_window):
+    print(f"duty results: {values} reads as misses '{missed}'")
+    results = [study.DutyFigures(attempt.name, corner_name, case_name,
+                                 values if case_name == "switching" else parked_values(corner_name))
+               for attempt in study.duty_attempts() for corner_name in study.DUTY_CORNERS
+               for case_name in study.DUTY_CASES]
+    lines = study.duty_lines(results)
+    rows = [line for line in lines if line.startswith("  tt ")]
+    assert len(rows) == 8
+    assert all(line.endswith(f"  {missed}") for line in rows), rows[0]
+
+
+def test_duty_lines_name_the_sizes(park_window):
+    print("duty results: each attempt's sizes and what it changes from the landed design")
+    results = [study.DutyFigures(attempt.name, corner_name, case_name,
+                                 duty_values() if case_name == "switching" else parked_values(corner_name))
+               for attempt in study.duty_attempts() for corner_name in study.DUTY_CORNERS
+               for case_name in study.DUTY_CASES]
+    text = "\n".join(study.duty_lines(results))
+    print(text)
+    assert "attempt before: the unit before the duty mend" in text
+    assert "gp n8f2+64f16/p8f2+32f8" in text and "coupling 10 um" in text
+    assert "changed from the landed design: gp, gn, park, en_h, gate_off, low_first" in text
+
+
+def test_duty_lines_refuse_a_missing_run():
+    print("duty results: an attempt without its parked run is refused")
+    results = [study.DutyFigures(attempt.name, corner_name, "switching", duty_values())
+               for attempt in study.duty_attempts() for corner_name in study.DUTY_CORNERS]
+    with pytest.raises(KeyError):
+        study.duty_lines(results)

@@ -4,13 +4,13 @@
 * source behind a 1 nH feed. Four copies share the switching source:
 *   a  code 32, no decap
 *   b  code 32, 35 pF decap
-*   c  code 32, 86 pF decap
-*   d  code 21, 86 pF decap
+*   c  code 32, 107 pF decap
+*   d  code 21, 107 pF decap
 * cu and cdec are the figures of python -m embgrid.sizing report.
 * Run with: ngspice -b benches/study/vpark_feed.sp
 
 .param vdd=2.4 vpark=1.35 f0=2.4g per='1/f0' tr=30p
-.param cu=69.02f units=64 lfeed=1n rfeed=1 cdec=86p creview=35p
+.param cu=69.02f units=64 lfeed=1n rfeed=1 cdec=107p creview=35p
 
 vsw sw 0 pulse(0 'vdd' 0 tr tr 'per/2-tr' per)
 vpk pk 0 'vpark'

@@ -39,7 +39,7 @@ The pages under `doc/` are written as a user guide. Read them in this order:
 | `embgrid/extract.py` | the finger-merged KLayout netlist that the benches simulate (`python -m embgrid.extract CELL`) |
 | `embgrid/measure` | the stress measure (`python -m embgrid.measure stress`), the ngspice raw reader and the unit bench figures and check |
 | `embgrid/benches.py` | the unit bench decks (`python -m embgrid.benches CORNER CASE`) |
-| `embgrid/study.py` | the cost study of 64 units (`python -m embgrid.study deck`, `run`, or `speed --unit NETLIST --copies 1 64`) and the AM-AM staircase of 64 units with and without the VPARK feed (`python -m embgrid.study staircase --unit NETLIST`), and standalone decks of the attempts at the unit's state shifter (`python -m embgrid.study shifter`, `benches/study/shifter_results.txt`) |
+| `embgrid/study.py` | the cost study of 64 units (`python -m embgrid.study deck`, `run`, or `speed --unit NETLIST --copies 1 64`) the AM-AM staircase of 64 units with and without the VPARK feed (`python -m embgrid.study staircase --unit NETLIST`), the AM-AM of 64 units at static codes with their power and efficiency (`python -m embgrid.study static --unit NETLIST`, `benches/study/static_results_*.txt`), standalone decks of the attempts at the unit's state shifter (`python -m embgrid.study shifter`, `benches/study/shifter_results.txt`), and the unit bench of the sizings tried for the carrier duty (`python -m embgrid.study duty`, `benches/study/duty_results.txt`) |
 
 The kit's PCells load in a plain Python once `embgrid.tech.load_pcells()` has put the kit's pycell library on the path. A template builds each PCell variant once in a scratch layout to learn its box and its source, drain and gate shapes, so that placement and routing can use them.
 
@@ -50,7 +50,7 @@ The kit's PCells load in a plain Python once `embgrid.tech.load_pcells()` has pu
 | `cascode_stack` | MP1, MP2, MN2, MN1 and the clamps CP and CN | VDDPA VPARK VMID VSSPA gp sl sh gn out |
 | `cap_unit` | one cap_cmim | top bottom |
 | `pa_stack` | `cascode_stack` with its `cap_unit` above the PMOS wells | VDDPA VPARK VMID VSSPA gp sl sh gn top |
-| `pa_unit` | `pa_stack` with its drivers, state shifter, code-driver slice and three cap_cmim devices, laid out from the primitives at the array pitch of 109.5 µm by 65.5 µm (`cells/pa_unit.spice` also holds `pa_row` and `sl_reference`, which have no layout yet, and the primitives) | VDDPA VDRV VMID VPARK VSSPA VDDD VSSD VREF lo_l lo_h EN top |
+| `pa_unit` | `pa_stack` with its drivers, state shifter, code-driver slice and three cap_cmim devices, laid out from the primitives at the array pitch of 117.5 µm by 65.5 µm (`cells/pa_unit.spice` also holds `pa_row` and `sl_reference`, which have no layout yet, and the primitives) | VDDPA VDRV VMID VPARK VSSPA VDDD VSSD VREF lo_l lo_h EN top |
 | `inv_*`, `cascode_*`, `pair_*`, `nandh_*`, `nors_*` | the unit's primitives, each a cell with its subcircuit in `cells/pa_unit.spice` | as their subcircuits |
 
 MP2 sits in its own NWell on `midp`. MN2 sits in an isolated p-well on `midn` (nBuLay under a closed NWell ring on VMID, whose wide upper side also holds CN). CP sits in an isolated p-well on VPARK whose ring is the VDDPA NWell of MP1. The gate nets leave on the left edge, the supplies on the right.
