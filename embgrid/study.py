@@ -686,9 +686,8 @@ class Level:
         return self.periods[-2]
 
 
-def read_levels(raw, steps, node=LOAD_NODE, vref=VREF_NODE):
-    """Fundamental amplitude at the load in every carrier period of every code, in V, with the mean
-    of VREF over the last period of each code."""
+def _transient(raw, node, vref):
+    """The one transient plot of a study run, with its time, load and VREF vectors."""
     try:
         plots = [plot for plot in read_raw(raw) if plot.name == TRANSIENT]
     except ValueError as error:
@@ -696,7 +695,13 @@ def read_levels(raw, steps, node=LOAD_NODE, vref=VREF_NODE):
     if len(plots) != 1:
         raise StudyError(f"{raw} holds {len(plots)} transient plots, not one")
     plot = plots[0]
-    time_s, values, vref_values = (_finite(plot, name, raw) for name in ("time", node, vref))
+    return (plot, *(_finite(plot, name, raw) for name in ("time", node, vref)))
+
+
+def read_levels(raw, steps, node=LOAD_NODE, vref=VREF_NODE):
+    """Fundamental amplitude at the load in every carrier period of every code, in V, with the mean
+    of VREF over the last period of each code."""
+    plot, time_s, values, vref_values = _transient(raw, node, vref)
     if time_s[-1] < steps[-1].stop * (1 - 1e-9):
         raise StudyError(f"{raw} ends at {time_s[-1] * 1e9:.4g} ns, before code {steps[-1].code} "
                          f"ends at {steps[-1].stop * 1e9:.4g} ns")
@@ -1155,14 +1160,7 @@ class StaticLevel:
 
 def read_static(raw, code, periods, supplies, node=LOAD_NODE, vref=VREF_NODE):
     """The StaticLevel of a run; supplies maps each source name to its voltage in V."""
-    try:
-        plots = [plot for plot in read_raw(raw) if plot.name == TRANSIENT]
-    except ValueError as error:
-        raise StudyError(str(error)) from error
-    if len(plots) != 1:
-        raise StudyError(f"{raw} holds {len(plots)} transient plots, not one")
-    plot = plots[0]
-    time_s, values, vref_values = (_finite(plot, name, raw) for name in ("time", node, vref))
+    plot, time_s, values, vref_values = _transient(raw, node, vref)
     stop = periods * PERIOD_S
     if time_s[-1] < stop * (1 - 1e-9):
         raise StudyError(f"{raw} ends at {time_s[-1] * 1e9:.4g} ns, before {stop * 1e9:.4g} ns")
@@ -2067,10 +2065,7 @@ def _static_command(arguments):
                                                                               deck_command)
              for corner_name, feed, code in runs]
     outcomes = in_parallel(tasks, arguments.jobs)
-    errors = [(run, error) for run, (_, error) in zip(runs, outcomes) if error]
-    for (corner_name, feed, code), error in errors:
-        say(f"static run {corner_name}, VPARK {feed}, code {code} failed: {error}")
-    if errors:
+    if _report_errors(runs, outcomes, lambda run: f"static run {run[0]}, VPARK {run[1]}, code {run[2]}"):
         return 1
 
     # the staircase of the same unit, where its runs are in build/study
@@ -2084,12 +2079,8 @@ def _static_command(arguments):
                 say(f"static: staircase levels from {raw}")
 
     results = [result for result, _ in outcomes]
-    lines = static_lines(unit, results, command, stairs)
     target = Path(arguments.results) if arguments.results else STUDY / f"static_results_{unit.label}.txt"
-    target.write_text("\n".join(lines) + "\n")
-    for line in lines:
-        print(line)
-    say(f"wrote {target}")
+    _publish(static_lines(unit, results, command, stairs), target.resolve())
     failed = 0
     for corner_name in arguments.corner:
         for feed in FEEDS:
@@ -2101,22 +2092,31 @@ def _static_command(arguments):
     return 1 if failed else 0
 
 
+def _publish(lines, target):
+    """Writes a results file and prints its lines."""
+    target.write_text("\n".join(lines) + "\n")
+    for line in lines:
+        print(line)
+    say(f"wrote {target.relative_to(ROOT) if target.is_relative_to(ROOT) else target}")
+
+
+def _report_errors(runs, outcomes, describe):
+    """Says each failed run; returns whether any failed."""
+    errors = [(run, error) for run, (_, error) in zip(runs, outcomes) if error]
+    for run, error in errors:
+        say(f"{describe(run)} failed: {error}")
+    return bool(errors)
+
+
 def _duty_command(arguments):
     runs = [(attempt, corner_name, case_name) for attempt in duty_attempts()
             for corner_name in DUTY_CORNERS for case_name in DUTY_CASES]
     tasks = [lambda attempt=attempt, corner_name=corner_name, case_name=case_name:
              duty_run(attempt, corner_name, case_name) for attempt, corner_name, case_name in runs]
     outcomes = in_parallel(tasks, arguments.jobs)
-    errors = [(run, error) for run, (_, error) in zip(runs, outcomes) if error]
-    for (attempt, corner_name, case_name), error in errors:
-        say(f"duty: {attempt.name} {case_name} at {corner_name} failed: {error}")
-    if errors:
+    if _report_errors(runs, outcomes, lambda run: f"duty: {run[0].name} {run[2]} at {run[1]}"):
         return 1
-    lines = duty_lines([result for result, _ in outcomes])
-    DUTY_RESULTS.write_text("\n".join(lines) + "\n")
-    for line in lines:
-        print(line)
-    say(f"wrote {DUTY_RESULTS.relative_to(ROOT)}")
+    _publish(duty_lines([result for result, _ in outcomes]), DUTY_RESULTS)
     return 0
 
 
@@ -2127,17 +2127,9 @@ def _shifter_command(arguments):
     tasks = [lambda attempt=attempt, corner_name=corner_name: shifter_run(attempt, corner_name)
              for attempt, corner_name in runs]
     outcomes = in_parallel(tasks, arguments.jobs)
-    errors = [(attempt, corner_name, error) for (attempt, corner_name), (_, error) in zip(runs, outcomes) if error]
-    for attempt, corner_name, error in errors:
-        say(f"shifter: {attempt.name} at {corner_name} failed: {error}")
-    if errors:
+    if _report_errors(runs, outcomes, lambda run: f"shifter: {run[0].name} at {run[1]}"):
         return 1
-
-    lines = shifter_lines([result for result, _ in outcomes])
-    SHIFTER_RESULTS.write_text("\n".join(lines) + "\n")
-    for line in lines:
-        print(line)
-    say(f"wrote {SHIFTER_RESULTS.relative_to(ROOT)}")
+    _publish(shifter_lines([result for result, _ in outcomes]), SHIFTER_RESULTS)
     return 0
 
 
