@@ -76,6 +76,10 @@ def test_signoff_lists_every_primitive_with_the_unit_schematic():
     print(f"primitives: {', '.join(blocks.primitives())}")
     for name in blocks.primitives():
         assert listed.get(name) == "cells/pa_unit.spice", name
+    # a primitive that the unit no longer draws has no layout in a clean build
+    stale = sorted(name for name, schematic in listed.items()
+                   if schematic == "cells/pa_unit.spice" and name not in blocks.primitives())
+    assert not stale, f"signoff/pa_array.toml lists cells that the unit does not draw: {stale}"
     assert "pa_unit" in config["library"]["cells"]
 
 
