@@ -251,8 +251,8 @@ The unit bench runs on the merged netlist at every corner in ``make`` (the
 second bench run of the top-level Makefile, into ``build/pa_unit_merged``). Its
 figures are in ``benches/pa_unit/results_merged.txt``, and its misses stand in
 ``signoff/pending`` under ``pa_unit:merged``. After the duty mend (the layout of
-117.5 µm by 65.5 µm, whose merged netlist holds 42 devices and 494.6 fF, 70.9 %
-of Magic's 698.1 fF, from ``make merged``), every switching and parked case
+117.5 µm by 65.5 µm, whose merged netlist holds 42 devices and 535.3 fF, 70.0 %
+of Magic's 764.2 fF, from ``make merged``), every switching and parked case
 meets the stress row and the 1.15 V dynamic limit at every corner. The duty of
 ``out`` is 48.8 % at tt, 54.2 % at ``slow_hot`` and 47.8 % at ``fast_cold``,
 and MP1 and MN1 overlap by 1.3 % of the period at ``slow_hot`` and keep 2.9 to
@@ -353,6 +353,106 @@ measured on extracted stacks alone, from which the plan's budget was scaled.
 What in the unit makes its devices dearer (the drivers' small fast nodes, the
 parasitic capacitors or the reference and row circuits) has not been
 separated.
+
+After the duty mend the same command on the merged netlist of the new layout
+(42 devices and 535.3 fF, 2,654
+devices in 64 units) ran at **25.75 CPU s per simulated ns** (292 s wall for
+10 ns, 9.7 ms per device and ns, 51.3 mA from VDDPA), while seven to nine
+other simulations shared the 8-core machine. One CI then needs 165
+CPU-minutes of simulation: 30.9 minutes on 8 cores (limit 45), 46.4 minutes
+on 4 cores (limit 60) and 83.3 minutes on 2 cores (limit 60), with DRC, LVS
+and the extractions on top. Why the figure fell from 39.2 s per ns has not
+been separated: the machine's load differed between the two runs, and the
+carrier now switches in 25 to 50 ps where it took 60 to 125 ps.
+``ci:four_cores`` and ``ci:two_cores`` stay in ``signoff/pending``.
+
+AM-AM of 64 merged units at static codes
+----------------------------------------
+
+``python -m embgrid.study static --unit build/merged/pa_unit.spice --corner
+slow_hot tt fast_cold`` runs 64 copies of the merged unit with their eight
+rows, one reference, the network and the VPARK feed (1 nH and 1 Ω with the
+107 pF decap of the *Sizing* page, scaled to the capacitor corner), once for
+each of the codes 8, 16, 24, 32, 40, 48, 56, 63 and 64, with EN at DC from
+t = 0, for 24 carrier periods, and once more for codes 8 to 63 with VPARK
+from an ideal source. It takes the fundamental at the load in every period,
+the phase of the last period's fundamental, VREF, and the mean power of every
+supply over the last period, and fits the gain through the origin over codes
+8 to 63. Its figures are in ``benches/study/static_results_merged.txt``. Every
+code of every run settled: the last two periods differ by 0.016 LSB at most
+(``slow_hot``). The 51 runs took 24.4 to 34.5 CPU s per simulated ns each,
+four at a time beside four staircase runs on the 8-core machine.
+
+.. list-table:: 64 merged units at static codes, after the duty mend
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ``slow_hot``
+     - ``fast_cold``
+   * - fitted deviation, codes 8 to 63, VPARK feed (limit 1 LSB)
+     - 0.391 LSB
+     - 0.436 LSB
+     - 0.375 LSB
+   * - feed share (its share 0.4 LSB)
+     - 0.364 LSB
+     - 0.389 LSB
+     - 0.303 LSB
+   * - ideal VPARK: parked path and the rest (their 0.3 and 0.3 LSB)
+     - 0.116 LSB
+     - 0.154 LSB
+     - 0.140 LSB
+   * - Pout at code 64 (limit 15 dBm)
+     - 17.21 dBm
+     - 15.97 dBm
+     - 17.48 dBm
+   * - drain efficiency at code 64 (limit 25 %)
+     - 40.4 %
+     - 41.9 %
+     - 38.4 %
+   * - total efficiency at code 64, every supply
+     - 23.2 %
+     - 22.2 %
+     - 22.9 %
+   * - VDDPA, VDRV, VMID power at code 64
+     - 130.2, 93.4, 2.6 mW
+     - 94.3, 81.6, 2.1 mW
+     - 146.0, 96.3, 2.5 mW
+   * - load phase from code 8 to 63 (reported only)
+     - 19.7°
+     - 37.9°
+     - 11.0°
+
+The deviation is inside the 1 LSB limit at every corner, and the feed's share
+inside its 0.4 LSB. The feed share is the fitted deviation of n times the
+ratio of the levels with the feed and with an ideal VPARK. The runs do not
+split the parked path from the rest: the ideal-VPARK deviation holds both, and
+is inside their 0.6 LSB together. The sizing model puts the parked path's part
+at 0.012 LSB at tt and 0.193 LSB at ``slow_hot`` (``loaded_deviation`` with an
+ideal VPARK, *Sizing* page); ``scope:study:amam_split`` in ``signoff/pending``
+stands for the simulated split.
+
+VDRV draws 82 to 96 mW at code 64, 66 to 87 % of what VDDPA draws: the row
+carriers of the duty mend, whose final stages are 144 µm and switch the eight
+units' NAND and NOR inputs in 25 to 50 ps, and the final gates of MP1. VDRV
+draws 41 mW at ``slow_hot`` already at code 8, because every row's carrier
+runs at every code. The specification holds no total-efficiency limit, so
+the figure is reported only.
+
+The sizing model (``design_budget`` in ``embgrid.sizing``) gives 17.62 dBm,
+168.7 mW from VDDPA and 34.3 % drain efficiency at code 64 and tt. The
+simulated Pout is 0.41 dB below it (0.83 dB at ``slow_hot``, 0.25 dB at
+``fast_cold``), and the simulated VDDPA power 0.77 times the model's (0.65 and
+0.85). A factor of 2 in power would read 3 dB. Which of the model's loss
+terms (``python -m embgrid.sizing report`` lists them) makes its VDDPA power
+higher has not been separated.
+
+The staircase of the *Power unit* page (AM-AM before the array) and these
+static runs agree at every code that both run: within 0.011 LSB at tt, and
+within 0.097 LSB at ``slow_hot``, where the staircase's code 63 reads lowest
+because the last ``en_h`` of a later code reaches VDRV only about 2.5 ns
+after its EN and the level still creeps by about 0.01 LSB a period at the end
+of the code. The staircase has no ``fast_cold`` run.
 
 Use for the benches
 -------------------

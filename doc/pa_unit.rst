@@ -930,7 +930,9 @@ decoupling behind a 1 nH feed. Every unit switches (code 64). You time it with
    * - on 2 cores
      - 117.7 minutes (limit 60)
 
-DRC, LVS and the extractions (about 10 minutes on 8 cores) come on top. The
+DRC, LVS and the extractions (about 10 minutes on 8 cores) come on top. These
+figures are of the unit before the duty mend; 64 merged units after it ran at
+25.75 CPU s per ns (Extraction views page, Speed). The
 latch shifter raised the unit from 29 to 39 transistors, and the array's
 cost with it (28.3 s per ns for the 2,004 devices of the unit before this
 one). The figures of the finger-merged extraction, which the array will
@@ -961,46 +963,52 @@ into a code at ``slow_hot``, and VREF then returns to its level with a time
 constant of about 2 ns. With six periods a code no run settled, and with 16
 only the tt runs did.
 
-.. list-table:: Staircase of 64 units, 24 periods a code
+.. list-table:: Staircase of 64 units, 24 periods a code, after the duty mend
    :header-rows: 1
 
    * - Netlist, corner
      - Fitted deviation, VPARK feed
      - Ideal VPARK
+     - Feed share
      - Largest last-two-period difference
      - Level at code 63
    * - merged, tt
-     - 0.590 LSB
-     - 0.257 LSB
-     - 0.008 LSB (settled)
-     - 2.20 V
+     - 0.385 LSB
+     - 0.110 LSB
+     - 0.364 LSB
+     - 0.002 LSB (settled)
+     - 2.26 V
    * - merged, ``slow_hot``
-     - 2.237 LSB
-     - 1.951 LSB
-     - 0.066 LSB (not settled)
-     - 1.57 V
+     - 0.427 LSB
+     - 0.153 LSB
+     - 0.392 LSB
+     - 0.010 LSB (settled)
+     - 1.96 V
    * - schematic, tt
-     - 0.522 LSB
-     - 0.215 LSB
-     - 0.007 LSB (settled)
-     - 2.22 V
+     - 0.371 LSB
+     - 0.115 LSB
+     - 0.345 LSB
+     - 0.002 LSB (settled)
+     - 2.27 V
    * - schematic, ``slow_hot``
-     - 2.479 LSB
-     - 2.199 LSB
-     - 0.032 LSB (settled)
-     - 1.64 V
+     - 0.439 LSB
+     - 0.162 LSB
+     - 0.377 LSB
+     - 0.007 LSB (settled)
+     - 1.97 V
 
-The level now rises with every code at both corners on both netlists. VREF
-stays between 0.306 and 0.314 V at the end of every code at ``slow_hot``, and
-between 0.322 and 0.329 V at tt (merged netlist). The merged ``slow_hot`` runs miss the
-settling limit by 0.016 LSB with the feed (code 56) and by 0.001 LSB with an
-ideal VPARK (code 63), where the level still creeps up by about 0.05 LSB a
-period as VREF comes back, so their deviations are not yet measurements of the
-AM-AM curve. At tt the feed's share is 0.446 LSB against its 0.4 LSB. The
-``slow_hot`` compression at the high codes is that of the duty of ``out``
-(Results: 68.6 % on the schematic, 70.0 % on the merged netlist), which the
-carrier-duty work mends. Both stand in ``signoff/pending``
-(``scope:study:amam``).
+Every run settles, and the level rises with every code at both corners. VREF
+stays between 0.306 and 0.315 V at the end of every code at ``slow_hot`` and
+between 0.322 and 0.330 V at tt (merged netlist). The feed's share is inside
+its 0.4 LSB at both corners with the 107 pF decap (*Sizing* page), and the
+fitted deviation is inside the 1 LSB limit. Before the duty mend, with 86 pF,
+the merged runs read 0.590 LSB at tt and 2.237 LSB at ``slow_hot``, where the
+duty of ``out`` climbed to 70 % and the level fell away at the high codes, and
+the ``slow_hot`` runs did not settle (0.066 LSB at code 56). The AM-AM of 64
+merged units at static codes, with power and efficiency at three corners, is
+on the *Extraction views* page; at every code that both run, the staircase and
+the static runs agree within 0.097 LSB (``slow_hot``, code 63) and within
+0.011 LSB at tt.
 
 Two faults that the study found earlier, with one unit in the unit bench not
 showing them, are mended: the row's high-side latch no longer drives the last
@@ -1017,16 +1025,16 @@ Status
 ``drc``, ``lvs`` and ``pex`` in ``signoff`` and the kit's KLayout LVS, and the
 benches simulate its finger-merged KLayout extraction (Extraction views page).
 The unit bench runs the schematic and the extraction at every corner. Every
-switching and parked case meets the stress row on both. ``en_h`` now reaches VDRV after an enable at every corner on both
-netlists, but only 1.0 to 2.5 ns after EN, and the window and power-up runs
-miss the stress row, the disable delay, the hold and the release at every
-corner, because the static shifter resolves slowly (Limits of the static
-shifter). Each miss is listed in ``signoff/pending`` with its figure. The unit
-has 39 transistors, 41.47 with its shares, against a budget of 36
-(``pa_unit:device_budget``). The AM-AM staircase of 64 units settles at tt on
-both netlists and at ``slow_hot`` on the schematic, and misses the settling
-limit by 0.016 LSB at ``slow_hot`` on the merged netlist. The duty of ``out``
-is 54 to 70 % against 50 ± 2 %, and MP1 and MN1 overlap at every corner
-(Results). ``pa_row`` and ``sl_reference`` have no layout yet, and the
-``pa`` and ``amam`` benches and the VPARK decoupling in the array do not exist
-yet.
+switching and parked case meets the stress row and the dynamic limit on both.
+``en_h`` reaches VDRV after an enable at every corner on both netlists, but
+only 1.1 to 2.6 ns after EN, and the window and power-up runs miss the stress
+row, the disable delay, the hold and the release, because the static shifter
+resolves slowly (Limits of the static shifter). Each miss is listed in
+``signoff/pending`` with its figure. The unit has 39 transistors, 41.47 with
+its shares, against a budget of 36 (``pa_unit:device_budget``). The duty of
+``out`` meets its 48 to 52 % at tt and misses it at ``slow_hot`` (54.2 to
+54.3 %) and by 0.2 to 0.3 points at ``fast_cold`` (Results). The AM-AM
+staircase of 64 merged units settles at tt and ``slow_hot`` and stays inside
+the 1 LSB limit and the feed's 0.4 LSB share at both. ``pa_row`` and
+``sl_reference`` have no layout yet, and the ``pa`` and ``amam`` benches and
+the VPARK decoupling in the array do not exist yet.
