@@ -408,6 +408,88 @@ below the PCell's 1.14 µm. A thin-oxide MOS capacitor from VPARK to VSSPA would
 1.2 V device limit, so the decap is drawn as MIM unless it is returned to a
 rail within 1.2 V of VPARK.
 
+VMID and VDRV decoupling
+------------------------
+
+The static pairs of the unit span whole domains, so the ripple between VMID
+and VSSPA and between VDRV and VMID counts against the 1.2 V stress limit
+(*Design review* page, U5). ``python -m embgrid.study rails --unit
+build/merged/pa_unit.spice`` reads the code-64 runs of the static study of 64
+merged units (*Extraction views* page) and writes the current that each rail
+source gives over the last period as its harmonics
+(``benches/study/rail_currents_merged.txt``). The sizing module takes the
+largest of the three corners at each harmonic, which is ``fast_cold`` at
+every one:
+
+.. list-table:: Peak current harmonics at code 64 (mA, ``fast_cold``)
+   :header-rows: 1
+
+   * - Rail
+     - 1st
+     - 2nd
+     - 3rd
+     - 4th
+     - 5th
+     - 6th
+     - 7th
+   * - VMID
+     - 89.89
+     - 18.99
+     - 78.47
+     - 17.10
+     - 40.39
+     - 9.84
+     - 13.92
+   * - VDRV
+     - 4.83
+     - 50.75
+     - 8.00
+     - 23.39
+     - 5.68
+     - 8.25
+     - 2.23
+
+VMID carries little net current (2.1 mA on average) but a large fundamental:
+the cascode gates of every unit take their share of each ``out`` edge. VDRV
+carries its 40 mA mostly at twice the carrier, because the high-side drivers
+switch at both edges. Each harmonic flows into the 1 nH feed in parallel with
+the decap, and ``rail_ripple()`` adds their rms. The decap sits across its own
+domain: VMID's to VSSPA and VDRV's to VMID, so that each holds the pairs of
+its domain and no MIM device sees more than 1.2 V. ``rail_decap()`` returns
+the smallest decap in 1 pF steps that holds 10 mV rms:
+
+.. list-table:: Rail decoupling behind 1 nH (``design_rail_decaps()``)
+   :header-rows: 1
+
+   * - Rail
+     - Decap
+     - Ripple
+     - cap_cmim devices
+     - MIM area
+   * - VMID, to VSSPA
+     - **448 pF**
+     - 9.99 mV rms
+     - 54 of 74.32 µm square
+     - 298,267 µm²
+   * - VDRV, to VMID
+     - **127 pF**
+     - 9.94 mV rms
+     - 16 of 72.70 µm square
+     - 84,565 µm²
+
+By hand at VMID's fundamental: 448 pF against 1 nH at 2.4 GHz is
+|1/(6.756 S − 0.066 S)| = 0.1495 Ω, and 89.89 mA across it is 13.44 mV peak,
+9.50 mV rms alone; the other harmonics add 3.1 mV rms in quadrature, for
+9.99 mV. The review's estimate of about 190 pF came from 16 mA of net current
+in edges of 6.7 pC; the simulated fundamental is more than twice what those
+edges give. The model leaves out the decap's own inductance and resistance
+and the straps to it, so the array must place the decap close to the columns,
+as for VPARK. With the VPARK bank, the three banks hold 454,078 µm² of MIM,
+92 % of the 492,560 µm² of the 64 units at their pitch, so the floorplan
+reserves room beside the array for them. The banks are in neither the array
+schematic nor its floorplan yet (``scope:review:rail_decap`` in
+``signoff/pending``).
+
 Limits of the model
 -------------------
 

@@ -738,6 +738,62 @@ def design_vpark_decap(path=SPEC_PATH):
     return vpark_decap(unit_capacitance(path), limit)
 
 
+# VMID and VDRV decoupling
+
+# Peak current harmonics in A, 1 to 7 times the carrier, that 64 merged units draw from VMID
+# and VDRV at code 64: the largest of tt, slow_hot and fast_cold at each harmonic, which is
+# fast_cold at every one (benches/study/rail_currents_merged.txt, python -m embgrid.study rails
+# on the static runs after the duty mend). VMID's fundamental is the cascode gates' share of
+# every out edge, and VDRV's second harmonic the high-side drivers at both carrier edges.
+RAIL_HARMONICS_A = {
+    "VMID": (89.89e-3, 18.99e-3, 78.47e-3, 17.10e-3, 40.39e-3, 9.84e-3, 13.92e-3),
+    "VDRV": (4.83e-3, 50.75e-3, 8.00e-3, 23.39e-3, 5.68e-3, 8.25e-3, 2.23e-3),
+}
+# Each decap sits across its own domain: VMID's to VSSPA, VDRV's to VMID
+RAIL_RETURNS = {"VMID": "VSSPA", "VDRV": "VMID"}
+RAIL_RIPPLE_LIMIT_V = 10e-3
+RAIL_FEED_HENRY = 1.0e-9
+
+
+def rail_ripple(harmonics, decap, inductance=RAIL_FEED_HENRY, resistance=0.0, frequency=CARRIER_HZ):
+    """Rms ripple in V of a rail fed through inductance and resistance, with decap to its return.
+
+    harmonics holds the peak current of harmonics 1, 2, ... of the carrier; each flows into the
+    feed in parallel with the decap. The decap is ideal: its own inductance and resistance are
+    not in the model.
+    """
+    if not decap > 0:
+        raise ValueError(f"decap {decap} must be positive")
+    total = 0.0
+    for order, current in enumerate(harmonics, start=1):
+        impedance = feed_impedance(decap, inductance, resistance, order * frequency)
+        total += (abs(current) * abs(impedance)) ** 2 / 2.0
+    return math.sqrt(total)
+
+
+def rail_decap(harmonics, limit=RAIL_RIPPLE_LIMIT_V, inductance=RAIL_FEED_HENRY, resistance=0.0,
+               frequency=CARRIER_HZ, step=1e-12):
+    """Smallest decap, rounded up to step, that holds the rail's ripple within limit, as a bank of cap_cmim."""
+    omega = 2.0 * math.pi * frequency
+    # above the parallel resonance of the feed and the decap every harmonic's impedance falls with the decap
+    low = 1.01 / (omega ** 2 * inductance)
+    high = 100e-9
+    if rail_ripple(harmonics, high, inductance, resistance, frequency) > limit:
+        raise ValueError(f"no decap up to {high * 1e9:g} nF holds {limit * 1e3:g} mV")
+    while high - low > step / 100.0:
+        middle = 0.5 * (low + high)
+        if rail_ripple(harmonics, middle, inductance, resistance, frequency) > limit:
+            low = middle
+        else:
+            high = middle
+    return mim_bank(math.ceil(high / step - 1e-6) * step)
+
+
+def design_rail_decaps():
+    """The VMID and VDRV decoupling banks for the rails' current harmonics behind a 1 nH feed."""
+    return {rail: rail_decap(harmonics) for rail, harmonics in RAIL_HARMONICS_A.items()}
+
+
 def loaded_deviation(corner_name="tt", decap=None, park_ohm=None, path=SPEC_PATH):
     """Fitted AM-AM deviation at RF with the network, the corner's resistances and the VPARK feed.
 
@@ -956,6 +1012,12 @@ def report(path=SPEC_PATH):
     for code, value in ((32, 0.0), (32, 35e-12), (32, decap), (21, decap)):
         level = open_circuit_codes(feed_impedance(value, resistance=1.0), cu, codes=[code])[code]
         lines.append(f"    code {code}, decap {value * 1e12:4.1f} pF: {level:.4f} LSB")
+    for rail, bank in design_rail_decaps().items():
+        ripple = rail_ripple(RAIL_HARMONICS_A[rail], bank.capacitance)
+        lines.append(f"{rail} decap{' ' * (6 - len(rail))}{bank.capacitance * 1e12:.0f} pF to {RAIL_RETURNS[rail]} for "
+                     f"{1e3 * ripple:.2f} mV rms with {RAIL_FEED_HENRY * 1e9:g} nH (limit "
+                     f"{1e3 * RAIL_RIPPLE_LIMIT_V:g} mV), drawn as {bank.devices} cap_cmim of {bank.side_um:.2f} um "
+                     f"square, {bank.area_um2:,.0f} um2 of MIM")
     return "\n".join(lines)
 
 

@@ -211,6 +211,8 @@ def test_report_runs():
     print(text)
     assert "VPARK decap     107 pF for 0.32 LSB in the open-circuit model (0.8 of the 0.40 LSB share)" in text
     assert "drawn as 13 cap_cmim of 74.03 um square" in text
+    assert "VMID decap  448 pF to VSSPA for 9.99 mV rms with 1 nH (limit 10 mV), drawn as 54 cap_cmim" in text
+    assert "VDRV decap  127 pF to VMID for 9.94 mV rms" in text
     assert "unit capacitor  6.73 um square" in text
 
 
@@ -452,3 +454,55 @@ def test_deck_without_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(sizing.SpecError):
         sizing.switching_deck("tt")
+
+
+# VMID and VDRV decoupling
+
+def test_rail_ripple_against_hand_calculation():
+    print("rail ripple: 100 mA at the carrier into 1 nH parallel with 400 pF is 100 mA / (wC - 1/wL) peak, over sqrt 2")
+    omega = 2 * math.pi * 2.4e9
+    impedance = 1.0 / (omega * 400e-12 - 1.0 / (omega * 1e-9))
+    assert sizing.rail_ripple((0.1,), 400e-12) == pytest.approx(0.1 * impedance / math.sqrt(2), rel=1e-9)
+    # a third harmonic of the same current sees a third of the impedance, near enough
+    both = sizing.rail_ripple((0.1, 0.0, 0.1), 400e-12)
+    assert both == pytest.approx(math.hypot(1.0, 1.0 / 3.0) * sizing.rail_ripple((0.1,), 400e-12), rel=0.01)
+    with pytest.raises(ValueError):
+        sizing.rail_ripple((0.1,), 0.0)
+
+
+def test_rail_decap_is_smallest_within_the_limit():
+    print("rail decaps: VMID and VDRV hold 10 mV rms behind 1 nH, and 1 pF less does not")
+    decaps = sizing.design_rail_decaps()
+    for rail, bank in decaps.items():
+        harmonics = sizing.RAIL_HARMONICS_A[rail]
+        print(f"  {rail}: {bank.capacitance * 1e12:.0f} pF in {bank.devices} devices of {bank.side_um} um")
+        assert sizing.rail_ripple(harmonics, bank.capacitance) <= 10e-3
+        assert sizing.rail_ripple(harmonics, bank.capacitance - 1e-12) > 10e-3
+        assert bank.side_um ** 2 <= 5625.0
+    assert decaps["VMID"].capacitance == pytest.approx(448e-12, rel=1e-9, abs=0)
+    assert decaps["VDRV"].capacitance == pytest.approx(127e-12, rel=1e-9, abs=0)
+    assert decaps["VMID"].devices == 54 and decaps["VDRV"].devices == 16
+
+
+def test_rail_decap_follows_the_current():
+    print("rail decaps: twice the current needs about twice the decap, half needs about half")
+    harmonics = sizing.RAIL_HARMONICS_A["VMID"]
+    one = sizing.rail_decap(harmonics).capacitance
+    two = sizing.rail_decap(tuple(2 * value for value in harmonics)).capacitance
+    half = sizing.rail_decap(tuple(0.5 * value for value in harmonics)).capacitance
+    assert 1.9 < two / one < 2.1
+    assert 0.45 < half / one < 0.55
+
+
+def test_rail_harmonics_are_the_committed_study():
+    print("rail harmonics: the sizing module's figures are the largest of the three corners in the study file")
+    path = Path(__file__).parents[1] / "benches" / "study" / "rail_currents_merged.txt"
+    rows = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 10 and words[1] in ("vmid", "vdrv"):
+            rows.setdefault(words[1].upper(), []).append([float(word) for word in words[3:]])
+    assert set(rows) == {"VMID", "VDRV"} and all(len(found) == 3 for found in rows.values())
+    for rail, found in rows.items():
+        largest = [max(column) * 1e-3 for column in zip(*found)]
+        assert list(sizing.RAIL_HARMONICS_A[rail]) == pytest.approx(largest, rel=1e-6, abs=1e-9)

@@ -1202,3 +1202,32 @@ def test_duty_lines_refuse_a_missing_run():
                for attempt in study.duty_attempts() for corner_name in study.DUTY_CORNERS]
     with pytest.raises(KeyError):
         study.duty_lines(results)
+
+
+# Rail currents
+
+def test_rail_currents_from_raw(tmp_path):
+    print("rail currents: 20 mA drawn with 30 mA at the carrier and 10 mA at twice it, against the raw file")
+    rng = np.random.default_rng(5)
+    stop = 3 * PERIOD
+    time = np.unique(np.concatenate([[0.0, stop], rng.uniform(0.0, stop, 6000)]))
+    omega = 2 * np.pi * sizing.CARRIER_HZ
+    drawn = 0.02 + 0.03 * np.cos(omega * time + 0.4) + 0.01 * np.sin(2 * omega * time)
+    write_raw(tmp_path / "static.raw", [("Transient Analysis", {
+        "time": time, "v(out)": 0 * time, "v(vref)": 0 * time, "i(vmid)": -drawn, "i(vdrv)": -0.5 * drawn})])
+    vmid, vdrv = study.rail_currents(tmp_path / "static.raw", "tt", periods=3)
+    assert vmid.rail == "vmid" and vmid.mean == pytest.approx(0.02, rel=1e-3)
+    assert vmid.harmonics[:3] == pytest.approx([0.03, 0.01, 0.0], abs=2e-5)
+    assert vdrv.harmonics[1] == pytest.approx(0.005, abs=2e-5)
+    lines = study.rail_lines(study.Unit(study.SCHEMATIC_UNIT), [vmid, vdrv], "python -m embgrid.study rails")
+    print("\n".join(lines))
+    assert lines[-2].split()[:5] == ["tt", "vmid", "20.00", "30.00", "10.00"]
+
+
+def test_rail_currents_refuse_a_missing_rail(tmp_path):
+    print("rail currents: a raw file without i(vdrv) is refused")
+    time = np.linspace(0.0, 3 * PERIOD, 300)
+    write_raw(tmp_path / "static.raw", [("Transient Analysis", {
+        "time": time, "v(out)": 0 * time, "v(vref)": 0 * time, "i(vmid)": 0 * time})])
+    with pytest.raises(study.StudyError, match="no vector i\\(vdrv\\)"):
+        study.rail_currents(tmp_path / "static.raw", "tt", periods=3)

@@ -33,13 +33,13 @@ The pages under `doc/` are written as a user guide. Read them in this order:
 | `embgrid/templates` | laygo2 templates over the kit's nmos, pmos, ptap1, ntap1, cmim and via_stack PCells |
 | `embgrid/primitives` | the stacked cascode switch with its clamps, the cap_cmim unit, taps, tap rings and the isolated tub, the inverter drivers, switch pairs and gates (`driver.py`) and the power unit's floorplan and routing (`unit.py`) |
 | `embgrid/blocks` | the cells that are signed off, and the GDS writer (`python -m embgrid.blocks build/gds [CELL ...]`, every cell and primitive without names) |
-| `embgrid/sizing.py` | device widths, the unit capacitor, Ropt, the matching network and the VPARK decoupling, as code |
+| `embgrid/sizing.py` | device widths, the unit capacitor, Ropt, the matching network and the VPARK, VMID and VDRV decoupling, as code |
 | `embgrid/netlist.py` | the schematic netlists under `cells/` (`python -m embgrid.netlist cells`) |
 | `embgrid/views.py` | the project's own KLayout LVS and extraction |
 | `embgrid/extract.py` | the finger-merged KLayout netlist that the benches simulate (`python -m embgrid.extract CELL`) |
 | `embgrid/measure` | the stress measure (`python -m embgrid.measure stress`), the ngspice raw reader and the unit bench figures and check |
 | `embgrid/benches.py` | the unit bench decks (`python -m embgrid.benches CORNER CASE`) |
-| `embgrid/study.py` | the cost study of 64 units (`python -m embgrid.study deck`, `run`, or `speed --unit NETLIST --copies 1 64`) the AM-AM staircase of 64 units with and without the VPARK feed (`python -m embgrid.study staircase --unit NETLIST`), the AM-AM of 64 units at static codes with their power and efficiency (`python -m embgrid.study static --unit NETLIST`, `benches/study/static_results_*.txt`), standalone decks of the attempts at the unit's state shifter (`python -m embgrid.study shifter`, `benches/study/shifter_results.txt`), and the unit bench of the sizings tried for the carrier duty (`python -m embgrid.study duty`, `benches/study/duty_results.txt`) |
+| `embgrid/study.py` | the cost study of 64 units (`python -m embgrid.study deck`, `run`, or `speed --unit NETLIST --copies 1 64`) the AM-AM staircase of 64 units with and without the VPARK feed (`python -m embgrid.study staircase --unit NETLIST`), the AM-AM of 64 units at static codes with their power and efficiency (`python -m embgrid.study static --unit NETLIST`, `benches/study/static_results_*.txt`), the VMID and VDRV current harmonics of its code-64 runs (`python -m embgrid.study rails --unit NETLIST`, `benches/study/rail_currents_*.txt`), standalone decks of the attempts at the unit's state shifter (`python -m embgrid.study shifter`, `benches/study/shifter_results.txt`), and the unit bench of the sizings tried for the carrier duty (`python -m embgrid.study duty`, `benches/study/duty_results.txt`) |
 
 The kit's PCells load in a plain Python once `embgrid.tech.load_pcells()` has put the kit's pycell library on the path. A template builds each PCell variant once in a scratch layout to learn its box and its source, drain and gate shapes, so that placement and routing can use them.
 
