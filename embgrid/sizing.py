@@ -718,15 +718,22 @@ def vpark_decap(unit_cap, limit_lsb, inductance=VPARK_FEED_HENRY, resistance=0.0
 
     It is returned as the bank of cap_cmim devices that draws it.
     """
+    def misses(decap):
+        return vpark_deviation(decap, unit_cap, inductance, resistance, frequency) > limit_lsb
+
+    return _smallest_decap(misses, inductance, frequency, step, 10e-9, f"meets {limit_lsb} LSB")
+
+
+def _smallest_decap(misses, inductance, frequency, step, high, goal):
+    """Bisects from just above the parallel resonance of the feed and the decap, where the impedance
+    at the carrier and its harmonics falls as the decap grows, up to high; returns the bank."""
     omega = 2.0 * math.pi * frequency
-    # Start just above the parallel resonance of the feed and the decap
     low = 1.01 / (omega ** 2 * inductance)
-    high = 10e-9
-    if vpark_deviation(high, unit_cap, inductance, resistance, frequency) > limit_lsb:
-        raise ValueError(f"no decap up to {high * 1e9:g} nF meets {limit_lsb} LSB")
+    if misses(high):
+        raise ValueError(f"no decap up to {high * 1e9:g} nF {goal}")
     while high - low > step / 100.0:
         middle = 0.5 * (low + high)
-        if vpark_deviation(middle, unit_cap, inductance, resistance, frequency) > limit_lsb:
+        if misses(middle):
             low = middle
         else:
             high = middle
@@ -774,19 +781,10 @@ def rail_ripple(harmonics, decap, inductance=RAIL_FEED_HENRY, resistance=0.0, fr
 def rail_decap(harmonics, limit=RAIL_RIPPLE_LIMIT_V, inductance=RAIL_FEED_HENRY, resistance=0.0,
                frequency=CARRIER_HZ, step=1e-12):
     """Smallest decap, rounded up to step, that holds the rail's ripple within limit, as a bank of cap_cmim."""
-    omega = 2.0 * math.pi * frequency
-    # above the parallel resonance of the feed and the decap every harmonic's impedance falls with the decap
-    low = 1.01 / (omega ** 2 * inductance)
-    high = 100e-9
-    if rail_ripple(harmonics, high, inductance, resistance, frequency) > limit:
-        raise ValueError(f"no decap up to {high * 1e9:g} nF holds {limit * 1e3:g} mV")
-    while high - low > step / 100.0:
-        middle = 0.5 * (low + high)
-        if rail_ripple(harmonics, middle, inductance, resistance, frequency) > limit:
-            low = middle
-        else:
-            high = middle
-    return mim_bank(math.ceil(high / step - 1e-6) * step)
+    def misses(decap):
+        return rail_ripple(harmonics, decap, inductance, resistance, frequency) > limit
+
+    return _smallest_decap(misses, inductance, frequency, step, 100e-9, f"holds {limit * 1e3:g} mV")
 
 
 def design_rail_decaps():

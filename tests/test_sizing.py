@@ -506,3 +506,9 @@ def test_rail_harmonics_are_the_committed_study():
     for rail, found in rows.items():
         largest = [max(column) * 1e-3 for column in zip(*found)]
         assert list(sizing.RAIL_HARMONICS_A[rail]) == pytest.approx(largest, rel=1e-6, abs=1e-9)
+
+
+def test_rail_decap_out_of_reach_raises():
+    print("rail decaps: 1 uV rms is out of reach of any decap up to 100 nF")
+    with pytest.raises(ValueError, match="no decap up to 100 nF holds"):
+        sizing.rail_decap(sizing.RAIL_HARMONICS_A["VMID"], limit=1e-6)
