@@ -399,7 +399,12 @@ duty.
        static pairs.
      - high
      - Decoupling sized by the sizing module and placed with the array.
-     - Not built yet. It comes with the array.
+     - Sized, not placed. ``design_rail_decaps()`` gives 448 pF from VMID to
+       VSSPA and 127 pF from VDRV to VMID for 10 mV rms behind 1 nH, from
+       the rails' simulated current harmonics at code 64 (Sizing page,
+       ``test_rail_decap_follows_the_current``). VMID's fundamental is about
+       90 mA, not the 32 mA that 6.7 pC edges give. The array and the
+       supply-feed run are not built.
    * - U6
      - The ``amam`` envelope response was to be identified from a disabling
        step.
