@@ -579,8 +579,8 @@ then changed as the fix column says (the NAND's hold, the ``sh`` stage).
        staircases of ``benches/study/staircase_results*.txt`` (VREF at
        every code).
    * - S13
-     - Found in the duty mend of U8: the row's faster carrier (edges of 25 to
-       50 ps from 144 µm final stages) couples more charge into the static
+     - Found in the duty mend of U8: the row's faster carrier (edges of 20 to
+       57 ps from 144 µm final stages, Power unit page, Drivers) couples more charge into the static
        nodes of a parked unit and into the NAND. With the NAND's 32 µm hold
        PMOS a parked unit printed 1.2001 to 1.2002 V (attempt
        matched_chains); with a 64 µm hold PMOS and a 64 µm ``en_h`` pull-up

@@ -363,7 +363,8 @@ CPU-minutes of simulation: 30.9 minutes on 8 cores (limit 45), 46.4 minutes
 on 4 cores (limit 60) and 83.3 minutes on 2 cores (limit 60), with DRC, LVS
 and the extractions on top. Why the figure fell from 39.2 s per ns has not
 been separated: the machine's load differed between the two runs, and the
-carrier now switches in 25 to 50 ps where it took 60 to 125 ps.
+carrier now switches in 20 to 57 ps where it took 51 to 125 ps (Power unit
+page, Drivers).
 ``ci:four_cores`` and ``ci:two_cores`` stay in ``signoff/pending``.
 
 AM-AM of 64 merged units at static codes
@@ -432,12 +433,12 @@ at 0.012 LSB at tt and 0.193 LSB at ``slow_hot`` (``loaded_deviation`` with an
 ideal VPARK, *Sizing* page); ``scope:study:amam_split`` in ``signoff/pending``
 stands for the simulated split.
 
-VDRV draws 82 to 96 mW at code 64, 66 to 87 % of what VDDPA draws: the row
-carriers of the duty mend, whose final stages are 144 µm and switch the eight
-units' NAND and NOR inputs in 25 to 50 ps, and the final gates of MP1. VDRV
-draws 41 mW at ``slow_hot`` already at code 8, because every row's carrier
-runs at every code. The specification holds no total-efficiency limit, so
-the figure is reported only.
+VDRV draws 82 to 96 mW at code 64, 66 to 87 % of what VDDPA draws. It feeds
+the high-side chains of the row carriers, whose final stages grew to 144 µm
+in the duty mend, and the units' NAND gates into MP1; how the power splits
+between them has not been measured, and the results file gives the supply
+powers at code 64 only. The specification holds no total-efficiency limit,
+so the figure is reported only.
 
 The sizing model (``design_budget`` in ``embgrid.sizing``) gives 17.62 dBm,
 168.7 mW from VDDPA and 34.3 % drain efficiency at code 64 and tt. The

@@ -281,8 +281,8 @@ latch between VMID and VDRV that ``lo_b`` and the first inverter of the low
 chain flip through two 14 µm cap_cmim devices, followed by three tapered
 inverters. The two chains are equal: 6 and 8 µm, then 16 and 26 µm, then 48
 and 96 µm, each stage about three times the next one's load, so that the
-edges of ``lo_l`` and ``lo_h`` take 25 to 50 ps and the two carriers stay in
-step at every corner. The latch drives only the first stage, because a latch
+edges of ``lo_l`` and ``lo_h`` take 20 to 57 ps at the three corners
+(20 to 80 % of the swing, read from the switching runs by a probe script that is not kept) and the two carriers stay in step. The latch drives only the first stage, because a latch
 that drives a large stage is held short of the rail by that stage's Miller
 charge. The latch finds its phase within a few periods from any state.
 
@@ -291,8 +291,8 @@ The final gates set the duty of ``out``. MP1 turns off on the NAND's 16 µm
 on through the NOR's two 32 µm series PMOS and turns off on its 12 µm ``lo_l``
 NMOS, so that each switch turns off faster than the other turns on. Before
 this sizing the row's final stages were 36 µm for eight units, the carrier
-edges took 60 to 125 ps, and the NAND's 8 µm pull-up held MP1 on for 58 to
-62 % of the period. The duty of ``out`` then moved from 54 % at ``fast_cold``
+edges took 51 to 125 ps (the same probe on the duty study's ``before`` runs),
+and the NAND's 8 µm pull-up held MP1 on for 56 to 62 % of the period. The duty of ``out`` then moved from 54 % at ``fast_cold``
 to 69 % at ``slow_hot``. Now it is 47.8 to 54.2 % on the merged extraction
 (*Extraction views* page): the PMOS edges of both chains and of the NAND
 slow more than the NMOS edges at ``slow_hot``, so the spread between the

@@ -141,11 +141,11 @@ def without_unit(target):
     return target
 
 
-def deck(corner_name, case_name, path=sizing.SPEC_PATH, unit=None, folder=None, cells=None, parts=None):
+def deck(corner_name, case_name, path=sizing.SPEC_PATH, unit=None, folder=None, cells=None, drivers=None):
     """The run deck. With a unit netlist, pa_unit comes from it and the rest of the cells from a copy in folder.
 
-    cells, a list of cell files, stands in for the schematic's, and parts for the drivers of
-    the row's other units, for a study of other sizes.
+    cells, a list of cell files, stands in for the schematic's, and drivers for the sizes of
+    the row's other units' final gates, for a study of other sizes.
     """
     entry = sizing.corner(corner_name, path)
     run = case(case_name)
@@ -170,7 +170,6 @@ def deck(corner_name, case_name, path=sizing.SPEC_PATH, unit=None, folder=None, 
 
     if cells is not None and unit is not None:
         raise ValueError("a deck takes either cell files or a unit netlist")
-    load_parts = parts
     parts = [f"{ROOT / 'cells' / name}.spice" for name in CELL_FILES] + [BENCH / "unit.cir"]
     if cells is not None:
         parts = [*cells, BENCH / "unit.cir"]
@@ -197,7 +196,7 @@ def deck(corner_name, case_name, path=sizing.SPEC_PATH, unit=None, folder=None, 
         ".options reltol=1e-4",
         _params(values),
         *(f".include {part}" for part in parts),
-        *row_load(run.row_parked, load_parts),
+        *row_load(run.row_parked, drivers),
         control.rstrip(),
         ".end",
     ]

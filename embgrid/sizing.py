@@ -194,7 +194,7 @@ def row_drivers():
 
     Both carriers are three equal stages from lo_b, each about three times the
     next one's load and tapered to the gates of the row's eight units, so that
-    their edges take 25 to 50 ps, lo_l and lo_h stay in step at every corner,
+    their edges take 20 to 57 ps (Power unit page, Drivers), lo_l and lo_h stay in step,
     and the latch drives one small inverter.
     """
     return {

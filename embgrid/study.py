@@ -1188,18 +1188,23 @@ class StaticRun:
 STATIC_FIGURES = "figures.json"
 
 
-def _static_figures(run):
+def _static_inputs(folder, text, includes):
+    """The deck text and the text of every file that it includes, which together decide a run."""
+    return [text] + [(Path(folder) / name).read_text() for name in includes]
+
+
+def _static_figures(run, inputs):
     level, timing = run.level, run.timing
-    return {"deck": None, "devices": run.devices, "code": level.code, "periods": list(level.periods),
+    return {"inputs": inputs, "devices": run.devices, "code": level.code, "periods": list(level.periods),
             "phase_deg": level.phase_deg, "vref": level.vref, "supply_watt": [list(item) for item in level.supply_watt],
             "timing": [timing.simulated_ns, timing.wall_s, timing.cpu_s]}
 
 
-def _cached_static(folder, text, corner_name, feed):
-    """The run that an earlier call left in folder for the same deck text, or None."""
+def _cached_static(folder, inputs, corner_name, feed):
+    """The run that an earlier call left in folder for the same deck and included files, or None."""
     try:
         found = json.loads((folder / STATIC_FIGURES).read_text())
-        if found["deck"] != text:
+        if found["inputs"] != inputs:
             return None
         level = StaticLevel(found["code"], tuple(found["periods"]), found["phase_deg"], found["vref"],
                             tuple((name, watt) for name, watt in found["supply_watt"]))
@@ -1213,8 +1218,10 @@ def static_run(unit, corner_name, feed, code, command, periods=STATIC_PERIODS, f
     """One static run; a folder that holds the figures of the same deck is read instead of run again."""
     folder = Path(folder or RUNS / f"{static_name(corner_name, feed, code)}_{unit.label}")
     folder.mkdir(parents=True, exist_ok=True)
-    text = static_deck(corner_name, code, feed, unit, prepare_unit(unit, folder), command, periods, path)
-    cached = _cached_static(folder, text, corner_name, feed)
+    includes = prepare_unit(unit, folder)
+    text = static_deck(corner_name, code, feed, unit, includes, command, periods, path)
+    inputs = _static_inputs(folder, text, includes)
+    cached = _cached_static(folder, inputs, corner_name, feed)
     if cached is not None:
         say(f"static: {corner_name}, VPARK {feed}, code {code} from the figures in {folder}")
         return cached
@@ -1228,9 +1235,7 @@ def static_run(unit, corner_name, feed, code, command, periods=STATIC_PERIODS, f
     volts = {"vdd": entry.vdd, "vmid": entry.vmid, "vpark": entry.vpark, "vddd": entry.vddd}
     level = read_static(folder / STATIC_RAW, code, periods, {name: volts[key] for name, key in SUPPLIES})
     run = StaticRun(corner_name, feed, devices, level, timing)
-    figures = _static_figures(run)
-    figures["deck"] = text
-    (folder / STATIC_FIGURES).write_text(json.dumps(figures))
+    (folder / STATIC_FIGURES).write_text(json.dumps(_static_figures(run, inputs)))
     return run
 
 
@@ -1469,7 +1474,7 @@ def duty_attempts():
                     (("gp", ((n(8.0, 2), n(64.0, 16)), (p(24.0, 6), p(32.0, 8)))),
                      ("gn", ((n(8.0, 2), n(16.0, 4)), p(16.0, 4))), *old_holds), before_row, 10.0),
         DutyAttempt("tapered_row", "row final stages 144 um with 48 um and 12 um stages before them, NOR "
-                    "series pull-ups 32 um, so that lo_l, lo_h, gp and gn edges take 25 to 50 ps",
+                    "series pull-ups 32 um, so that the lo_l, lo_h, gp and gn edges are faster",
                     (("gp", ((n(16.0, 4), n(64.0, 16)), (p(32.0, 8), p(32.0, 8)))),
                      ("gn", ((n(8.0, 2), n(16.0, 4)), p(32.0, 8))), *old_holds),
                     (("low_first", (n(8.0, 2), p(16.0, 4))), ("low_second", (n(16.0, 4), p(32.0, 8))),
@@ -1502,7 +1507,7 @@ def duty_deck(attempt, corner_name, case_name, folder, path=sizing.SPEC_PATH):
                      + attempt.cells())
     drivers, _ = attempt.parts()
     shared = [ROOT / "cells" / f"{name}.spice" for name in CELL_FILES if name != "pa_unit"]
-    text = benches.deck(corner_name, case_name, path, cells=[*shared, cells], parts=drivers)
+    text = benches.deck(corner_name, case_name, path, cells=[*shared, cells], drivers=drivers)
     deck_path = folder / "deck.sp"
     deck_path.write_text(text)
     return deck_path
@@ -1549,7 +1554,7 @@ def duty_lines(results):
         changed = [role for role, _ in attempt.drivers] + [role for role, _ in attempt.row]
         drivers, row = attempt.parts()
         sizes = ", ".join(f"{role} {_entry_text(drivers[role] if role in drivers else row[role])}"
-                          for role in ("gp", "gn", "park", "en_h", "low_first", "low_second", "carrier_low",
+                          for role in ("gp", "gn", "park", "en_h", "gate_off", "low_first", "low_second", "carrier_low",
                                        "high_first", "high_second", "carrier_high"))
         lines.append(f"  sizes: {sizes}; coupling {attempt.coupling_um or sizing.CARRIER_COUPLING_UM:g} um"
                      + (f"; changed from the landed design: {', '.join(changed)}" if changed else ""))

@@ -1096,9 +1096,9 @@ def test_static_staircase_refuses_a_missing_code():
         study.static_staircase(runs, "tt", "feed")
 
 
-def test_static_run_reads_its_figures_only_for_the_same_deck(tmp_path, monkeypatch):
-    print("static run: figures of an earlier run are read for the same deck and refused for another")
-    unit = study.Unit(study.SCHEMATIC_UNIT)
+@pytest.fixture
+def fake_static_runs(monkeypatch):
+    """Stands in for ngspice in static runs: writes a two-period raw file and lists each deck it was given."""
     calls = []
 
     def fake_simulate(deck, folder, simulated_ns, **_):
@@ -1107,10 +1107,33 @@ def test_static_run_reads_its_figures_only_for_the_same_deck(tmp_path, monkeypat
         return study.Timing(simulated_ns, 1.0, 1.0), ""
 
     monkeypatch.setattr(study, "simulate", fake_simulate)
+    return calls
+
+
+def test_static_run_reads_its_figures_only_for_the_same_deck(tmp_path, fake_static_runs):
+    print("static run: figures of an earlier run are read for the same deck and refused for another")
+    unit = study.Unit(study.SCHEMATIC_UNIT)
+    calls = fake_static_runs
     first = study.static_run(unit, "tt", "feed", 8, "static", periods=2, folder=tmp_path)
     again = study.static_run(unit, "tt", "feed", 8, "static", periods=2, folder=tmp_path)
     assert len(calls) == 1 and again == first
     study.static_run(unit, "tt", "feed", 16, "static", periods=2, folder=tmp_path)
+    assert len(calls) == 2
+
+
+def test_static_run_runs_again_for_another_unit_netlist(tmp_path, fake_static_runs):
+    print("static run: the same deck over a changed unit netlist is run again, not read from the figures")
+    calls = fake_static_runs
+    unit_file = tmp_path / "merged" / "pa_unit.spice"
+    unit_file.parent.mkdir()
+    unit_file.write_text(study.flat_unit())
+    unit = study.Unit(unit_file)
+    folder = tmp_path / "run"
+    study.static_run(unit, "tt", "feed", 8, "static", periods=2, folder=folder)
+    study.static_run(unit, "tt", "feed", 8, "static", periods=2, folder=folder)
+    assert len(calls) == 1
+    unit_file.write_text(unit_file.read_text().replace("w=16u", "w=17u", 1))
+    study.static_run(unit, "tt", "feed", 8, "static", periods=2, folder=folder)
     assert len(calls) == 2
 
 
@@ -1193,6 +1216,7 @@ def test_duty_lines_name_the_sizes(park_window):
     print(text)
     assert "attempt before: the unit before the duty mend" in text
     assert "gp n8f2+64f16/p8f2+32f8" in text and "coupling 10 um" in text
+    assert "gate_off n8f2/p16f4" in text
     assert "changed from the landed design: gp, gn, park, en_h, gate_off, low_first" in text
 
 
