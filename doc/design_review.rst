@@ -526,7 +526,8 @@ then changed as the fix column says (the NAND's hold, the ``sh`` stage).
      - low
      - Give ``en_d`` a pull-down without VDDD, or state the margin.
      - The margin is stated on the *Power unit* page (Power-up without VDDD);
-       the unit ends parked at every corner.
+       the unit ends parked at every corner of the specification, but not at
+       ss and −40 °C with 2.28 V.
    * - S9
      - The *Power unit* page described the previous shifter in places.
      - medium
@@ -605,3 +606,10 @@ then changed as the fix column says (the NAND's hold, the ``sh`` stage).
        meets the stress row and the dynamic limit at every corner), and the
        attempts of ``benches/study/duty_results.txt``, where the intermediate
        sizings show the misses (schematic runs).
+   * - S14
+     - A code step that parks units lifts VREF, and the units that keep
+       switching fail the stress row at tt and at ss, −40 °C (64-unit runs,
+       not committed).
+     - high
+     - None yet.
+     - Open: ``pa_array:spec:stress*`` in ``signoff/pending``.

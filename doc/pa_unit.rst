@@ -328,9 +328,13 @@ review page). Now charge at VREF cuts the follower off, its drain
 flipped follower, whose shunt current grows with the charge while it idles at
 the feed current.
 The reference draws about 0.14 mA from VPARK and 0.19 mA from VMID at tt
-(a scratch run of the cell alone). In the staircase VREF now rises by about
-30 mV at each code step and is back within 10 mV of its level before the step
-within about six periods (AM-AM before the array).
+(a scratch run of the cell alone). In the staircase, whose code steps only
+enable units, VREF now rises by about 30 mV at each step and is back within
+10 mV of its level before the step within about six periods (AM-AM before the
+array). A step that parks units brings more than three times that charge, and
+the units that keep switching then fail the stress row, at tt through
+``en_d`` and at ss and −40 °C through the NOR's series PMOS, whose gate sits
+on VREF.
 
 .. list-table:: Devices (one device line, whatever its fingers)
    :header-rows: 1
@@ -455,7 +459,10 @@ Unit bench
 ``sl_reference`` at each corner of the specification. The row also drives the
 NAND and NOR final gates of the seven other units of a row, so that ``lo_h``
 and ``lo_l`` carry a full row's load. These gates are switching, except in the
-power-up runs, where they are parked. Rails are ideal sources. In the switching case the load is one sixty-fourth of the array's
+power-up runs, where they are parked. Rails are ideal sources. LO comes from
+an ideal source with 20 ps edges at the row's LO pin, the drive of the Ports
+table; the figures of these pages hold for that drive, and a slower one lowers
+the output and the AM-AM margin. In the switching case the load is one sixty-fourth of the array's
 network: every impedance of the matching network of
 ``embgrid.sizing.design_network()`` times 64, with the inductor losses of
 Q = 10. You run every case with::
@@ -790,7 +797,8 @@ Ports
      - code-driver slice in its own isolated tub
    * - LO
      - 0 to VDDD
-     - 2.4 GHz carrier, 50 % duty
+     - 2.4 GHz carrier, 50 % duty, with 20 ps edges at each row's LO pin,
+       from a low-impedance source
    * - EN
      - 0 to VDDD
      - high to switch, low to park
@@ -891,11 +899,15 @@ VDRV, VMID and VPARK track VDDPA at power-up, but nothing orders VDDD against
 them. Every code-driver output at 0 V means parked: with ``en_d`` near 0 V,
 ``park`` and ``gate_off`` are at VMID and ``en_l`` at 0 V, so the shifter's
 parking pull-down is on and its switching pull-down off, MP1 is off, MN1 is
-off, ``sl`` is at VREF and CP is on. Without VDDD, ``en_d`` is not driven and
-floats at about 0.3 V at the end of the ramp, which stays below the thresholds
-of ``park`` and ``gate_off``. The unit bench ramps the PA rails over 200 ns with
-VDDD 5 ns after them and once with VDDD never applied, and the unit ends
-parked at every corner in both. The NAND's series node is held at VDRV while
+off, ``sl`` is at VREF and CP is on. Without VDDD, ``en_d`` is not driven. At
+the three corners of the specification it floats at about 0.3 V at the end of
+the ramp, which stays below the thresholds of ``park`` and ``gate_off``. The
+unit bench ramps the PA rails over 200 ns with VDDD 5 ns after them and once
+with VDDD never applied, and the unit ends parked at the three corners of the
+specification in both. At ss and −40 °C with 2.28 V, ``en_d`` floats high
+enough to half-turn ``gate_off``, the latch takes its switching state and the
+unit does not end parked, so a shifter cascode carries more than 1.2 V for as
+long as VDDD stays off. The NAND's series node is held at VDRV while
 parked, so it no longer lags the rails. The row's other units are parked in
 these runs too, as every EN is low at power-up. The stress during the ramps is
 still over the limit, 1.2005 to 1.2795 V, because the shifter's parked-side
@@ -1033,8 +1045,9 @@ resolves slowly (Limits of the static shifter). Each miss is listed in
 ``signoff/pending`` with its figure. The unit has 39 transistors, 41.47 with
 its shares, against a budget of 36 (``pa_unit:device_budget``). The duty of
 ``out`` meets its 48 to 52 % at tt and misses it at ``slow_hot`` (54.2 to
-54.3 %) and by 0.2 to 0.3 points at ``fast_cold`` (Results). The AM-AM
-staircase of 64 merged units settles at tt and ``slow_hot`` and stays inside
+54.3 %) and by 0.2 to 0.3 points at ``fast_cold`` (Results). A code step that
+parks units fails the stress row in the units that keep switching
+(Drivers). The AM-AM staircase of 64 merged units settles at tt and ``slow_hot`` and stays inside
 the 1 LSB limit and the feed's 0.4 LSB share at both. ``pa_row`` and
 ``sl_reference`` have no layout yet, and the ``pa`` and ``amam`` benches and
 the VPARK decoupling in the array do not exist yet.
