@@ -334,7 +334,8 @@ enable units, VREF now rises by about 30 mV at each step and is back within
 array). A step that parks units brings more than three times that charge, and
 the units that keep switching then fail the stress row, at tt through
 ``en_d`` and at ss and −40 °C through the NOR's series PMOS, whose gate sits
-on VREF.
+on VREF (runs of 64 merged units stepping from code 24 to 32 and back, made
+outside this repository and not committed).
 
 .. list-table:: Devices (one device line, whatever its fingers)
    :header-rows: 1
@@ -462,8 +463,9 @@ and ``lo_l`` carry a full row's load. These gates are switching, except in the
 power-up runs, where they are parked. Rails are ideal sources. LO comes from
 an ideal source with 20 ps edges at the row's LO pin, the drive of the Ports
 table; the figures of these pages hold for that drive, and a slower one lowers
-the output and the AM-AM margin. In the switching case the load is one sixty-fourth of the array's
-network: every impedance of the matching network of
+the output and the AM-AM margin (runs of 64 units with kit buffers driving
+LO, made outside this repository and not committed). In the switching case
+the load is one sixty-fourth of the array's network: every impedance of the matching network of
 ``embgrid.sizing.design_network()`` times 64, with the inductor losses of
 Q = 10. You run every case with::
 
@@ -907,7 +909,8 @@ with VDDD never applied, and the unit ends parked at the three corners of the
 specification in both. At ss and −40 °C with 2.28 V, ``en_d`` floats high
 enough to half-turn ``gate_off``, the latch takes its switching state and the
 unit does not end parked, so a shifter cascode carries more than 1.2 V for as
-long as VDDD stays off. The NAND's series node is held at VDRV while
+long as VDDD stays off (a run of 64 merged units, made outside this
+repository and not committed). The NAND's series node is held at VDRV while
 parked, so it no longer lags the rails. The row's other units are parked in
 these runs too, as every EN is low at power-up. The stress during the ramps is
 still over the limit, 1.2005 to 1.2795 V, because the shifter's parked-side
@@ -1047,7 +1050,7 @@ its shares, against a budget of 36 (``pa_unit:device_budget``). The duty of
 ``out`` meets its 48 to 52 % at tt and misses it at ``slow_hot`` (54.2 to
 54.3 %) and by 0.2 to 0.3 points at ``fast_cold`` (Results). A code step that
 parks units fails the stress row in the units that keep switching
-(Drivers). The AM-AM staircase of 64 merged units settles at tt and ``slow_hot`` and stays inside
-the 1 LSB limit and the feed's 0.4 LSB share at both. ``pa_row`` and
+(Drivers). The AM-AM staircase of 64 merged units settles at tt and
+``slow_hot`` and stays inside the 1 LSB limit and the feed's 0.4 LSB share at both. ``pa_row`` and
 ``sl_reference`` have no layout yet, and the ``pa`` and ``amam`` benches and
 the VPARK decoupling in the array do not exist yet.
